@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# Makefile  Guavel build, tests and sign-off
+# -----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/guavel.toml
+
+.PHONY: all setup osdi test unit signoff lane eyes tables trace plots clean
+
+all: osdi
+
+# Python packages and the VCSEL model
+setup: build/.python osdi
+
+build/.python: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+osdi: build/osdi/vcsel.osdi
+
+build/osdi/vcsel.osdi: farend/vcsel.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+# Unit tests, then the whole sign-off, which prints the pending list
+test: unit signoff
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	$(SIGNOFF) run $(CONFIG)
+
+# The lane at tt, printing its figures
+lane: setup
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# The tt eye with emphasis off, PG1 only and all four pulses
+eyes: setup
+	for codes in off pg1 tt; do \
+	    echo "codes_$$codes"; \
+	    LANE_CODES=tests/cases/codes_$$codes.toml $(SIGNOFF) sim $(CONFIG) lane --corner tt || exit 1; \
+	done
+
+# Channel loss plot
+plots: setup
+	$(PYTHON) farend/plot_channel.py
+
+# Trace ladder from the RLGC constants
+trace:
+	$(PYTHON) model/channel.py ladder farend/trace.sp
+
+# Sizing tables from ngspice sweeps
+tables:
+	$(PYTHON) benches/sizing/tables.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,370 @@
+# -----------------------------------------------------------------------------
+# test_farend.py  Trace, laser and receiver of the far end
+# -----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "farend"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import channel
+import figures
+from figures import FigureError
+
+TRACE_SP = ROOT / "farend" / "trace.sp"
+UI = 62.5e-12
+
+
+def trace_deck(title, body):
+    return "\n".join([title, f".include {TRACE_SP}", body, ".end", ""])
+
+
+def farend_deck(title, body):
+    header = [title, ".param vdd=0.7 rscale=1 cscale=1 wire=1", f".include {figures.FAREND}"]
+    return "\n".join(header + [body, ".end", ""])
+
+
+# =============================================================================
+# Trace
+# =============================================================================
+
+def test_committed_ladder_is_generated_from_the_constants():
+    assert TRACE_SP.read_text() == channel.ladder_netlist()
+
+
+def test_trace_loss_at_8ghz(tmp_path):
+    body = """
+Vsource src 0 dc 0 ac 2
+Rsource src near 50
+Xtrace near far 0 farend_trace
+Rload far 0 50
+.control
+ac lin 1 8e9 8e9
+let loss_db = -db(v(far))
+print loss_db
+.endc"""
+    log = figures.run(trace_deck("trace loss", body), tmp_path)
+    loss = figures.printed(log, ["loss_db"])["loss_db"]
+    assert loss == pytest.approx(3.0, abs=0.3)
+    assert loss == pytest.approx(channel.loss_db(8e9), abs=0.05)
+
+
+def test_trace_pulse_response_matches_model(tmp_path):
+    edge, start = 20e-12, 20e-12
+    flat = UI - edge
+    body = f"""
+Vsource src 0 pulse(0 2 {start} {edge} {edge} {flat} 1)
+Rsource src near 50
+Xtrace near far 0 farend_trace
+Rload far 0 50
+.control
+tran 0.25p 2.5n 0 0.25p
+wrdata {tmp_path / 'pulse.txt'} v(far)
+.endc"""
+    figures.run(trace_deck("trace pulse", body), tmp_path)
+    time, spice = figures.columns(tmp_path / "pulse.txt", 1)
+
+    model_time, model = channel.pulse_response(width=flat, edge=edge, start=start)
+    keep = model_time <= time[-1]
+    model_time, model = model_time[keep], model[keep]
+    spice = np.interp(model_time, time, spice)
+
+    t_model, p_model = figures.peak(model_time, model)
+    t_spice, p_spice = figures.peak(model_time, spice)
+    assert p_spice == pytest.approx(p_model, rel=0.03)
+    assert abs(t_spice - t_model) < 2e-12
+
+    after = model_time > t_model + UI
+    assert np.max(np.abs(spice - model)[after]) < 0.01 * p_model
+    assert np.sum(spice[after]) == pytest.approx(np.sum(model[after]), rel=0.05)
+
+
+# =============================================================================
+# Laser
+# =============================================================================
+
+def laser_deck(title, source, analysis):
+    body = f"""
+Ilaser 0 anode {source}
+Nlaser anode 0 light farend_vcsel
+.control
+{analysis}
+.endc"""
+    return farend_deck(title, body)
+
+
+def test_laser_bandwidth_at_4ma(tmp_path):
+    analysis = f"ac dec 100 1e8 3e10\nwrdata {tmp_path / 'ac.txt'} mag(v(light))"
+    figures.run(laser_deck("laser bandwidth", "dc 4m ac 1", analysis), tmp_path)
+    freq, magnitude = figures.columns(tmp_path / "ac.txt", 1)
+    assert figures.bandwidth_3db(freq, magnitude) == pytest.approx(9e9, abs=1e9)
+
+
+def test_laser_threshold_and_slope_from_zero_bias(tmp_path):
+    analysis = f"op\nprint v(light)\ndc Ilaser 0 8m 0.1m\nwrdata {tmp_path / 'li.txt'} v(light)"
+    log = figures.run(laser_deck("laser L-I", "dc 0", analysis), tmp_path)
+    assert abs(figures.printed(log, ["v(light)"])["v(light)"]) < 1e-6
+
+    current, light = figures.columns(tmp_path / "li.txt", 1)
+    threshold, slope = figures.threshold_and_slope(current, light * 1e-3, 1.5e-3, 6e-3)
+    assert threshold == pytest.approx(0.5e-3, abs=0.05e-3)
+    assert slope == pytest.approx(0.4, abs=0.02)
+    assert np.all(np.diff(light) > 0)
+
+
+def test_laser_rings_under_after_rise_and_over_after_fall(tmp_path):
+    source = "pwl(0 2m 0.5n 2m 0.51n 6m 3.5n 6m 3.51n 2m)"
+    analysis = f"tran 0.5p 6.5n 0 0.5p\nwrdata {tmp_path / 'step.txt'} v(light)"
+    figures.run(laser_deck("laser steps", source, analysis), tmp_path)
+    time, light = figures.columns(tmp_path / "step.txt", 1)
+    swing = 0.4 * 4.0
+
+    over, under = figures.ringing(time, light, 0.5e-9, 3.5e-9)
+    assert over > 0.05 * swing
+    assert under < -0.02 * swing
+
+    under, over = figures.ringing(time, light, 3.5e-9, 6.5e-9)
+    assert under < -0.05 * swing
+    assert over > 0.02 * swing
+
+
+def test_laser_stable_for_20ns_from_zero_bias(tmp_path):
+    rng = np.random.default_rng(7)
+    points = ["0 0", "0.5n 0", "1n 4m"]
+    level = 4e-3
+    for k, bit in enumerate(rng.integers(0, 2, 300)):
+        t = 2e-9 + k * UI
+        new = 6e-3 if bit else 2e-3
+        points += [f"{t:.6g} {level:.6g}", f"{t + 12e-12:.6g} {new:.6g}"]
+        level = new
+    source = "pwl(" + " ".join(points) + ")"
+    analysis = f"tran 0.5p 20n 0 0.5p\nwrdata {tmp_path / 'run.txt'} v(light)"
+    figures.run(laser_deck("laser 20 ns", source, analysis), tmp_path)
+    time, light = figures.columns(tmp_path / "run.txt", 1)
+
+    assert time[-1] == pytest.approx(20e-9)
+    assert abs(light[0]) < 1e-6
+    late = time > 5e-9
+    assert light[late].min() > 0.0
+    assert light[late].max() < 2 * 0.4 * 5.5
+
+
+# =============================================================================
+# Far end and receiver
+# =============================================================================
+
+def test_sinking_at_txp_raises_light_and_rx(tmp_path):
+    body = f"""
+Vdd vdd 0 0.7
+Rtermp vdd txp 50
+Rtermn vdd txn 50
+Isinkp txp 0 pwl(0 4m 0.3n 4m 0.31n 6m)
+Isinkn txn 0 pwl(0 4m 0.3n 4m 0.31n 2m)
+Xfar txp pmw rxp rxn 0 farend
+Xdummy txn 0 farend_dummy
+Rrxp rxp 0 50
+Rrxn rxn 0 50
+.control
+tran 0.5p 1.5n 0 0.5p
+wrdata {tmp_path / 'far.txt'} v(txp) v(txn) v(pmw) v(rxp) v(rxn)
+.endc"""
+    figures.run(farend_deck("far end polarity", body), tmp_path)
+    time, txp, txn, light, rxp, rxn = figures.columns(tmp_path / "far.txt", 5)
+    before, after = time < 0.3e-9, time > 1.2e-9
+
+    assert txp[before].mean() == pytest.approx(0.5, abs=1e-3)
+    assert txn[before].mean() == pytest.approx(0.5, abs=1e-3)
+    assert light[before].mean() == pytest.approx(0.4 * 3.5, rel=0.01)
+
+    rise = light[after].mean() - light[before].mean()
+    assert rise > 0.3
+    difference = rxp - rxn
+    assert difference[after].mean() - difference[before].mean() == pytest.approx(0.25 * rise, rel=0.05)
+    assert txn[after].mean() > txn[before].mean()
+
+
+def test_receiver_swing_and_edge(tmp_path):
+    oma = 4 * 0.4
+    body = f"""
+Vlight light 0 pwl(0 1 0.2n 1 0.201n {1 + oma})
+Xrx light rxp rxn 0 farend_receiver
+Rrxp rxp 0 50
+Rrxn rxn 0 50
+.control
+tran 0.1p 0.5n 0 0.1p
+wrdata {tmp_path / 'rx.txt'} v(rxp) v(rxn)
+.endc"""
+    figures.run(farend_deck("receiver", body), tmp_path)
+    time, rxp, rxn = figures.columns(tmp_path / "rx.txt", 2)
+    difference = rxp - rxn
+    step = time > 0.2e-9
+    assert difference[-1] - difference[0] == pytest.approx(0.4, rel=0.01)
+    assert figures.rise_time(time[step], difference[step]) == pytest.approx(20e-12, abs=2e-12)
+    assert (rxp + rxn)[0] / 2 == pytest.approx((0.7 - 0.15) / 2, abs=1e-3)
+
+
+# =============================================================================
+# Model of the trace
+# =============================================================================
+
+def test_lossless_trace_is_a_pure_delay():
+    lossless = dict(channel.TRACE, rdc=0.0, rskin=0.0, tand=0.0)
+    delay = lossless["length"] * np.sqrt(lossless["er"]) / channel.LIGHT
+    freq = np.array([1e9, 8e9, 20e9])
+    s21 = channel.s21(freq, lossless)
+    assert np.abs(s21) == pytest.approx(1.0, abs=1e-9)
+    assert np.angle(s21 * np.exp(2j * np.pi * freq * delay)) == pytest.approx(0.0, abs=1e-9)
+
+    time, response = channel.pulse_response(width=UI, edge=5e-12, start=20e-12, trace=lossless)
+    source = channel.trapezoid(time - delay, UI, 5e-12, 20e-12)
+    assert np.max(np.abs(response - source)) < 0.01
+
+
+def test_resistive_trace_at_low_frequency():
+    resistive = dict(channel.TRACE, rskin=0.0, tand=0.0, rdc=1000.0)
+    expected = 100.0 / (100.0 + 1000.0 * resistive["length"])
+    assert abs(channel.s21(1e3, resistive)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_ladder_follows_the_line():
+    freq = np.array([1e9, 8e9, 16e9, 30e9])
+    assert 20 * np.log10(np.abs(channel.ladder_s21(freq) / channel.s21(freq))) == pytest.approx(0, abs=0.1)
+
+
+def test_pulse_response_refuses_bad_times():
+    with pytest.raises(ValueError):
+        channel.pulse_response(step=0.0)
+    with pytest.raises(ValueError):
+        channel.pulse_response(width=-1e-12)
+
+
+# =============================================================================
+# Measurement helpers
+# =============================================================================
+
+def test_bandwidth_of_a_known_pole_and_resonance():
+    freq = np.logspace(8, 11, 3001)
+    pole = 5e9
+    assert figures.bandwidth_3db(freq, np.abs(1 / (1 + 1j * freq / pole))) == pytest.approx(pole, rel=1e-3)
+
+    # second order, zeta 0.3: f3dB = 1.454 fr
+    fr, zeta = 6e9, 0.3
+    x = freq / fr
+    resonance = np.abs(1 / (1 - x * x + 2j * zeta * x))
+    assert figures.bandwidth_3db(freq, resonance) == pytest.approx(1.454 * fr, rel=2e-3)
+
+
+def test_bandwidth_refuses_flat_or_garbled_input():
+    freq = np.logspace(8, 10, 50)
+    with pytest.raises(FigureError):
+        figures.bandwidth_3db(freq, np.ones(50))
+    with pytest.raises(FigureError):
+        figures.bandwidth_3db(freq[::-1], np.ones(50))
+    with pytest.raises(FigureError):
+        figures.bandwidth_3db(freq, np.full(50, np.nan))
+
+
+def test_threshold_and_slope_of_a_known_line():
+    current = np.linspace(0, 8e-3, 81)
+    power = np.where(current > 1e-3, 0.3 * (current - 1e-3), 1e-6 * current)
+    threshold, slope = figures.threshold_and_slope(current, power, 2e-3, 6e-3)
+    assert threshold == pytest.approx(1e-3, rel=1e-6)
+    assert slope == pytest.approx(0.3, rel=1e-6)
+    with pytest.raises(FigureError):
+        figures.threshold_and_slope(current, -power, 2e-3, 6e-3)
+    with pytest.raises(FigureError):
+        figures.threshold_and_slope(current, power, 9e-3, 10e-3)
+
+
+def test_peak_of_a_known_pulse():
+    time = np.arange(0, 400e-12, 1e-12)
+    centre = 123.4e-12
+    value = 0.7 * np.exp(-((time - centre) / 30e-12) ** 2)
+    when, height = figures.peak(time, value)
+    assert when == pytest.approx(centre, abs=0.05e-12)
+    assert height == pytest.approx(0.7, rel=1e-4)
+    with pytest.raises(FigureError):
+        figures.peak(time, time)
+
+
+def damped_step(time, edge, start, final, period=150e-12, decay=100e-12):
+    t = np.clip(time - edge, 0, None)
+    return np.where(time < edge, start, final + (start - final) * np.exp(-t / decay) * np.cos(2 * np.pi * t / period))
+
+
+def test_ringing_signs_of_known_steps():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    first, second = figures.ringing(time, damped_step(time, 0.5e-9, 1.0, 2.0), 0.5e-9, 3e-9)
+    assert first > 0.3 and second < -0.1
+    first, second = figures.ringing(time, damped_step(time, 0.5e-9, 2.0, 1.0), 0.5e-9, 3e-9)
+    assert first < -0.3 and second > 0.1
+
+    # an overdamped step has no second extreme of the other sign
+    plain = np.where(time < 0.5e-9, 1.0, 2.0 - np.exp(-np.clip(time - 0.5e-9, 0, None) / 50e-12))
+    first, second = figures.ringing(time, plain, 0.5e-9, 3e-9)
+    assert first == pytest.approx(0.0, abs=1e-9) and second == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ringing_refuses_a_flat_or_short_record():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    with pytest.raises(FigureError):
+        figures.ringing(time, np.ones_like(time), 0.5e-9, 3e-9)
+    with pytest.raises(FigureError):
+        figures.ringing(time, damped_step(time, 0.5e-9, 1.0, 2.0), 0.5e-9, 0.505e-9)
+
+
+def test_rise_time_of_a_known_exponential():
+    time = np.arange(0, 300e-12, 0.05e-12)
+    tau = 9.1e-12
+    value = 1 - np.exp(-time / tau)
+    value = value / value[-1]
+    assert figures.rise_time(time, value) == pytest.approx(np.log(9) * tau, rel=1e-3)
+    with pytest.raises(FigureError):
+        figures.rise_time(time, np.zeros_like(time))
+
+
+def test_printed_reads_figures_and_refuses_missing_ones():
+    log = "junk line\nloss_db = 3.0012e+00\nv(light) = 1.5e-3\nvcsel_bw  =  8.99e+09 at= 1e9\n"
+    assert figures.printed(log, ["loss_db", "v(light)", "vcsel_bw"]) == {
+        "loss_db": 3.0012, "v(light)": 1.5e-3, "vcsel_bw": 8.99e9}
+    with pytest.raises(FigureError):
+        figures.printed(log, ["slope_w_a"])
+    with pytest.raises(FigureError):
+        figures.printed("loss_db = nan\n", ["loss_db"])
+
+
+def test_columns_refuses_garbled_or_missing_data(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.0 1.0 0.0 2.0\n 1.0 3.0 1.0 4.0\n")
+    x, first, second = figures.columns(good, 2)
+    assert list(x) == [0.0, 1.0] and list(first) == [1.0, 3.0] and list(second) == [2.0, 4.0]
+
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" 0.0 1.0\n 1.0 nan-ish\n")
+    with pytest.raises(FigureError):
+        figures.columns(bad, 1)
+    short = tmp_path / "short.txt"
+    short.write_text(" 0.0 1.0 0.0\n 1.0 2.0 1.0\n")
+    with pytest.raises(FigureError):
+        figures.columns(short, 2)
+    with pytest.raises(FigureError):
+        figures.columns(tmp_path / "absent.txt", 1)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(FigureError):
+        figures.run("broken\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n", tmp_path)
+
+
+def test_tools_fail_without_the_compiled_laser(monkeypatch, tmp_path):
+    monkeypatch.setattr(figures, "VCSEL_OSDI", tmp_path / "vcsel.osdi")
+    with pytest.raises(FigureError):
+        figures.tools()
+    monkeypatch.setattr(figures.shutil, "which", lambda name: None)
+    with pytest.raises(FigureError):
+        figures.tools()

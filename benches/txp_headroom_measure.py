@@ -1,0 +1,66 @@
+# -----------------------------------------------------------------------------
+# txp_headroom_measure.py  Least levels and pulse charge at TXP
+# -----------------------------------------------------------------------------
+
+import numpy as np
+
+
+class HeadroomError(ValueError):
+    pass
+
+
+def _window(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise HeadroomError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise HeadroomError("time must rise through at least two points")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise HeadroomError("non-finite sample")
+    if not start < stop:
+        raise HeadroomError(f"empty window {start:g} to {stop:g}")
+    if start < time[0] or stop > time[-1]:
+        raise HeadroomError(f"window {start:g} to {stop:g} leaves the run {time[0]:g} to {time[-1]:g}")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid, np.interp(grid, time, values)
+
+
+def least(time, values, start, stop):
+    """Smallest value in [start, stop], the ends interpolated."""
+    _, window = _window(time, values, start, stop)
+    return float(window.min())
+
+
+def mean(time, values, start, stop):
+    """Time average over [start, stop]."""
+    grid, window = _window(time, values, start, stop)
+    return float(np.trapezoid(window, grid) / (stop - start))
+
+
+def pulse_charge(time, current, start, stop, rest_start, rest_stop):
+    """Charge of a current pulse in [start, stop] above the current's own
+    average over [rest_start, rest_stop], which must end before the pulse."""
+    if rest_stop > start:
+        raise HeadroomError("the rest window must end before the pulse window starts")
+    rest = mean(time, current, rest_start, rest_stop)
+    grid, window = _window(time, current, start, stop)
+    return float(np.trapezoid(window - rest, grid))
+
+
+def first_crossing(time, values, level, start, stop, rising):
+    """Time of the first crossing of `level` in the given direction inside
+    [start, stop], interpolated between samples."""
+    grid, window = _window(time, values, start, stop)
+    above = window > level
+    if rising:
+        hits = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        hits = np.flatnonzero(above[:-1] & ~above[1:])
+    if hits.size == 0:
+        direction = "rising" if rising else "falling"
+        raise HeadroomError(f"no {direction} crossing of {level:g} between {start:g} and {stop:g}")
+    index = hits[0]
+    fraction = (level - window[index]) / (window[index + 1] - window[index])
+    return float(grid[index] + fraction * (grid[index + 1] - grid[index]))

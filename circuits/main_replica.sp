@@ -1,0 +1,75 @@
+* -----------------------------------------------------------------------------
+* main_replica.sp  Main-path delay matched to PG1 pulse start
+* -----------------------------------------------------------------------------
+
+.subckt main_replica inp inn outp outn pd vbn vdd vss
+
+* idle control
+Npdn  pdb   pd    vss   vss   nmos_lvt   l=20n  nfin=2
+Npdp  pdb   pd    vdd   vdd   pmos_lvt   l=20n  nfin=2
+Ntgn  vbt   pdb   vbn   vss   nmos_lvt   l=20n  nfin=2
+Ntgp  vbt   pd    vbn   vdd   pmos_lvt   l=20n  nfin=2
+Noff  vbt   pd    vss   vss   nmos_lvt   l=20n  nfin=2
+
+* stage 1
+R1p   vdd   m1n   {1280*rscale}
+R1n   vdd   m1p   {1280*rscale}
+N1p   m1n   inp   t1    vss   nmos_slvt  l=20n  nfin=30    $ pair at 1.5x tail fins
+N1n   m1p   inn   t1    vss   nmos_slvt  l=20n  nfin=30
+N1t   t1    vbt   vss   vss   nmos_lvt   l=20n  nfin=20    $ 0.25 mA, as the delayer buffers
+
+* stage 2
+R2p   vdd   m2n   {1280*rscale}
+R2n   vdd   m2p   {1280*rscale}
+N2p   m2n   m1p   t2    vss   nmos_slvt  l=20n  nfin=30
+N2n   m2p   m1n   t2    vss   nmos_slvt  l=20n  nfin=30
+N2t   t2    vbt   vss   vss   nmos_lvt   l=20n  nfin=20
+
+* stage 3
+R3p   vdd   m3n   {1280*rscale}
+R3n   vdd   m3p   {1280*rscale}
+N3p   m3n   m2p   t3    vss   nmos_slvt  l=20n  nfin=30
+N3n   m3p   m2n   t3    vss   nmos_slvt  l=20n  nfin=30
+N3t   t3    vbt   vss   vss   nmos_lvt   l=20n  nfin=20
+
+* output stage, drives like the mux that makes D
+R4p   vdd   outn  {640*rscale}
+R4n   vdd   outp  {640*rscale}
+N4p   outn  m3p   t4    vss   nmos_slvt  l=20n  nfin=60
+N4n   outp  m3n   t4    vss   nmos_slvt  l=20n  nfin=60
+N4t   t4    vbt   vss   vss   nmos_lvt   l=20n  nfin=40    $ 0.5 mA
+
+* Each delay load is part ideal capacitor and part gate capacitance. The
+* capacitor follows cscale and the gates do not, and this mix makes the delay
+* track the pulse path from ss to ff. The delay is spread over three stages
+* because two slower ones leave 2.5 ps of pattern jitter at ss_hot.
+C1p   m1p   vss   {5.4f*cscale}
+C1n   m1n   vss   {5.4f*cscale}
+C2p   m2p   vss   {5.4f*cscale}
+C2n   m2n   vss   {5.4f*cscale}
+C3p   m3p   vss   {5.4f*cscale}
+C3n   m3n   vss   {5.4f*cscale}
+Ng1p  vss   m1p   vss   vss   nmos_lvt   l=20n  nfin=41
+Ng1n  vss   m1n   vss   vss   nmos_lvt   l=20n  nfin=41
+Ng2p  vss   m2p   vss   vss   nmos_lvt   l=20n  nfin=41
+Ng2n  vss   m2n   vss   vss   nmos_lvt   l=20n  nfin=41
+Ng3p  vss   m3p   vss   vss   nmos_lvt   l=20n  nfin=41
+Ng3n  vss   m3n   vss   vss   nmos_lvt   l=20n  nfin=41
+
+* wire load
+Cw1   pdb   vss   {0.15f*wire}
+Cw2   vbt   vss   {0.15f*wire}
+Cw3   m1p   vss   {0.15f*wire}
+Cw4   m1n   vss   {0.15f*wire}
+Cw5   t1    vss   {0.15f*wire}
+Cw6   m2p   vss   {0.15f*wire}
+Cw7   m2n   vss   {0.15f*wire}
+Cw8   t2    vss   {0.15f*wire}
+Cw9   m3p   vss   {0.15f*wire}
+Cw10  m3n   vss   {0.15f*wire}
+Cw11  t3    vss   {0.15f*wire}
+Cw12  outp  vss   {0.15f*wire}
+Cw13  outn  vss   {0.15f*wire}
+Cw14  t4    vss   {0.15f*wire}
+
+.ends main_replica

@@ -1,0 +1,19 @@
+* -----------------------------------------------------------------------------
+* pmos_mirror.sp  Falling-edge pulse mirror into TXP
+* -----------------------------------------------------------------------------
+
+.subckt pmos_mirror in out vbi vdd vss
+
+* mirror
+Nmin  in    in    vdd   vdd   pmos_slvt  l=20n  nfin=800    $ 3.1 uA/fin at 2.5 mA keeps in within 0.3 V of VDD
+Nmou  out   in    vdd   vdd   pmos_slvt  l=20n  nfin=960    $ 1.2x, so out matches in with 0.12 V across it
+
+* standing current and its cancellation at out
+Nstd  in    vbi   vss   vss   nmos_lvt   l=20n  nfin=4      $ 50 uA
+Ncnl  out   vbi   vss   vss   nmos_lvt   l=20n  nfin=5      $ takes back the mirrored 60 uA
+
+* wire load
+Cw1   in    vss   {0.15f*wire}
+Cw2   out   vss   {0.15f*wire}
+
+.ends pmos_mirror

@@ -1,0 +1,198 @@
+* -----------------------------------------------------------------------------
+* pulse_switch.sp  CML XOR current switch with 4-bit DAC tail
+* -----------------------------------------------------------------------------
+
+.subckt pulse_switch ap an bp bn code3 code2 code1 code0 out dump pd vbn vbi vdd vss
+
+* -----------------------------------------------------------------------------
+* Idle control
+* -----------------------------------------------------------------------------
+
+Npdn   pdb    pd     vss    vss    nmos_lvt   l=20n  nfin=2
+Npdp   pdb    pd     vdd    vdd    pmos_lvt   l=20n  nfin=2
+
+* tail gate
+Ntgn   vbt    pdb    vbn    vss    nmos_lvt   l=20n  nfin=2
+Ntgp   vbt    pd     vbn    vdd    pmos_lvt   l=20n  nfin=2
+Noff   vbt    pd     vss    vss    nmos_lvt   l=20n  nfin=2
+
+* -----------------------------------------------------------------------------
+* Input a buffer
+* -----------------------------------------------------------------------------
+
+* One CML stage on a takes as long as the level shifter on b, so an edge on
+* both reaches the XOR at the same time and gives no pulse.
+Rap    vdd    a1p    {1280*rscale}                              $ 20 fins at 12.5 uA/fin, 0.32 V
+Ran    vdd    a1n    {1280*rscale}
+Naa    a1n    ap     sa     vss    nmos_lvt   l=20n  nfin=20
+Nab    a1p    an     sa     vss    nmos_lvt   l=20n  nfin=20
+Nat    sa     vbt    vss    vss    nmos_lvt   l=20n  nfin=20
+
+* -----------------------------------------------------------------------------
+* Input b, level shifter
+* -----------------------------------------------------------------------------
+
+* The XOR has no tail device, for the same headroom reason as a latch. Its
+* lower devices mirror two diodes fed from a vbn reference, and a steering pair
+* on b pulls the idle diode down.
+
+* PMOS reference
+Nref   pb     vbt    vss    vss    nmos_lvt   l=20n  nfin=2      $ 25 uA
+Npref  pb     pb     vdd    vdd    pmos_slvt  l=20n  nfin=6      $ 4 uA/fin, low density for a flatter mirror
+Npoff  pb     pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+
+* diode sources and diodes
+Nsrp   gp     pb     vdd    vdd    pmos_slvt  l=20n  nfin=30     $ x5 mirror, 125 uA
+Nsrn   gn     pb     vdd    vdd    pmos_slvt  l=20n  nfin=30
+Ndp    gp     gp     vss    vss    nmos_lvt   l=20n  nfin=8      $ 20 clock fins run 2.5x, margin for the mirror's loss at ss
+Ndn    gn     gn     vss    vss    nmos_lvt   l=20n  nfin=8
+Nzp    gp     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nzn    gn     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+
+* steering pair
+Nsgp   gn     bp     sg     vss    nmos_lvt   l=20n  nfin=16
+Nsgn   gp     bn     sg     vss    nmos_lvt   l=20n  nfin=16
+Nsgt   sg     vbt    vss    vss    nmos_lvt   l=20n  nfin=16     $ 0.2 mA, above the 125 uA it steals
+
+* -----------------------------------------------------------------------------
+* XOR
+* -----------------------------------------------------------------------------
+
+Rxp    vdd    xp     {1280*rscale}                              $ 20 fins at 12.5 uA/fin, 0.32 V
+Rxn    vdd    xn     {1280*rscale}
+
+* b high, x follows a inverted
+Nx1a   xp     a1p    s1     vss    nmos_slvt  l=20n  nfin=30
+Nx1b   xn     a1n    s1     vss    nmos_slvt  l=20n  nfin=30
+Nx1c   s1     gp     vss    vss    nmos_lvt   l=20n  nfin=23     $ 15 percent over, for 0.3 V at ss
+
+* b low, x follows a
+Nx2a   xp     a1n    s2     vss    nmos_slvt  l=20n  nfin=30
+Nx2b   xn     a1p    s2     vss    nmos_slvt  l=20n  nfin=30
+Nx2c   s2     gn     vss    vss    nmos_lvt   l=20n  nfin=23
+
+* When a and b switch together the XOR output passes through zero for a few
+* picoseconds. A fixed sink on xp keeps that crossing short of the switch
+* threshold, so equal inputs leave the current at dump.
+Nxo    xp     vbt    vss    vss    nmos_lvt   l=20n  nfin=2
+
+* -----------------------------------------------------------------------------
+* Switch driver
+* -----------------------------------------------------------------------------
+
+* In idle both driver outputs would float to VDD and turn on both switches,
+* which would then pass current from dump into out with the DAC off. Both
+* loads are cut off and both outputs pulled low instead, so out stays isolated.
+
+Nhyp   yhp    pd     vdd    vdd    pmos_slvt  l=20n  nfin=96     $ under 10 mV at 0.5 mA
+Nhyn   yhn    pd     vdd    vdd    pmos_slvt  l=20n  nfin=96
+Ryp    yhp    yp     {640*rscale}                               $ 40 fins at 12.5 uA/fin, 0.32 V
+Ryn    yhn    yn     {640*rscale}
+Nzyp   yp     pd     vss    vss    nmos_lvt   l=20n  nfin=2
+Nzyn   yn     pd     vss    vss    nmos_lvt   l=20n  nfin=2
+Nya    yn     xp     sy     vss    nmos_slvt  l=20n  nfin=60
+Nyb    yp     xn     sy     vss    nmos_slvt  l=20n  nfin=60
+Nyt    sy     vbt    vss    vss    nmos_lvt   l=20n  nfin=40
+
+* -----------------------------------------------------------------------------
+* Current switch and DAC
+* -----------------------------------------------------------------------------
+
+Nswo   out    yp     sd     vss    nmos_slvt  l=20n  nfin=240
+Nswd   dump   yn     sd     vss    nmos_slvt  l=20n  nfin=240
+
+* binary legs at 12.5 uA/fin
+Nd0    sd     g0     vss    vss    nmos_lvt   l=20n  nfin=12     $ 150 uA
+Nd1    sd     g1     vss    vss    nmos_lvt   l=20n  nfin=24
+Nd2    sd     g2     vss    vss    nmos_lvt   l=20n  nfin=48
+Nd3    sd     g3     vss    vss    nmos_lvt   l=20n  nfin=96     $ full scale 2.25 mA, 2.5 mA at ff with sd high
+
+* leg gates, vbi when the bit is set and the block is on
+
+* bit 0
+Nn0a   e0x    code0  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn0b   eb0    pdb    e0x    vss    nmos_lvt   l=20n  nfin=1
+Nn0c   eb0    code0  vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn0d   eb0    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ni0n   e0     eb0    vss    vss    nmos_lvt   l=20n  nfin=1
+Ni0p   e0     eb0    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ng0n   g0     e0     vbi    vss    nmos_lvt   l=20n  nfin=2
+Ng0p   g0     eb0    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng0d   g0     eb0    vss    vss    nmos_lvt   l=20n  nfin=2
+
+* bit 1
+Nn1a   e1x    code1  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn1b   eb1    pdb    e1x    vss    nmos_lvt   l=20n  nfin=1
+Nn1c   eb1    code1  vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn1d   eb1    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ni1n   e1     eb1    vss    vss    nmos_lvt   l=20n  nfin=1
+Ni1p   e1     eb1    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ng1n   g1     e1     vbi    vss    nmos_lvt   l=20n  nfin=2
+Ng1p   g1     eb1    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng1d   g1     eb1    vss    vss    nmos_lvt   l=20n  nfin=2
+
+* bit 2
+Nn2a   e2x    code2  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn2b   eb2    pdb    e2x    vss    nmos_lvt   l=20n  nfin=1
+Nn2c   eb2    code2  vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn2d   eb2    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ni2n   e2     eb2    vss    vss    nmos_lvt   l=20n  nfin=1
+Ni2p   e2     eb2    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ng2n   g2     e2     vbi    vss    nmos_lvt   l=20n  nfin=2
+Ng2p   g2     eb2    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng2d   g2     eb2    vss    vss    nmos_lvt   l=20n  nfin=2
+
+* bit 3
+Nn3a   e3x    code3  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn3b   eb3    pdb    e3x    vss    nmos_lvt   l=20n  nfin=1
+Nn3c   eb3    code3  vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn3d   eb3    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ni3n   e3     eb3    vss    vss    nmos_lvt   l=20n  nfin=1
+Ni3p   e3     eb3    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Ng3n   g3     e3     vbi    vss    nmos_lvt   l=20n  nfin=2
+Ng3p   g3     eb3    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng3d   g3     eb3    vss    vss    nmos_lvt   l=20n  nfin=2
+
+* -----------------------------------------------------------------------------
+* Wire load
+* -----------------------------------------------------------------------------
+
+Cw1    pdb    vss    {0.15f*wire}
+Cw2    vbt    vss    {0.15f*wire}
+Cw3    a1p    vss    {0.15f*wire}
+Cw4    a1n    vss    {0.15f*wire}
+Cw5    sa     vss    {0.15f*wire}
+Cw6    pb     vss    {0.15f*wire}
+Cw7    gp     vss    {0.15f*wire}
+Cw8    gn     vss    {0.15f*wire}
+Cw9    sg     vss    {0.15f*wire}
+Cw10   xp     vss    {0.15f*wire}
+Cw11   xn     vss    {0.15f*wire}
+Cw12   s1     vss    {0.15f*wire}
+Cw13   s2     vss    {0.15f*wire}
+Cw14   yhp    vss    {0.15f*wire}
+Cw15   yhn    vss    {0.15f*wire}
+Cw16   yp     vss    {0.15f*wire}
+Cw17   yn     vss    {0.15f*wire}
+Cw18   sy     vss    {0.15f*wire}
+Cw19   sd     vss    {0.15f*wire}
+Cw20   out    vss    {0.15f*wire}
+Cw21   dump   vss    {0.15f*wire}
+Cw22   e0x    vss    {0.15f*wire}
+Cw23   eb0    vss    {0.15f*wire}
+Cw24   e0     vss    {0.15f*wire}
+Cw25   g0     vss    {0.15f*wire}
+Cw26   e1x    vss    {0.15f*wire}
+Cw27   eb1    vss    {0.15f*wire}
+Cw28   e1     vss    {0.15f*wire}
+Cw29   g1     vss    {0.15f*wire}
+Cw30   e2x    vss    {0.15f*wire}
+Cw31   eb2    vss    {0.15f*wire}
+Cw32   e2     vss    {0.15f*wire}
+Cw33   g2     vss    {0.15f*wire}
+Cw34   e3x    vss    {0.15f*wire}
+Cw35   eb3    vss    {0.15f*wire}
+Cw36   e3     vss    {0.15f*wire}
+Cw37   g3     vss    {0.15f*wire}
+
+.ends pulse_switch

@@ -32,29 +32,40 @@ N3p   m3n   m2p   t3    vss   nmos_slvt  l=20n  nfin=30
 N3n   m3p   m2n   t3    vss   nmos_slvt  l=20n  nfin=30
 N3t   t3    vbt   vss   vss   nmos_lvt   l=20n  nfin=20
 
+* stage 4
+R4p   vdd   m4n   {1280*rscale}
+R4n   vdd   m4p   {1280*rscale}
+N4p   m4n   m3p   t4    vss   nmos_slvt  l=20n  nfin=30
+N4n   m4p   m3n   t4    vss   nmos_slvt  l=20n  nfin=30
+N4t   t4    vbt   vss   vss   nmos_lvt   l=20n  nfin=20
+
 * output stage, drives like the mux that makes D
-R4p   vdd   outn  {640*rscale}
-R4n   vdd   outp  {640*rscale}
-N4p   outn  m3p   t4    vss   nmos_slvt  l=20n  nfin=60
-N4n   outp  m3n   t4    vss   nmos_slvt  l=20n  nfin=60
-N4t   t4    vbt   vss   vss   nmos_lvt   l=20n  nfin=40    $ 0.5 mA
+R5p   vdd   outn  {640*rscale}
+R5n   vdd   outp  {640*rscale}
+N5p   outn  m4p   t5    vss   nmos_slvt  l=20n  nfin=60
+N5n   outp  m4n   t5    vss   nmos_slvt  l=20n  nfin=60
+N5t   t5    vbt   vss   vss   nmos_lvt   l=20n  nfin=40    $ 0.5 mA
 
 * Each delay load is part ideal capacitor and part gate capacitance. The
 * capacitor follows cscale and the gates do not, and this mix makes the delay
-* track the pulse path from ss to ff. The delay is spread over three stages
-* because two slower ones leave 2.5 ps of pattern jitter at ss_hot.
-C1p   m1p   vss   {5.4f*cscale}
-C1n   m1n   vss   {5.4f*cscale}
-C2p   m2p   vss   {5.4f*cscale}
-C2n   m2n   vss   {5.4f*cscale}
-C3p   m3p   vss   {5.4f*cscale}
-C3n   m3n   vss   {5.4f*cscale}
-Ng1p  vss   m1p   vss   vss   nmos_lvt   l=20n  nfin=41
-Ng1n  vss   m1n   vss   vss   nmos_lvt   l=20n  nfin=41
-Ng2p  vss   m2p   vss   vss   nmos_lvt   l=20n  nfin=41
-Ng2n  vss   m2n   vss   vss   nmos_lvt   l=20n  nfin=41
-Ng3p  vss   m3p   vss   vss   nmos_lvt   l=20n  nfin=41
-Ng3n  vss   m3n   vss   vss   nmos_lvt   l=20n  nfin=41
+* track the pulse path from ss to ff. The delay is spread over four stages
+* because fewer, slower ones shrink isolated bits and add pattern jitter.
+C1p   m1p   vss   {3.65f*cscale}                              $ 2.9 ps of main delay per fF on all four, tt
+C1n   m1n   vss   {3.65f*cscale}
+C2p   m2p   vss   {3.65f*cscale}
+C2n   m2n   vss   {3.65f*cscale}
+C3p   m3p   vss   {3.65f*cscale}
+C3n   m3n   vss   {3.65f*cscale}
+C4p   m4p   vss   {3.65f*cscale}
+C4n   m4n   vss   {3.65f*cscale}
+Ng1p  vss   m1p   vss   vss   nmos_lvt   l=20n  nfin=28
+Ng1n  vss   m1n   vss   vss   nmos_lvt   l=20n  nfin=28
+Ng2p  vss   m2p   vss   vss   nmos_lvt   l=20n  nfin=28
+Ng2n  vss   m2n   vss   vss   nmos_lvt   l=20n  nfin=28
+Ng3p  vss   m3p   vss   vss   nmos_lvt   l=20n  nfin=28
+Ng3n  vss   m3n   vss   vss   nmos_lvt   l=20n  nfin=28
+Ng4p  vss   m4p   vss   vss   nmos_lvt   l=20n  nfin=28
+Ng4n  vss   m4n   vss   vss   nmos_lvt   l=20n  nfin=28
 
 * wire load
 Cw1   pdb   vss   {0.15f*wire}
@@ -68,8 +79,11 @@ Cw8   t2    vss   {0.15f*wire}
 Cw9   m3p   vss   {0.15f*wire}
 Cw10  m3n   vss   {0.15f*wire}
 Cw11  t3    vss   {0.15f*wire}
-Cw12  outp  vss   {0.15f*wire}
-Cw13  outn  vss   {0.15f*wire}
+Cw12  m4p   vss   {0.15f*wire}
+Cw13  m4n   vss   {0.15f*wire}
 Cw14  t4    vss   {0.15f*wire}
+Cw15  outp  vss   {0.15f*wire}
+Cw16  outn  vss   {0.15f*wire}
+Cw17  t5    vss   {0.15f*wire}
 
 .ends main_replica

@@ -66,7 +66,7 @@ meas tran edge_rise trig v(txp) val=$&txp_20 td=1450p rise=1 targ v(txp) val=$&t
 * tail headroom over the whole run
 meas tran tail_min min v(xdrv.tail) from=300p to=4500p
 let cml_min = 1
-foreach tail xrep.t1 xrep.t2 xrep.t3 xrep.t4 xpre.t1 xpre.t2
+foreach tail xrep.t1 xrep.t2 xrep.t3 xrep.t4 xrep.t5 xpre.t1 xpre.t2
   meas tran this_min min v($tail) from=300p to=4500p
   if this_min < cml_min
     let cml_min = this_min

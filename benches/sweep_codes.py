@@ -413,6 +413,7 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build/sweep_codes"))
     parser.add_argument("--lane", default=str(ROOT / "benches/lane.py"))
     parser.add_argument("--out", default=str(ROOT / "tests/cases"))
+    parser.add_argument("--note", action="append", default=[], help="a line for the header of codes_tt.toml")
     args = parser.parse_args()
 
     lane = Lane(args.folder, args.lane, sys.stdout)
@@ -442,7 +443,7 @@ def main():
                "PG2's coarse offset and tap A, then every tap B (each scanned in full), repeated until",
                "a pass changes nothing. PG1 keeps tap A = 0. PG2 must start no earlier than PG1 ends",
                "on the same edge, by the blocks' tt delays (edge detector 8 ps, delayer 6 ps + 10 ps",
-               "a tap, offset 8 ps + 25 ps a step, switch 6 ps)."],
+               "a tap, offset 8 ps + 25 ps a step, switch 6 ps).", *args.note],
         "off": ["Every height 0, so emphasis is off. Taps and offsets as in codes_tt."],
         "pg1": ["PG1r and PG1f as in codes_tt, PG2 heights 0."],
     }

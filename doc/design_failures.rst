@@ -182,16 +182,104 @@ A 13-fin LSB gave 2.6 to 2.7 mA at code 15, so the LSB is 12 fins. A switch
 pair of 160 lvt fins then dropped its common source to 0.14 V at ss_hot and
 gave only 1.98 mA. The switch pair is 240 slvt fins a side.
 
-5 Lane
+5 Delayer and coarse offset
+===========================
+
+5.1 Operating point lost in large decks
+---------------------------------------
+
+Decks holding many delayers spent 8 to 12 minutes in gmin stepping or gave
+up, because nodes set only by leakage (off decoder stacks, the sources of
+disabled selector pairs) float. The decoder is a PMOS pass tree with about
+half the devices, pg_offset has eight buffers instead of fifteen, and the
+decks set ``.option rshunt=1e9``.
+
+5.2 Swing short of 320 mV
+-------------------------
+
+Equal-fin lvt pairs left the tails little headroom, and a diode bias did not
+follow the corners, giving about 298 mV. slvt pairs at 1.5 times the tail fins
+on the real bias block give 321 mV at tt.
+
+5.3 Slow wake
+-------------
+
+With 2-fin pass devices on the tail gates the delayer took 285 ps to wake at
+ss_cold. 4-fin pass devices bring it to 184 ps.
+
+5.4 Narrow falling pulse lost in the mirror
+-------------------------------------------
+
+At ff_cold the narrowest PG1f pulse (tap B 0, 7.5 ps) reached 22 % of its
+height through the PMOS mirror, so only 15 of 16 tap pairs were distinct.
+The delayer's output capacitor went from 8.2 to 11 fF, which gives that pulse
+0.77 mA and 16 distinct pairs.
+
+6 Serializer
+============
+
+6.1 Slow runs with the registers
+--------------------------------
+
+The kit's flip-flop netlist holds 10 micro-ohm resistors. ngspice's default
+solver took 22 minutes for 5.8 ns of the serializer bench, and KLU
+(``.option klu``) takes about 2 minutes.
+
+6.2 Tree of flip-flops
+----------------------
+
+The first tree used 30 latches, which was slow to simulate and added
+latency. A tree of 18 latches samples at the same instants.
+
+6.3 Retimer swing low and spread
+--------------------------------
+
+With lvt pairs and plain diodes the retimer swung 287 mV at tt and 276 to
+365 mV over the corners, because its clock node sat 15 mV below vbn at ss and
+above it at ff. The mirror chain now sits at the replica's drain voltages,
+which gives 305 to 373 mV.
+
+7 Lane
 ======
 
-5.1 No operating point with the kit's flip-flops
+7.1 No operating point with the kit's flip-flops
 ------------------------------------------------
 
 A single DFFHQNx1_ASAP7_75t_R with its clock low has no DC solution in
 ngspice: gmin stepping, source stepping and the transient start all fail.
-Putting 1 Gohm on every node (``.option rshunt``) found an operating point,
-but it also loaded the internal nodes of the VCSEL model, which carry its
-carrier and photon numbers, and the transient then stalled at a 3e-24 s step.
-The lane starts with CK2 high instead, where the flip-flops converge, and the
+With its clock high it converges, so the lane starts with CK2 high and the
 clocks are phased so that every rising edge still falls on the CK2 grid.
+
+7.2 No operating point for the whole transistor lane
+----------------------------------------------------
+
+The whole lane, with every block on transistors and the kit's register and
+buffer cells, still has no operating point. Each block alone converges with
+pd high and with pd low, the slice and far end without the kit's cells
+converge in about 50 s, and the same deck with behavioural blocks and the
+kit's cells converges in 37 s with ``.option klu rshunt=1e9``. With the
+transistor blocks, gmin stepping, source stepping and the transient start
+fail, flagging singular internal nodes of single devices (the gate-capacitor
+devices of main_replica, and devices in the delayers and in the kit's
+buffers). These were tried and failed: the default solver, KLU, 1 Gohm on
+every node, both together, more gmin and source steps, node sets taken from
+the converged slice, an initial condition on every node with ``uic``, and a
+PD register that holds the slice idle through an inverter. Swapping one
+transistor block at a time into the behavioural lane converged for
+main_replica, ck8_buffer, cml_mux2, predriver, main_driver and bias, and
+failed for the others, which may also come from mixing behavioural levels
+with transistor inputs. In the sign-off run of commit df14b07 the operating
+point converged at ss_hot by source stepping and failed at tt, ss_cold and
+ff_cold (ff_hot did not finish its operating point in 15 minutes). This
+failure is open.
+
+7.3 Lane run time
+-----------------
+
+One ngspice evaluation of an ASAP7 device takes about 10 us here, and the lane
+holds about 2,100 devices. At the 1 ps step that every lane run must keep,
+13.5 ns of lane takes 13,500 steps or more, so the lane cannot meet its
+6 CPU-minute budget on the default solver. KLU took the serializer bench from
+22 minutes to 2, and the lane deck sets it. At ss_hot, where the lane's
+operating point converged, 15 minutes of transient did not reach the end of
+the run.

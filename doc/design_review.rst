@@ -26,19 +26,24 @@ that a finding concerns is not built yet, the finding stands in
        falling pulse, and overlapping PG1f and PG2f needed TXP above VDD. A
        3 mA rising pulse took the low side to 0.25 V at ss.
      - serious
-     - The bleed holds TXP's mean near VDD - 0.28 V at every corner, each
-       edge's pulse current is at most 2.5 mA, and PG1 and PG2 never overlap
-       on one edge.
+     - The bleed holds TXP's mean at 0.476 times VDD below VDD (333 mV at
+       tt), each edge's pulse current is at most 2.5 mA, and PG1 and PG2
+       never overlap on one edge. At VDD - 0.28 V the mirrors kept only 71 to
+       112 mV, so the mean was moved down.
      - Bench ``txp_headroom`` at all five corners, DAC codes 0, 8 and 15,
-       patterns 0000000-1-0 and 1111111-0-1.
+       patterns 0000000-1-0 and 1111111-0-1 (rows ``headroom_mirror`` and
+       ``headroom_tail``): at least 118 mV and 150 mV.
    * - R2
      - A tail mirrored from a fixed IREF into a spread resistor gives 0.255 V
        of CML swing at ff, under the 0.3 V that a latch needs.
      - serious
      - The bias block's replica loop holds I times R at 0.32 V at every
        corner. The main driver, bleed and DACs stay on IREF.
-     - The ``swing_*`` benches at every corner, and the lane at ff_cold and
-       ff_hot.
+     - The ``swing_*`` benches at every corner (rows ``swing_*``), and the
+       ``serializer`` and ``edge_toggle`` benches at 16 Gb/s at every corner.
+       The lane at ff_cold and ff_hot waits for the lane to run. The replica
+       sets 0.32 V times VDD/0.7 V, so the swing is 304 mV at the slow
+       supply.
    * - R3
      - A self-synchronising PRBS7 checker reads a dead or inverted loopback as
        a perfect eye, and an 8-bit count of 256 errors stores 0.
@@ -81,8 +86,8 @@ that a finding concerns is not built yet, the finding stands in
      - A bit counts only where it clears the mid-level by 10 % of OMA, the
        checked run opens at 32 correct bits in a row, and wake runs from the
        idle-exit request at the PD register's input.
-     - ``tests/test_measure.py`` on synthetic waveforms, then the lane bench
-       at tt.
+     - ``tests/test_measure.py`` on synthetic waveforms. The lane run at tt
+       waits for the lane's operating point.
    * - R9
      - The model's pulse timing left out the PG2 offset and the stages after
        the delayers, placing PG2 12 to 28 ps late on transistors.
@@ -96,8 +101,8 @@ that a finding concerns is not built yet, the finding stands in
        latches and the PG2 offsets.
      - minor
      - The corrected table gives 74 mA, 3.2 pJ/bit.
-     - The lane bench at tt prints energy per bit and the current of each
-       supply pin.
+     - The lane bench prints energy per bit and the current of each supply
+       pin. It waits for the lane's operating point.
    * - R11
      - Sampler decisions change at CKS plus clock-to-q, and CKS moves with
        PHASE against CK2. With the eye centre 460 ps after a CK2 edge and
@@ -119,6 +124,7 @@ that a finding concerns is not built yet, the finding stands in
      - The bleed has no pd port and stays on in idle, and the main driver's
        tail stays on and splits equally, so TXP and the laser keep their
        mission bias in idle.
-     - The lane starts from the idle operating point. ``make lane-mission``
-       repeats the tt eye with the coupling capacitor at its mean over the
-       mission part of the first run.
+     - The ``bleed_mean`` bench shows TXP's mean 333 mV below VDD in idle and
+       327 mV in mission at tt. The lane starts from the idle operating
+       point. The repeat of the tt eye with the coupling capacitor at its
+       mission value waits for the lane to run.

@@ -80,8 +80,10 @@ Xfarq  txq  pmwq  rxqp  rxqn  0     farend
 Xfdmq  txqn 0     farend_dummy
 
 * The idle operating point fails to converge at ff_cold without a shunt on
-* every node, because nets of the idle pulse switches float.
-.options rshunt=1e9
+* every node, because nets of the idle pulse switches float. Gear
+* integration is used because trapezoidal steps collapse at the idle exit
+* at ss_cold.
+.options rshunt=1e9 method=gear
 
 .control
 tran 0.5p 1800p
@@ -96,13 +98,13 @@ meas tran main_f when v(txm)=$&txm_mid td=1450p rise=1
 
 * PG1r start, half height of its dip below the idle level
 meas tran base_r avg v(txq) from=960p  to=1030p
-meas tran dip_r  min v(txq) from=1040p to=1200p
+meas tran dip_r  min v(txq) from=1040p to=1350p
 let half_r = 0.5*(base_r+dip_r)
 meas tran pulse_r when v(txq)=$&half_r td=1000p fall=1
 
 * PG1f start, half height of its rise above the idle level
 meas tran base_f avg v(txq) from=1400p to=1470p
-meas tran peak_f max v(txq) from=1480p to=1640p
+meas tran peak_f max v(txq) from=1480p to=1750p
 let half_f = 0.5*(base_f+peak_f)
 meas tran pulse_f when v(txq)=$&half_f td=1450p rise=1
 

@@ -123,8 +123,9 @@ With TXP's mean at VDD - 0.28 V and a code-15 falling pulse, the least PMOS
 source-drain voltage was 86, 80, 71, 106 and 112 mV at tt, ss_hot, ss_cold,
 ff_cold and ff_hot, under the 0.1 V that the mirrors need, while the tails had
 170 to 246 mV. The bleed now holds the mean at 0.476 times VDD below VDD
-(333 mV at tt), which gives the mirrors at least 118 mV and the tails at least
-150 mV at every corner in the ``txp_headroom`` bench.
+(333 mV at tt). In the sign-off run of commit df14b07 the ``txp_headroom``
+bench then gave the mirrors at least 110.3 mV and the tails at least 130.3 mV
+at every corner.
 
 3.7 Mirror short by 20 % at 0.12 V
 ----------------------------------

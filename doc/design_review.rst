@@ -32,7 +32,8 @@ that a finding concerns is not built yet, the finding stands in
        112 mV, so the mean was moved down.
      - Bench ``txp_headroom`` at all five corners, DAC codes 0, 8 and 15,
        patterns 0000000-1-0 and 1111111-0-1 (rows ``headroom_mirror`` and
-       ``headroom_tail``): at least 118 mV and 150 mV.
+       ``headroom_tail``): at least 110.3 mV and 130.3 mV in the sign-off run of
+       commit df14b07.
    * - R2
      - A tail mirrored from a fixed IREF into a spread resistor gives 0.255 V
        of CML swing at ff, under the 0.3 V that a latch needs.

@@ -21,6 +21,7 @@ T_REQUEST = 1.25e-9        # idle-exit request at the PD register's input
 T_STOP = 13.5e-9           # leaves 127 checked bits after a 3 ns wake
 STEP = 1e-12
 EDGE = 20e-12
+CK8_EDGE = 15e-12
 SOURCE_OHMS = 25
 PRBS_SEED = 0x7F
 
@@ -115,14 +116,14 @@ def deck(header, netlist, codes, behavioural, vdd, capture):
         "Viref_src iref_src 0 {vdd}",
         "Iref iref_src iref 50u",
         "",
-        "* clocks, 25 ohm and 20 ps edges (CK8 50 ohm and 10 ps), rising edges shared",
+        "* clocks, 25 ohm and 20 ps edges (CK8 50 ohm and 15 ps), rising edges shared",
         "* at every CK2 period; CK2 starts high because the kit's flip-flops find no",
         "* operating point with their clock low",
         clock("ck2", "{vdd}", "0", CK2_PERIOD, EDGE, SOURCE_OHMS),
         clock("ck4p", "{vdd}", "0", CK2_PERIOD / 2, EDGE, SOURCE_OHMS),
         clock("ck4n", "0", "{vdd}", CK2_PERIOD / 2, EDGE, SOURCE_OHMS),
-        clock("ck8p", "{vdd}", "{vdd-0.3}", CK2_PERIOD / 4, EDGE / 2, 50),
-        clock("ck8n", "{vdd-0.3}", "{vdd}", CK2_PERIOD / 4, EDGE / 2, 50),
+        clock("ck8p", "{vdd}", "{vdd-0.3}", CK2_PERIOD / 4, CK8_EDGE, 50),
+        clock("ck8n", "{vdd-0.3}", "{vdd}", CK2_PERIOD / 4, CK8_EDGE, 50),
         "",
         "* 32:8 output registers, fed inverted because the cell's output is QN",
     ]

@@ -4,8 +4,11 @@ Main path from D to TXP, 16 Gb/s pattern
 * main_path.sp  Main path delay, TXP edges and tail headroom
 * -----------------------------------------------------------------------------
 
-* supplies and idle control
+* supplies
 Vdd   vdd   0     {vdd}
+
+* The run starts in idle, so the coupling capacitor takes the charge it holds
+* in the lane, and leaves idle before the first data edge.
 Vpd   pd    0     pwl(0 {vdd} 150p {vdd} 170p 0)
 
 * bias from IREF
@@ -17,9 +20,6 @@ Vsp   srcp  0     pwl(0 {vdd-0.32} 525p {vdd-0.32} 550p {vdd} 587.5p {vdd} 612.5
 Vsn   srcn  0     pwl(0 {vdd} 525p {vdd} 550p {vdd-0.32} 587.5p {vdd-0.32} 612.5p {vdd} 1025p {vdd} 1050p {vdd-0.32} 1462.5p {vdd-0.32} 1487.5p {vdd} 1525p {vdd} 1550p {vdd-0.32} 1962.5p {vdd-0.32} 1987.5p {vdd} 2025p {vdd} 2050p {vdd-0.32} 2087.5p {vdd-0.32} 2112.5p {vdd} 2150p {vdd} 2175p {vdd-0.32} 2275p {vdd-0.32} 2300p {vdd} 2400p {vdd} 2425p {vdd-0.32} 2525p {vdd-0.32} 2550p {vdd} 3087.5p {vdd} 3112.5p {vdd-0.32} 3525p {vdd-0.32} 3550p {vdd} 3962.5p {vdd} 3987.5p {vdd-0.32} 4025p {vdd-0.32} 4050p {vdd} 4087.5p {vdd} 4112.5p {vdd-0.32} 4150p {vdd-0.32} 4175p {vdd} 4212.5p {vdd} 4237.5p {vdd-0.32} 4275p {vdd-0.32} 4300p {vdd})
 Rsp   srcp  ip    50
 Rsn   srcn  in    50
-
-* The run starts in idle, so the coupling capacitor takes the charge it holds
-* in the lane, and leaves idle before the first data edge.
 
 * shaping stage makes D
 Xshape ip   in    dp    dn    pd    vbn   vdd   0     main_replica

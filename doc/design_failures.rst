@@ -240,10 +240,40 @@ With lvt pairs and plain diodes the retimer swung 287 mV at tt and 276 to
 above it at ff. The mirror chain now sits at the replica's drain voltages,
 which gives 305 to 373 mV.
 
-7 Lane
+7 Main path
+===========
+
+7.1 Slow TXP edge at ss_hot
+---------------------------
+
+TXP's 20-80 rise was 15.4 ps at ss_hot, because the predriver's first stage
+was too weak for the second stage's large pair. Both stages were resized and
+the driver pair moved to 640 lvt fins, giving 10.8 ps.
+
+7.2 Replica delay did not follow the pulse path
+-----------------------------------------------
+
+The replica's delay was almost all ideal RC, so it scaled by 1.28 and 0.77
+at ss and ff while the pulse path scaled by 1.18 and 0.86. Each delay node now
+carries part ideal capacitor and part MOS gate capacitance.
+
+7.3 Pattern jitter from two slow stages
+---------------------------------------
+
+Two slow replica stages left 2.5 ps of pattern jitter and shrank an isolated
+bit to 277 mV at ss_hot. Four smaller stages bring the jitter under 0.2 ps.
+
+7.4 Floating nets in the alignment bench
+----------------------------------------
+
+In the alignment bench the idle operating point failed at ff_cold, and the
+transient collapsed at the idle exit at ss_cold, because nets of the idle
+pulse blocks float. The bench sets ``.options rshunt=1e9 method=gear``.
+
+8 Lane
 ======
 
-7.1 No operating point with the kit's flip-flops
+8.1 No operating point with the kit's flip-flops
 ------------------------------------------------
 
 A single DFFHQNx1_ASAP7_75t_R with its clock low has no DC solution in
@@ -251,7 +281,7 @@ ngspice: gmin stepping, source stepping and the transient start all fail.
 With its clock high it converges, so the lane starts with CK2 high and the
 clocks are phased so that every rising edge still falls on the CK2 grid.
 
-7.2 No operating point for the whole transistor lane
+8.2 No operating point for the whole transistor lane
 ----------------------------------------------------
 
 The whole lane, with every block on transistors and the kit's register and
@@ -274,7 +304,7 @@ point converged at ss_hot by source stepping and failed at tt, ss_cold and
 ff_cold (ff_hot did not finish its operating point in 15 minutes). This
 failure is open.
 
-7.3 Lane run time
+8.3 Lane run time
 -----------------
 
 One ngspice evaluation of an ASAP7 device takes about 10 us here, and the lane

@@ -227,11 +227,16 @@ def test_search_climbs_to_the_best_height(fake_lane, tmp_path):
         "print(f'eye_height_pct = {height}\\neye_width_ui = 0.9\\nbit_errors = 0\\nbits_checked = 186')\n"
     )
     run = fake_lane(body)
-    best, value = sweep.search(run, sweep.START, passes=2, budget=100)
+    best, value, passes, stopped = sweep.search(run, sweep.START, passes=3, budget=100)
     assert best["pg1r"]["height"] == 12
     assert best["pg2r"]["height"] == 0
     assert value == pytest.approx(80.0)
-    assert run.points < 100
+    assert run.points < 100 and not stopped and passes == 2
+
+    # a small budget stops the search in its first pass
+    again = sweep.Lane(run.folder, run.script, sys.stderr)
+    best, value, passes, stopped = sweep.search(again, sweep.START, passes=3, budget=4)
+    assert stopped and passes == 1 and len(again.requested) == 4
 
 
 def test_lane_run_stops_when_the_lane_changes(fake_lane):
@@ -253,7 +258,7 @@ def test_an_interrupted_sweep_resumes_from_its_points(fake_lane):
     assert calls.read_text() == "xx"
 
     again = sweep.Lane(first.folder, first.script, sys.stderr)
-    assert (again.points, again.earlier) == (2, 2)
+    assert again.points == 2 and again.stored == set(first.cache)
     assert again.run(codes(pg1r__height=3))[0] == pytest.approx(35.0)
     assert calls.read_text() == "xx"
     again.run(codes(pg1r__height=3), fresh=True)
@@ -262,4 +267,4 @@ def test_an_interrupted_sweep_resumes_from_its_points(fake_lane):
     # a changed lane starts afresh
     first.script.write_text(body + "# edited\n")
     changed = sweep.Lane(first.folder, first.script, sys.stderr)
-    assert (changed.points, changed.earlier) == (0, 0)
+    assert changed.points == 0 and not changed.stored

@@ -7,9 +7,10 @@ import argparse
 import hashlib
 import json
 import math
-import shlex
 import os
 import re
+import shlex
+import shutil
 import subprocess
 import sys
 import time
@@ -211,10 +212,35 @@ def score(figures):
 # Lane runs
 # -----------------------------------------------------------------------------
 
-# files whose change mid-sweep would mix two lanes in one search
-WATCHED = ["benches/lane.py", "benches/measure.py", "benches/prbs.py", "circuits/top/guavel_tx.sp",
-           "farend/farend.sp", "farend/trace.sp", "farend/laser.sp", "farend/receiver.sp",
-           "build/osdi/vcsel.osdi", *[f"benches/behavioural/{name}.sp" for name in BLOCKS]]
+# The lane script and the modules it imports are copied at the start, so that an
+# edit to them mid-sweep cannot mix two lanes in one search. The copy sits in a
+# tree of links to the rest of the project, which the lane finds from its own
+# path. A change under the links stops the sweep instead.
+FROZEN = ["benches/measure.py", "benches/prbs.py"]
+LINKED = ["circuits", "farend", "benches/behavioural", "build/osdi"]
+WATCHED = ["circuits/top/guavel_tx.sp", "farend/farend.sp", "farend/trace.sp", "farend/laser.sp",
+           "farend/receiver.sp", "build/osdi/vcsel.osdi", *[f"benches/behavioural/{name}.sp" for name in BLOCKS]]
+
+
+def freeze(folder, script):
+    """A tree under `folder` with copies of the lane and its modules and links to
+    the rest, and the path of the lane's copy in it."""
+    try:
+        copies = {"benches/lane.py": Path(script).read_bytes()}
+        copies |= {name: (ROOT / name).read_bytes() for name in FROZEN if (ROOT / name).exists()}
+    except OSError as error:
+        raise SweepError(f"cannot copy the lane: {error}") from None
+    tree = Path(folder) / "tree"
+    if tree.exists():
+        shutil.rmtree(tree)
+    for name, text in copies.items():
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        (tree / name).write_bytes(text)
+    for name in LINKED:
+        if (ROOT / name).exists():
+            (tree / name).parent.mkdir(parents=True, exist_ok=True)
+            (tree / name).symlink_to(ROOT / name)
+    return tree / "benches/lane.py"
 
 
 def fingerprint(paths):
@@ -250,7 +276,9 @@ class Lane:
         self.header.write_text(HEADER.format(pdk=pdk))
         self.netlist = self.folder / "cells.spice"
         self.netlist.write_text(KIT_STAND_INS)
-        self.watched = [self.script] + [ROOT / name for name in WATCHED if (ROOT / name).exists()]
+        self.script = freeze(self.folder, self.script)
+        frozen = sorted(self.script.parent.glob("*.py"))
+        self.watched = frozen + [ROOT / name for name in WATCHED if (ROOT / name).exists()]
         self.watched += [self.header, self.netlist]
         self.fingerprint = fingerprint(self.watched)
         self.store = self.folder / "points.json"

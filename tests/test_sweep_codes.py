@@ -234,15 +234,23 @@ def test_search_climbs_to_the_best_height(fake_lane, tmp_path):
     assert run.points < 100 and not stopped and passes == 2
 
     # a small budget stops the search in its first pass
-    again = sweep.Lane(run.folder, run.script, sys.stderr)
+    again = sweep.Lane(run.folder, tmp_path / "lane_stand_in.py", sys.stderr)
     best, value, passes, stopped = sweep.search(again, sweep.START, passes=3, budget=4)
     assert stopped and passes == 1 and len(again.requested) == 4
 
 
-def test_lane_run_stops_when_the_lane_changes(fake_lane):
+def test_lane_run_uses_the_lane_as_it_was_at_the_start(fake_lane, tmp_path):
     run = fake_lane('print("eye_height_pct = 40\\neye_width_ui = 0.35\\nbit_errors = 0\\nbits_checked = 186")\n')
     run.run(sweep.START)
-    run.script.write_text(run.script.read_text() + "# edited\n")
+    original = tmp_path / "lane_stand_in.py"
+    original.write_text('print("eye_height_pct = 90\\neye_width_ui = 0.9")\n')
+    assert run.run(codes(pg1r__height=3))[0] == pytest.approx(35.0)
+
+
+def test_lane_run_stops_when_a_watched_file_changes(fake_lane):
+    run = fake_lane('print("eye_height_pct = 40\\neye_width_ui = 0.35\\nbit_errors = 0\\nbits_checked = 186")\n')
+    run.run(sweep.START)
+    (sweep.ROOT / "build/osdi/vcsel.osdi").write_text("rebuilt")
     with pytest.raises(SweepError, match="changed"):
         run.run(codes(pg1r__height=3))
 
@@ -257,7 +265,8 @@ def test_an_interrupted_sweep_resumes_from_its_points(fake_lane):
     calls = first.folder / "calls"
     assert calls.read_text() == "xx"
 
-    again = sweep.Lane(first.folder, first.script, sys.stderr)
+    original = first.folder.parent / "lane_stand_in.py"
+    again = sweep.Lane(first.folder, original, sys.stderr)
     assert again.points == 2 and again.stored == set(first.cache)
     assert again.run(codes(pg1r__height=3))[0] == pytest.approx(35.0)
     assert calls.read_text() == "xx"
@@ -265,6 +274,6 @@ def test_an_interrupted_sweep_resumes_from_its_points(fake_lane):
     assert calls.read_text() == "xxx"
 
     # a changed lane starts afresh
-    first.script.write_text(body + "# edited\n")
-    changed = sweep.Lane(first.folder, first.script, sys.stderr)
+    original.write_text(body + "# edited\n")
+    changed = sweep.Lane(first.folder, original, sys.stderr)
     assert changed.points == 0 and not changed.stored

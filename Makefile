@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/guavel.toml
 
-.PHONY: all setup osdi test unit signoff lane eyes tables trace plots clean
+.PHONY: all setup osdi test unit signoff lane corners eyes sweep tables trace plots clean
 
 all: osdi
 
@@ -37,12 +37,21 @@ signoff: setup
 lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
+# The lane at one slow and one fast corner
+corners: setup
+	$(SIGNOFF) sim $(CONFIG) lane --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) lane --corner ff_cold
+
 # The tt eye with emphasis off, PG1 only and all four pulses
 eyes: setup
 	for codes in off pg1 tt; do \
 	    echo "codes_$$codes"; \
 	    LANE_CODES=tests/cases/codes_$$codes.toml $(SIGNOFF) sim $(CONFIG) lane --corner tt || exit 1; \
 	done
+
+# Code search on the behavioural lane, outside sign-off
+sweep: setup
+	$(PYTHON) benches/behavioural/sweep_codes.py
 
 # Channel loss plot
 plots: setup

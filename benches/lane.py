@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# lane.py  Whole transmit lane, idle exit and PRBS7, in ngspice
+# lane.py  Whole transistor lane, idle exit and PRBS7
 # -----------------------------------------------------------------------------
 
 import os
+import re
+import resource
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -15,22 +19,41 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import prbs  # noqa: E402
 
-UI = 62.5e-12
+# ---- timing -----------------------------------------------------------------
+UI         = 62.5e-12
 CK2_PERIOD = 8 * UI
-T_REQUEST = 1.25e-9        # idle-exit request at the PD register's input
-T_STOP = 13.5e-9           # leaves 127 checked bits after a 3 ns wake
-STEP = 1e-12
-EDGE = 20e-12
-CK8_EDGE = 15e-12
+T_RAMP     = 100e-12       # supplies and IREF from zero
+T_LOAD     = CK2_PERIOD    # one CK2 edge loads IDLE into the PD register
+T_RESTART  = 1.75e-9       # clocks held static until here while the bias settles
+T_REQUEST  = 3.75e-9       # idle-exit request at the PD register's input
+T_STOP     = 13.75e-9      # 127 checked bits after a wake of up to 2 ns
+STEP       = 2e-12       # one recorded 1 ps run moved wake, OMA and eye by under 1 ps and 1 %
+EDGE       = 20e-12
+CK8_EDGE   = 15e-12
 SOURCE_OHMS = 25
-PRBS_SEED = 0x7F
+CODE_OHMS  = 1000
+IREF       = 50e-6
+IREF_OHMS  = 1e6
+PRBS_SEED  = 0x7F
+
+# ---- TXP's mission mean -----------------------------------------------------
+BLEED_SHARE  = 0.476       # bleed holds TXP's mean this share of VDD below VDD
+BACK_OHMS    = 50          # times rscale
+DAC_FULL     = 2.5e-3      # pulse current at code 15
+WIDTH_TAP0   = 6e-12       # pulse width at tap B 0, tt
+WIDTH_STEP   = 10e-12      # width a tap B step, tt
+RISING_RATE  = 32 / 127    # rising edges a bit in PRBS7
+DRIVER_TAIL  = 8e-3
 
 BLOCKS = ["ser8to2", "cml_mux2", "ck8_buffer", "main_replica", "predriver", "main_driver", "bleed",
           "bias", "edge_detector", "delayer", "pg_offset", "pulse_switch", "pmos_mirror"]
 GENERATORS = ["pg1r", "pg1f", "pg2r", "pg2f"]
 SUPPLIES = ["vdd_logic", "vdd_tree", "vdd_cml", "vdd_drv", "vdd_bias"]
 REGISTER = "DFFHQNx1_ASAP7_75t_R"
-BUFFER = "BUFx2_ASAP7_75t_R"
+TOP = ROOT / "circuits/top/guavel_tx.sp"
+FAREND = ROOT / "farend/farend.sp"
+BIAS_TOLERANCE_PCT = 0.5
+OMA_WINDOW = 32
 
 
 class LaneError(Exception):
@@ -64,7 +87,7 @@ def read_codes(path):
 
 
 def code_bits(codes):
-    """{slice port: 0 or 1} for every static code bit."""
+    """{slice port: 0 or 1} for every static code bit, bit 0 the LSB."""
     bits = {}
     for name, entry in codes.items():
         fields = [("ta", entry["tap_a"], 2), ("tb", entry["tap_b"], 2), ("h", entry["height"], 4)]
@@ -76,12 +99,160 @@ def code_bits(codes):
     return bits
 
 
+def txp_mean(codes, vdd, rscale):
+    """TXP's mean in mission for these codes.
+
+    The coupling capacitor blocks DC, so the pulses' net charge (rising sunk
+    less falling sourced) returns through the back-termination, which the
+    bleed's replica does not see. The charge is estimated from the height and
+    tap B codes, and the lane prints the mean it finds against this value.
+    """
+    def charge(name):
+        entry = codes[name]
+        return DAC_FULL * entry["height"] / 15 * (WIDTH_TAP0 + WIDTH_STEP * entry["tap_b"])
+
+    net = (charge("pg1r") + charge("pg2r") - charge("pg1f") - charge("pg2f")) * RISING_RATE / UI
+    return vdd * (1 - BLEED_SHARE) - BACK_OHMS * rscale * net
+
+
 # -----------------------------------------------------------------------------
-# Deck
+# Netlist check
+# -----------------------------------------------------------------------------
+
+def _includes(path, seen):
+    path = Path(path).resolve()
+    if path in seen:
+        return
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise LaneError(f"cannot read {path}: {error}") from None
+    yield path, text
+    for match in re.finditer(r"^\s*\.(?:include|inc|lib)\s+(\S+)", text, re.IGNORECASE | re.MULTILINE):
+        name = match.group(1).strip("'\"")
+        target = Path(name) if Path(name).is_absolute() else path.parent / name
+        yield from _includes(target, seen)
+
+
+def _subcircuits(text):
+    """{name: body lines} of every subcircuit defined in a netlist text."""
+    found = {}
+    current = None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            if current in found:
+                raise LaneError(f"subcircuit {current} is defined twice in one file")
+            found[current] = []
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            found[current].append(line)
+    return found
+
+
+def check_deck(deck_path, netlist):
+    """Count of transistor leaves, after refusing any subcircuit that is not
+    the kit's, the signed netlist's, the slice top or the far end's."""
+    netlist = Path(netlist).resolve()
+    origin = {}
+    bodies = {}
+    for path, text in _includes(deck_path, set()):
+        for name, body in _subcircuits(text).items():
+            if name in origin:
+                raise LaneError(f"subcircuit {name} is defined in {origin[name]} and again in {path}")
+            origin[name] = path
+            bodies[name] = body
+
+    for name, path in origin.items():
+        if path == netlist:
+            continue
+        if path == TOP.resolve() and name == "guavel_tx":
+            continue
+        if path.parent == FAREND.parent.resolve() and name.startswith("farend"):
+            continue
+        raise LaneError(f"subcircuit {name} from {path} is not from the signed netlist")
+
+    # the top only joins blocks
+    for line in bodies.get("guavel_tx", []):
+        word = line.split()[0]
+        if not word.startswith(("*", "+", "X", "x")):
+            raise LaneError(f"the slice top holds a device of its own: {line.strip()}")
+
+    # no behavioural element anywhere in the slice's cells
+    for name, path in origin.items():
+        if path != netlist:
+            continue
+        for line in bodies[name]:
+            if line.split()[0][0] in "BbEeGgFfHhAa":
+                raise LaneError(f"subcircuit {name} holds a behavioural element: {line.strip()}")
+
+    used = {line.split()[-1].lower() for line in bodies.get("guavel_tx", []) if line.split()[0][0] in "Xx"}
+    count = 0
+    for block in BLOCKS:
+        if origin.get(block) != netlist:
+            raise LaneError(f"block {block} is not in the signed netlist")
+        devices = [line for line in bodies[block] if line.split()[0][0] in "Nn"]
+        subcells = [line for line in bodies[block] if line.split()[0][0] in "Xx"]
+        if not devices and not subcells:
+            raise LaneError(f"block {block} holds no transistor")
+        count += block in used
+    return count
+
+
+# -----------------------------------------------------------------------------
+# Far end at its DC state
+# -----------------------------------------------------------------------------
+
+def farend_state(header, folder, txp, txn):
+    """.ic lines and element initial conditions of the far end, from an
+    operating point of the far end alone with TXP held at its mission mean."""
+    path = folder / "farend_op.sp"
+    path.write_text("\n".join([
+        "Far end at TXP's mission mean",
+        f".include {header}",
+        f".include {FAREND}",
+        f"Vtxp txp 0 {txp:.6g}",
+        "Xfar txp pmw rxp rxn 0 farend",
+        ".control",
+        "set numdgt=10",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    log = folder / "farend_op.log"
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    values = {}
+    for match in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    if done.returncode != 0 or "xfar.bond" not in values or "l.xfar.lbias#branch" not in values:
+        raise LaneError(f"far-end operating point failed (exit {done.returncode}); see {log}")
+
+    nodes = {name: value for name, value in values.items()
+             if "#" not in name and name != "txp" and not name.startswith(("v.", "l.", "i."))}
+    couple = values["xfar.line"] - values["xfar.bond"]
+    settings = {
+        "@c.xfar.ccouple[ic]": couple,
+        "@l.xfar.lbias[ic]": values["l.xfar.lbias#branch"],
+        "@c.xdummy.ccouple[ic]": txn,
+    }
+    return nodes, settings
+
+
+# -----------------------------------------------------------------------------
+# Sources
 # -----------------------------------------------------------------------------
 
 def slice_ports():
-    text = (ROOT / "circuits/top/guavel_tx.sp").read_text()
+    text = TOP.read_text()
     start = text.index(".subckt guavel_tx")
     header = []
     for line in text[start:].split("\n"):
@@ -92,38 +263,68 @@ def slice_ports():
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+    words = [f"{time * 1e12:.6g}p {level}" for time, level in points]
+    return "pwl(" + "\n+ ".join(" ".join(words[i:i + 6]) for i in range(0, len(words), 6)) + ")"
 
 
-def clock(name, first, second, period, edge, ohms):
-    """A clock at `first` until half a period, crossing mid-swing exactly on every half period."""
-    return (f"V{name} {name}_src 0 pulse({first} {second} {period / 2 - edge / 2:.6g} {edge:.6g} {edge:.6g} "
-            f"{period / 2 - edge:.6g} {period:.6g})\nR{name} {name}_src {name} {ohms}")
+def ramped(level):
+    return pwl([(0, 0), (T_RAMP, level)])
 
 
-def deck(header, netlist, codes, behavioural, vdd, capture):
+def held_clock(period, edge, high, low, true=True, load=None):
+    """Points of a clock held at its first-half level until T_RESTART, then free.
+
+    The free clock is at `high` (true) or `low` (complement) in the first half
+    of every period and crosses mid-swing exactly on every half period. A
+    `load` time gives one rising edge there from a low start.
+    """
+    first, second = (high, low) if true else (low, high)
+    if load is None:
+        points = [(0, 0), (T_RAMP, first)]
+    else:
+        points = [(0, 0), (load - edge / 2, 0), (load + edge / 2, first)]
+    level = first
+    half = period / 2
+    boundary = round(T_RESTART / half)
+    while boundary * half < T_STOP:
+        time = boundary * half
+        after = first if boundary % 2 == 0 else second
+        if after != level:
+            points += [(time - edge / 2, level), (time + edge / 2, after)]
+            level = after
+        boundary += 1
+    return points
+
+
+def deck(header, netlist, codes, capture, farend, includes=()):
     bits = prbs.prbs7(8 * (int(T_STOP / CK2_PERIOD) + 2), PRBS_SEED)
+    nodes, settings = farend
     lines = [
         "Guavel lane, idle exit then PRBS7",
         f".include {header}",
-        *[f".include {ROOT}/benches/behavioural/{block}.sp" for block in behavioural],
+        *[f".include {path}" for path in includes],
         f".include {netlist}",
-        f".include {ROOT}/circuits/top/guavel_tx.sp",
-        f".include {ROOT}/farend/farend.sp",
+        f".include {TOP}",
+        f".include {FAREND}",
         "",
-        "* supplies, one source a pin",
-        *[f"V{pin} {pin} 0 {{vdd}}" for pin in SUPPLIES],
-        "Viref_src iref_src 0 {vdd}",
-        "Iref iref_src iref 50u",
+        "* supplies and IREF ramped from zero, IREF behind 1 Mohm",
+        *[f"V{pin} {pin} 0 {ramped('{vdd}')}" for pin in SUPPLIES],
+        f"Viref_src iref_src 0 {ramped('{vdd}')}",
+        f"Iref iref_src iref {ramped(f'{IREF:.6g}')}",
+        f"Riref iref_src iref {IREF_OHMS:.6g}",
         "",
-        "* clocks, 25 ohm and 20 ps edges (CK8 50 ohm and 15 ps), rising edges shared",
-        "* at every CK2 period; CK2 starts high because the kit's flip-flops find no",
-        "* operating point with their clock low",
-        clock("ck2", "{vdd}", "0", CK2_PERIOD, EDGE, SOURCE_OHMS),
-        clock("ck4p", "{vdd}", "0", CK2_PERIOD / 2, EDGE, SOURCE_OHMS),
-        clock("ck4n", "0", "{vdd}", CK2_PERIOD / 2, EDGE, SOURCE_OHMS),
-        clock("ck8p", "{vdd}", "{vdd-0.3}", CK2_PERIOD / 4, CK8_EDGE, 50),
-        clock("ck8n", "{vdd-0.3}", "{vdd}", CK2_PERIOD / 4, CK8_EDGE, 50),
+        "* clocks held while the bias settles, CK2 loading IDLE once; 25 ohm and",
+        "* 20 ps edges (CK8 50 ohm and 15 ps), rising edges on one grid",
+        f"Vck2 ck2_src 0 {pwl(held_clock(CK2_PERIOD, EDGE, '{vdd}', 0, load=T_LOAD))}",
+        f"Rck2 ck2_src ck2 {SOURCE_OHMS}",
+        f"Vck4p ck4p_src 0 {pwl(held_clock(CK2_PERIOD / 2, EDGE, '{vdd}', 0))}",
+        f"Rck4p ck4p_src ck4p {SOURCE_OHMS}",
+        f"Vck4n ck4n_src 0 {pwl(held_clock(CK2_PERIOD / 2, EDGE, '{vdd}', 0, true=False))}",
+        f"Rck4n ck4n_src ck4n {SOURCE_OHMS}",
+        f"Vck8p ck8p_src 0 {pwl(held_clock(CK2_PERIOD / 4, CK8_EDGE, '{vdd}', '{vdd-0.3}'))}",
+        "Rck8p ck8p_src ck8p 50",
+        f"Vck8n ck8n_src 0 {pwl(held_clock(CK2_PERIOD / 4, CK8_EDGE, '{vdd}', '{vdd-0.3}', true=False))}",
+        "Rck8n ck8n_src ck8n 50",
         "",
         "* 32:8 output registers, fed inverted because the cell's output is QN",
     ]
@@ -135,55 +336,185 @@ def deck(header, netlist, codes, behavioural, vdd, capture):
         ]
     lines += [
         "",
-        "* PD register, high output holds the slice idle",
-        "Vwake wake_src 0 " + pwl([(0, 0), (T_REQUEST, 0), (T_REQUEST + EDGE, vdd)]),
+        "* PD register, QN high holds the slice idle",
+        "Vwake wake_src 0 " + pwl([(0, 0), (T_REQUEST, 0), (T_REQUEST + EDGE, "{vdd}")]),
         f"Rwake wake_src wake {SOURCE_OHMS}",
-        f"Xpdreg 0 vdd_logic ck2 wake pd_q {REGISTER}",
-        f"Xpdbuf 0 vdd_logic pd_q pd {BUFFER}",
+        f"Xpdreg 0 vdd_logic ck2 wake pd {REGISTER}",
         "",
-        "* static codes through the kit's buffers",
+        "* static codes from the register block, through 1 kohm",
     ]
     for port, bit in code_bits(codes).items():
-        lines += [f"V{port} {port}_src 0 " + ("{vdd}" if bit else "0"), f"X{port} 0 vdd_logic {port}_src {port} {BUFFER}"]
-    ports = slice_ports()
-    named = {f"d{lane}": f"d{lane}" for lane in range(8)} | {"vdd_tree": "vdd_tree", "vdd_cml": "vdd_cml", "vdd_drv": "vdd_drv",
-                                                           "vdd_bias": "vdd_bias", "vss": "0"}
+        lines += [f"V{port} {port}_src 0 " + (ramped("{vdd}") if bit else "0"), f"R{port} {port}_src {port} {CODE_OHMS}"]
+    named = {f"d{lane}": f"d{lane}" for lane in range(8)} | {"vss": "0"}
     lines += [
         "",
-        "* the slice and its far end",
-        "Xslice " + " ".join(named.get(port, port) for port in ports) + " guavel_tx",
+        "* the slice and its far end, started at the far end's DC state",
+        "Xslice " + " ".join(named.get(port, port) for port in slice_ports()) + " guavel_tx",
         "Xfar txp pmw rxp rxn 0 farend",
         "Xdummy txn 0 farend_dummy",
+        *[f".ic v({name})={value:.9g}" for name, value in sorted(nodes.items())],
         "",
         "* The kit's cell netlists hold micro-ohm resistors that the default solver",
         "* cannot pivot, and nodes that only leakage sets in idle",
         ".option klu rshunt=1e9",
-        f".tran {STEP} {T_STOP} 0 {STEP}",
+        f".tran {STEP} {T_STOP} 0 {STEP} uic",
         ".control",
         "set numdgt=12",
+        *[f"alter {name} = {value:.9g}" for name, value in settings.items()],
         "run",
-        f"wrdata {capture} v(pmw) " + " ".join(f"i(v{pin})" for pin in SUPPLIES) + " i(viref_src)",
+        "rusage all",
+        f"wrdata {capture} " + " ".join(f"v({name})" for name in PROBES) + " "
+        + " ".join(f"i(v{pin})" for pin in SUPPLIES) + " i(viref_src)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", bits
 
 
+PROBES = ["pmw", "txp", "xslice.vbi", "xslice.vbn", "xslice.dp", "xslice.dn"]
+
+
 # -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
 
-def simulate(folder, text):
-    path = folder / "lane.sp"
-    path.write_text(text)
+COST = {
+    "time_points":       r"Transient timepoints\s*=\s*(\d+)",
+    "rejected_points":   r"Rejected timepoints\s*=\s*(\d+)",
+    "newton_iterations": r"Transient iterations\s*=\s*(\d+)",
+}
+
+
+def run_ngspice(folder, path):
+    """Cost of one ngspice run of the deck at `path`, which must finish cleanly."""
     log = folder / "lane.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with log.open("w") as out:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     report = log.read_text(errors="replace")
     fatal = [line for line in report.split("\n")
              if line.startswith(("Error", "ERROR")) or "Timestep too small" in line or "simulation(s) aborted" in line]
     if done.returncode != 0 or fatal:
         raise LaneError(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
+    cost = {}
+    for name, pattern in COST.items():
+        match = re.search(pattern, report)
+        if not match:
+            raise LaneError(f"ngspice's log has no {name}; see {log}")
+        cost[name] = int(match.group(1))
+    cost["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return cost
+
+
+# -----------------------------------------------------------------------------
+# Figures beyond the bit compare
+# -----------------------------------------------------------------------------
+
+def bias_check(time, vbi, vbn, t_request):
+    """Each bias line at the request against its mean over the last nanosecond."""
+    result = {}
+    for name, values in (("vbi", vbi), ("vbn", vbn)):
+        final = measure._mean_over(time, values, time[-1] - 1e-9, time[-1])
+        if not final > 0:
+            raise LaneError(f"{name} ends at {final:.4g} V")
+        at = float(np.interp(t_request, time, values))
+        result[f"{name}_request_v"] = at
+        result[f"{name}_final_v"] = final
+        result[f"{name}_error_pct"] = abs(at / final - 1) * 100
+    result["bias_error_pct"] = max(result["vbi_error_pct"], result["vbn_error_pct"])
+    return result
+
+
+def oma_drift(time, power, bits, figures, window=OMA_WINDOW):
+    """OMA of the first and the last `window` checked bits, and their
+    difference as a share of the first."""
+    first = figures["lock_bit"]
+    last = first + figures["bits_checked"] - 1
+    if figures["bits_checked"] < 2 * window:
+        raise measure.MeasureError(f"{figures['bits_checked']} checked bits hold no two windows of {window}")
+    phase = figures["phase_ps"] * 1e-12
+    result = []
+    for start in (first, last - window + 1):
+        ks = np.arange(start, start + window)
+        samples = np.interp((ks + figures["latency_bits"]) * UI + phase, time, power)
+        sent = np.asarray(bits)[ks]
+        if not sent.any() or sent.all():
+            raise measure.MeasureError("an OMA window holds only one level")
+        result.append(samples[sent == 1].mean() - samples[sent == 0].mean())
+    early, late = result
+    if not early > 0:
+        raise measure.MeasureError(f"OMA of the first {window} bits is {early:.4g} mW")
+    return early, late, abs(late / early - 1) * 100
+
+
+def crossing_spread(time, power, bits, figures):
+    """Peak-to-peak spread of the optical mid-level crossings after lock, for
+    rising and falling edges, and the gap between their means, all in ps,
+    against the bit boundaries of the sampling phase."""
+    mid = (figures["p1_mw"] + figures["p0_mw"]) / 2
+    phase = figures["phase_ps"] * 1e-12
+    first = figures["lock_bit"] + 1
+    last = figures["lock_bit"] + figures["bits_checked"] - 1
+    offsets = {"rise": [], "fall": []}
+    bits = np.asarray(bits)
+    for k in range(first, last + 1):
+        if bits[k] == bits[k - 1]:
+            continue
+        boundary = (k + figures["latency_bits"]) * UI + phase - UI / 2
+        inside = (time >= boundary - UI / 2) & (time <= boundary + UI / 2)
+        t, p = time[inside], power[inside] - mid
+        changes = np.flatnonzero(np.sign(p[1:]) != np.sign(p[:-1]))
+        if changes.size == 0:
+            raise measure.MeasureError(f"no crossing within half a UI of the edge before bit {k}")
+        j = changes[np.argmin(np.abs(t[changes] - boundary))]
+        crossing = t[j] - p[j] * (t[j + 1] - t[j]) / (p[j + 1] - p[j])
+        offsets["rise" if bits[k] else "fall"].append((crossing - boundary) * 1e12)
+    if not offsets["rise"] or not offsets["fall"]:
+        raise measure.MeasureError("the checked bits hold no rising or no falling edge")
+    rise, fall = np.array(offsets["rise"]), np.array(offsets["fall"])
+    both = np.concatenate((rise, fall))
+    return {
+        "cross_rise_pp_ps": float(np.ptp(rise)),
+        "cross_fall_pp_ps": float(np.ptp(fall)),
+        "cross_mean_gap_ps": float(rise.mean() - fall.mean()),
+        "cross_pp_ps": float(np.ptp(both)),
+    }
+
+
+def lane_run(header, netlist, folder, vdd, rscale, codes_path, includes=()):
+    """Deck text, sent bits and TXP's start for one lane run, with the far end
+    at its DC state and the deck written to the run folder."""
+    codes = read_codes(codes_path)
+    txp_start = txp_mean(codes, vdd, rscale)
+    txn_start = vdd - BACK_OHMS * rscale * DRIVER_TAIL / 2
+    farend = farend_state(header, folder, txp_start, txn_start)
+    text, bits = deck(header, netlist, codes, folder / "lane.txt", farend, includes)
+    path = folder / "lane.sp"
+    path.write_text(text)
+    return path, bits, txp_start
+
+
+def lane_figures(folder, bits, vdd, txp_start):
+    """Every figure of a finished run, in print order."""
+    data = measure.read_wrdata(folder / "lane.txt", [*PROBES, *SUPPLIES, "iref"])
+    time = data["time"]
+    supplies = {pin: (vdd, data[pin]) for pin in [*SUPPLIES, "iref"]}
+    # PRBS7 repeats every 127 bits, so a longer latency search would find two matches
+    figures = measure.lane_figures(time, data["pmw"], bits, 0.0, UI, T_REQUEST, supplies, max_latency=120)
+    early, late, drift = oma_drift(time, data["pmw"], bits, figures)
+    start = (figures["lock_bit"] + figures["latency_bits"]) * UI
+    mean = measure._mean_over(time, data["txp"], start, time[-1])
+
+    result = {name: figures[name] for name in
+              ["bit_errors", "bits_checked", "eye_height_pct", "eye_width_ui", "oma_uw", "wake_ns", "energy_pj_bit"]}
+    result |= {"oma_first_uw": early * 1e3, "oma_last_uw": late * 1e3, "oma_drift_pct": drift}
+    result |= bias_check(time, data["xslice.vbi"], data["xslice.vbn"], T_REQUEST)
+    result |= {"txp_start_v": txp_start, "txp_mean_v": mean, "txp_shift_mv": (mean - txp_start) * 1e3}
+    result |= crossing_spread(time, data["pmw"], bits, figures)
+    result |= {f"current_{pin}_ma": values["current_ma"] for pin, values in figures["pins"].items()}
+    result |= {name: figures[name] for name in ["latency_bits", "phase_ps", "eye_phase_ps", "p1_mw", "p0_mw"]}
+    return result
 
 
 def main():
@@ -192,31 +523,19 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        rscale = float(os.environ["SIGNOFF_RSCALE"])
     except KeyError as missing:
         sys.exit(f"lane.py runs under signoff, which sets {missing}")
-    codes = read_codes(os.environ.get("LANE_CODES", ROOT / "tests/cases/codes_tt.toml"))
-    wanted = os.environ.get("LANE_BEHAVIOURAL", "")
-    behavioural = BLOCKS if wanted == "all" else [name for name in wanted.split(",") if name]
-    if unknown := set(behavioural) - set(BLOCKS):
-        raise LaneError(f"LANE_BEHAVIOURAL names no block {sorted(unknown)}")
-    capture = folder / "lane.txt"
-    text, bits = deck(header, netlist, codes, behavioural, vdd, capture)
-    simulate(folder, text)
+    codes_path = Path(os.environ.get("LANE_CODES", ROOT / "tests/cases/codes_tt.toml"))
+    path, bits, txp_start = lane_run(header, netlist, folder, vdd, rscale, codes_path)
+    blocks = check_deck(path, netlist)
+    cost = run_ngspice(folder, path)
+    figures = lane_figures(folder, bits, vdd, txp_start)
 
-    names = ["pmw", *SUPPLIES, "iref"]
-    data = measure.read_wrdata(capture, names)
-    supplies = {pin: (vdd, data[pin]) for pin in [*SUPPLIES, "iref"]}
-    # PRBS7 repeats every 127 bits, so a longer latency search would find two matches
-    figures = measure.lane_figures(data["time"], data["pmw"], bits, 0.0, UI, T_REQUEST, supplies, max_latency=120)
-
-    if behavioural:
-        print(f"behavioural_blocks = {len(behavioural)}")
-    for name in ["bit_errors", "bits_checked", "eye_height_pct", "eye_width_ui", "oma_uw", "wake_ns", "energy_pj_bit"]:
-        print(f"{name} = {figures[name]:.6g}")
-    for pin, values in figures["pins"].items():
-        print(f"current_{pin}_ma = {values['current_ma']:.6g}")
-    for name in ["latency_bits", "phase_ps", "eye_phase_ps", "p1_mw", "p0_mw"]:
-        print(f"{name} = {figures[name]:.6g}")
+    print(f"codes = {codes_path.name}")
+    print(f"transistor_blocks = {blocks}")
+    for name, value in (figures | cost).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

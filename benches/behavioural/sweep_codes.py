@@ -17,7 +17,7 @@ import time
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 BLOCKS = ["ser8to2", "cml_mux2", "ck8_buffer", "main_replica", "predriver", "main_driver", "bleed",
           "bias", "edge_detector", "delayer", "pg_offset", "pulse_switch", "pmos_mirror"]
@@ -67,9 +67,9 @@ osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
 osdi {root}/build/osdi/vcsel.osdi
 """
 
-# The kit's extracted register and buffer cost minutes a lane run, so the
-# sweep stands them in with behavioural cells of the same ports and delays
-# (clock to QN 48 ps, buffer 18 ps, both from the kit cells at tt).
+# The kit's extracted register costs minutes a lane run, so the sweep stands it
+# in with a behavioural cell of the same ports and delay (clock to QN 48 ps,
+# from the kit cell at tt).
 KIT_STAND_INS = """
 .subckt DFFHQNx1_ASAP7_75t_R VSS VDD CLK D QN
 Bclk   phase VSS   V = 0.5 + 0.5*tanh((v(CLK,VSS) - 0.5*v(VDD,VSS))/0.03)
@@ -84,12 +84,6 @@ Bout   drive VSS   V = 0.5*v(VDD,VSS)*(1 - tanh(3*v(slv)))
 Rout   drive QN    1k
 Cout   QN    VSS   66f
 .ends DFFHQNx1_ASAP7_75t_R
-
-.subckt BUFx2_ASAP7_75t_R VSS VDD A Y
-Bout   drive VSS   V = 0.5*v(VDD,VSS)*(1 + tanh((v(A,VSS) - 0.5*v(VDD,VSS))/0.05))
-Rout   drive Y     1k
-Cout   Y     VSS   25f
-.ends BUFx2_ASAP7_75t_R
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -216,8 +210,9 @@ def score(figures):
 # edit to them mid-sweep cannot mix two lanes in one search. The copy sits in a
 # tree of links to the rest of the project, which the lane finds from its own
 # path. A change under the links stops the sweep instead.
-FROZEN = ["benches/measure.py", "benches/prbs.py"]
-LINKED = ["circuits", "farend", "benches/behavioural", "build/osdi"]
+SCRIPT = "benches/behavioural/lane_behavioural.py"
+FROZEN = ["benches/lane.py", "benches/measure.py", "benches/prbs.py"]
+LINKED = ["circuits", "farend", "build/osdi", *[f"benches/behavioural/{name}.sp" for name in BLOCKS]]
 WATCHED = ["circuits/top/guavel_tx.sp", "farend/farend.sp", "farend/trace.sp", "farend/laser.sp",
            "farend/receiver.sp", "build/osdi/vcsel.osdi", *[f"benches/behavioural/{name}.sp" for name in BLOCKS]]
 
@@ -226,7 +221,7 @@ def freeze(folder, script):
     """A tree under `folder` with copies of the lane and its modules and links to
     the rest, and the path of the lane's copy in it."""
     try:
-        copies = {"benches/lane.py": Path(script).read_bytes()}
+        copies = {SCRIPT: Path(script).read_bytes()}
         copies |= {name: (ROOT / name).read_bytes() for name in FROZEN if (ROOT / name).exists()}
     except OSError as error:
         raise SweepError(f"cannot copy the lane: {error}") from None
@@ -240,7 +235,7 @@ def freeze(folder, script):
         if (ROOT / name).exists():
             (tree / name).parent.mkdir(parents=True, exist_ok=True)
             (tree / name).symlink_to(ROOT / name)
-    return tree / "benches/lane.py"
+    return tree / SCRIPT
 
 
 def fingerprint(paths):
@@ -277,7 +272,7 @@ class Lane:
         self.netlist = self.folder / "cells.spice"
         self.netlist.write_text(KIT_STAND_INS)
         self.script = freeze(self.folder, self.script)
-        frozen = sorted(self.script.parent.glob("*.py"))
+        frozen = [self.script, *sorted((self.script.parents[1]).glob("*.py"))]
         self.watched = frozen + [ROOT / name for name in WATCHED if (ROOT / name).exists()]
         self.watched += [self.header, self.netlist]
         self.fingerprint = fingerprint(self.watched)
@@ -332,7 +327,7 @@ class Lane:
         path.write_text(codes_text(codes, ["sweep point"]))
         environment = dict(os.environ, SIGNOFF_HEADER=str(self.header), SIGNOFF_NETLIST=str(self.netlist),
                            SIGNOFF_DIR=str(self.folder), SIGNOFF_VDD=str(VDD), SIGNOFF_CORNER=CORNER,
-                           LANE_CODES=str(path), LANE_BEHAVIOURAL="all")
+                           SIGNOFF_RSCALE="1.0", LANE_CODES=str(path))
         if fingerprint(self.watched) != self.fingerprint:
             raise SweepError("the lane's files changed during the sweep, so its points no longer compare")
         started = time.monotonic()
@@ -450,8 +445,8 @@ def main():
     parser.add_argument("--passes", type=int, default=3)
     parser.add_argument("--budget", type=int, default=250, help="most lane runs in the search")
     parser.add_argument("--folder", default=str(ROOT / "build/sweep_codes"))
-    parser.add_argument("--lane", default=str(ROOT / "benches/lane.py"))
-    parser.add_argument("--out", default=str(ROOT / "tests/cases"))
+    parser.add_argument("--lane", default=str(ROOT / SCRIPT))
+    parser.add_argument("--out", default=str(ROOT / "build/sweep_codes"))
     parser.add_argument("--note", action="append", default=[], help="a line for the header of codes_tt.toml")
     args = parser.parse_args()
 
@@ -476,9 +471,9 @@ def main():
             raise SweepError(f"the lane run for codes_{label} failed: {figures}")
         eyes[label] = (value, figures)
 
-    command = shlex.join(["python3", "benches/sweep_codes.py", *sys.argv[1:]])
-    made = [f"generated by benches/sweep_codes.py, run as: {command}",
-            f"Lane: benches/lane.py at {CORNER}, all 13 blocks behavioural (LANE_BEHAVIOURAL=all), with",
+    command = shlex.join(["python3", "benches/behavioural/sweep_codes.py", *sys.argv[1:]])
+    made = [f"generated by benches/behavioural/sweep_codes.py, run as: {command}",
+            f"Lane: {SCRIPT} at {CORNER}, the signed lane's deck with all 13 blocks behavioural, with",
             "behavioural stand-ins for the kit's register and buffer cells. Behavioural model figures.",
             "Score: the smaller of eye height in % of OMA and eye width in UI times 100."]
     describe = {

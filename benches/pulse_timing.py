@@ -228,6 +228,41 @@ def main_delays(data, tag, edges, window):
             for crossing in crossings]
 
 
+def main_edges(data, tag, edges, window):
+    """Main edge delays from D to TXP, {"r": rise, "f": fall}, and their
+    figures. The first edge of a slot is a rising edge of D."""
+    rise, fall = main_delays(data, tag, edges, window)
+    figures = {
+        "main_rise_delay_ps": rise * 1e12,
+        "main_fall_delay_ps": fall * 1e12,
+        "main_delay_ps":      (rise + fall) / 2 * 1e12,
+    }
+    return {"r": rise, "f": fall}, figures
+
+
+def pulse_figures(generator, tag, found, main):
+    """Figures of one slot's pulses from slot_pulses, with each start taken
+    from the main edge of the same sign at TXP. Also returns
+    {edge: (delay, width, peak)} of the pulses that are present."""
+    figures, present = {}, {}
+    for edge in "rf":
+        delay, width, peak = found[f"pg{generator}{edge}"]
+        figures[f"pg{generator}{edge}_peak_ma_{tag}"] = peak * 1e3
+        if delay is None:
+            continue
+        figures[f"pg{generator}{edge}_delay_ps_{tag}"] = delay * 1e12
+        figures[f"pg{generator}{edge}_start_ps_{tag}"] = (delay - main[edge]) * 1e12
+        figures[f"pg{generator}{edge}_width_ps_{tag}"] = width * 1e12
+        present[edge] = (delay, width, peak)
+    return figures, present
+
+
+def pg2_reach(figures):
+    """Earlier of the rising and falling PG2 starts at offset 7 and tap A 3,
+    from the main edge at TXP. A missing start fails."""
+    return tm.earliest({edge: figures.get(f"pg2{edge}_start_ps_o7a3b0") for edge in "rf"})
+
+
 def slot_pulses(data, slot, edges, window):
     """[{name: (delay from D, width, peak)}] for each data edge, with delay
     and width None for a pulse under MIN_PULSE. Rising edges of D carry the
@@ -286,11 +321,8 @@ def main():
         # main edge alone, at height 0, on the far end
         main_slot = Slot("main", pg1=(0, 0), height=0, farend=True)
         data = run_slot(folder, header, netlist, vdd, main_slot, edge_times(2, PG1_WINDOW), PG1_WINDOW)
-        rise, fall = main_delays(data, "main", edge_times(2, PG1_WINDOW), PG1_WINDOW)
-        figures["main_rise_delay_ps"] = rise * 1e12
-        figures["main_fall_delay_ps"] = fall * 1e12
-        figures["main_delay_ps"] = (rise + fall) / 2 * 1e12
-        main = {"r": rise, "f": fall}
+        main, found = main_edges(data, "main", edge_times(2, PG1_WINDOW), PG1_WINDOW)
+        figures |= found
 
         # PG1: every pair, and pair a0b0 again on the far end and over two
         # edges of each sign, which take the dividers through both states
@@ -313,16 +345,10 @@ def main():
 
         pg1 = {"r": {}, "f": {}}
         for a, b in PG1_PAIRS:
-            tag = f"a{a}b{b}"
-            for edge in "rf":
-                delay, width, peak = pulses[tag][f"pg1{edge}"]
-                figures[f"pg1{edge}_peak_ma_{tag}"] = peak * 1e3
-                if delay is None:
-                    continue
-                figures[f"pg1{edge}_delay_ps_{tag}"] = delay * 1e12
-                figures[f"pg1{edge}_start_ps_{tag}"] = (delay - main[edge]) * 1e12
-                figures[f"pg1{edge}_width_ps_{tag}"] = width * 1e12
-                pg1[edge][(a, b)] = (delay, width, peak)
+            found, present = pulse_figures("1", f"a{a}b{b}", pulses[f"a{a}b{b}"], main)
+            figures |= found
+            for edge, timing in present.items():
+                pg1[edge][(a, b)] = timing
 
         counts = {edge: tm.distinct(pg1[edge], TOLERANCE, LEAST_SHARE) if pg1[edge] else 0 for edge in "rf"}
         figures["distinct_pairs_pg1r"] = counts["r"]
@@ -338,16 +364,9 @@ def main():
             first, second = slot_pulses(data, slot, edges, pg2_window(code))
             found = first | second
             tag = f"o{o}" if (a, b) == (0, 0) else f"o{o}a{a}b{b}"
-            for edge in "rf":
-                delay, width, peak = found[f"pg2{edge}"]
-                figures[f"pg2{edge}_peak_ma_{tag}"] = peak * 1e3
-                if delay is None:
-                    continue
-                figures[f"pg2{edge}_delay_ps_{tag}"] = delay * 1e12
-                figures[f"pg2{edge}_start_ps_{tag}"] = (delay - main[edge]) * 1e12
-                figures[f"pg2{edge}_width_ps_{tag}"] = width * 1e12
+            figures |= pulse_figures("2", tag, found, main)[0]
 
-        figures["pg2_start_max_ps"] = tm.earliest({edge: figures.get(f"pg2{edge}_start_ps_o7a3b0") for edge in "rf"})
+        figures["pg2_start_max_ps"] = pg2_reach(figures)
     except (BenchError, tm.TimingError) as failure:
         sys.exit(f"pulse_timing: {failure}")
 

@@ -17,13 +17,13 @@ def trapezoid(time, start, width, height, edge=6e-12):
     return height * np.minimum(ramp(time, start, edge), 1 - ramp(time, start + width, edge))
 
 
-def slot_data(tag, edges, rise_pulse, fall_pulse, main_shift=40e-12):
-    """D crossing at each edge, a main current step main_shift later, a
-    sinking pulse (start, width) after the rising edge and a sourced one after
-    the falling edge, both measured from D."""
+def slot_data(tag, edges, rise_pulse, fall_pulse, main_shift=(40e-12, 40e-12)):
+    """D crossing at each edge, a main current step main_shift (rising,
+    falling) later, a sinking pulse (start, width) after the rising edge and a
+    sourced one after the falling edge, both measured from D."""
     time = np.arange(0.0, edges[-1] + pt.PG1_WINDOW + 60e-12, 0.5e-12)
     d = ramp(time, edges[0], 15e-12) - ramp(time, edges[1], 15e-12)
-    main = 8e-3 - 8e-3 * (ramp(time, edges[0] + main_shift, 10e-12) - ramp(time, edges[1] + main_shift, 10e-12))
+    main = 8e-3 - 8e-3 * (ramp(time, edges[0] + main_shift[0], 10e-12) - ramp(time, edges[1] + main_shift[1], 10e-12))
     rise = trapezoid(time, edges[0] + rise_pulse[0], rise_pulse[1], 1.2e-3)
     fall = 50e-6 + trapezoid(time, edges[1] + fall_pulse[0], fall_pulse[1], 1.2e-3)
     return {
@@ -88,3 +88,54 @@ def test_deck_sets_codes_in_port_order(tmp_path):
     assert lines["Xb2r_o6a1b2"][5:7] == ["hi", "lo"]
     # height 8 sets code3 alone
     assert lines["Xs2r_o6a1b2"][5:9] == ["hi", "lo", "lo", "lo"]
+
+
+# -----------------------------------------------------------------------------
+# Starts from the main edge at TXP
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 47e-12), (47e-12, 40e-12)])
+def test_main_edges_keep_rise_and_fall_apart(rise, fall):
+    edges = pt.edge_times(2, pt.PG1_WINDOW)
+    data = slot_data("main", edges, (52e-12, 31e-12), (58e-12, 24e-12), main_shift=(rise, fall))
+    main, figures = pt.main_edges(data, "main", edges, pt.PG1_WINDOW)
+    assert main["r"] == pytest.approx(rise, abs=0.1e-12)
+    assert main["f"] == pytest.approx(fall, abs=0.1e-12)
+    assert figures["main_rise_delay_ps"] == pytest.approx(rise * 1e12, abs=0.1)
+    assert figures["main_fall_delay_ps"] == pytest.approx(fall * 1e12, abs=0.1)
+    assert figures["main_delay_ps"] == pytest.approx(43.5, abs=0.1)
+
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 47e-12), (47e-12, 40e-12)])
+def test_pulse_starts_follow_the_main_edge_of_their_sign(rise, fall):
+    edges = pt.edge_times(2, pt.PG1_WINDOW)
+    data = slot_data("a1b2", edges, (62e-12, 31e-12), (51e-12, 24e-12), main_shift=(rise, fall))
+    main, _ = pt.main_edges(data, "a1b2", edges, pt.PG1_WINDOW)
+    rising, falling = pt.slot_pulses(data, pt.Slot("a1b2", pg1=(1, 2)), edges, pt.PG1_WINDOW)
+    figures, present = pt.pulse_figures("1", "a1b2", rising | falling, main)
+    assert figures["pg1r_delay_ps_a1b2"] == pytest.approx(62, abs=0.1)
+    assert figures["pg1f_delay_ps_a1b2"] == pytest.approx(51, abs=0.1)
+    assert figures["pg1r_start_ps_a1b2"] == pytest.approx(62 - rise * 1e12, abs=0.1)
+    assert figures["pg1f_start_ps_a1b2"] == pytest.approx(51 - fall * 1e12, abs=0.1)
+    assert figures["pg1r_width_ps_a1b2"] == pytest.approx(31, abs=0.1)
+    assert figures["pg1f_width_ps_a1b2"] == pytest.approx(24, abs=0.1)
+    assert present["r"][0] == pytest.approx(62e-12, abs=0.1e-12)
+    assert present["f"][0] == pytest.approx(51e-12, abs=0.1e-12)
+
+
+def test_absent_pulse_keeps_its_peak_and_no_start():
+    found = {"pg2r": (None, None, 20e-6), "pg2f": (180e-12, 30e-12, 1.1e-3)}
+    figures, present = pt.pulse_figures("2", "o7a3b0", found, {"r": 40e-12, "f": 47e-12})
+    assert figures["pg2r_peak_ma_o7a3b0"] == pytest.approx(0.02)
+    assert "pg2r_start_ps_o7a3b0" not in figures
+    assert figures["pg2f_start_ps_o7a3b0"] == pytest.approx(133)
+    assert list(present) == ["f"]
+    with pytest.raises(tm.TimingError):
+        pt.pg2_reach(figures)
+
+
+@pytest.mark.parametrize("rise, fall", [(161.0, 154.0), (154.0, 161.0)])
+def test_pg2_reach_is_the_earlier_start(rise, fall):
+    figures = {"pg2r_start_ps_o7a3b0": rise, "pg2f_start_ps_o7a3b0": fall,
+               "pg2r_start_ps_o7": 90.0, "pg2f_start_ps_o7": 95.0}
+    assert pt.pg2_reach(figures) == pytest.approx(154.0)

@@ -27,7 +27,8 @@ class TimingError(ValueError):
 def read_columns(path, names):
     """Read an ngspice wrdata file written with wr_singlescale into
     {"time": t, name: values}. The file must hold exactly len(names) + 1
-    numeric columns and a rising time axis."""
+    numeric columns and a rising time axis. The benches write no header, so
+    a line that is not numeric fails wherever it stands."""
     path = Path(path)
     if not path.is_file():
         raise TimingError(f"no waveform file {path}")
@@ -39,8 +40,6 @@ def read_columns(path, names):
         try:
             values = [float(word) for word in words]
         except ValueError:
-            if number == 1:
-                continue
             raise TimingError(f"{path}:{number} is not numeric") from None
         if len(values) != len(names) + 1:
             raise TimingError(f"{path}:{number} has {len(values)} columns, expected {len(names) + 1}")

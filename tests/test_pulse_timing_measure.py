@@ -2,10 +2,14 @@
 # test_pulse_timing_measure.py  Pulse timing measurements on known waveforms
 # -----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import pulse_timing_measure as tm
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def uneven_time(stop, step=0.5e-12, seed=5):
@@ -181,6 +185,8 @@ def test_read_columns(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
+    "x 1 2\n1e-12 3 4\n2e-12 5 6\n3e-12 7 8\n",
+    "time a b\n0 1 2\n1e-12 3 4\n2e-12 5 6\n",
     "0 1 2\n1e-12 3\n2e-12 5 6\n",
     "0 1 2\n1e-12 3 x\n2e-12 5 6\n",
     "0 1 2\n2e-12 3 4\n1e-12 5 6\n",
@@ -197,3 +203,8 @@ def test_read_columns_refuses_a_bad_file(tmp_path, text):
 def test_read_columns_without_a_file_fails(tmp_path):
     with pytest.raises(tm.TimingError):
         tm.read_columns(tmp_path / "missing.txt", ["a"])
+
+
+def test_read_columns_refuses_a_garbled_first_line():
+    with pytest.raises(tm.TimingError, match=":1 is not numeric"):
+        tm.read_columns(CASES / "wrdata_garbled_first_line.txt", ["dp", "dn"])

@@ -160,6 +160,25 @@ def simulate(folder, text):
 # Figures
 # -----------------------------------------------------------------------------
 
+def retimer_margins(data, start, stop):
+    """(setup, hold) of the retimer's first latches, which hold a and b as CK8
+    falls, and of the select, which passes a2 while CK8 is high and b3 while
+    it is low."""
+    time = data["time"]
+    clock = data["cp"] - data["cn"]
+
+    def cml(pairs):
+        return [sm.transitions(time, data[p] - data[n], -CML_SWING, CML_SWING) for p, n in pairs]
+
+    rises = sm.crossings(time, clock, 0.0, 1)
+    falls = sm.crossings(time, clock, 0.0, -1)
+    return [
+        sm.sampling_margin(cml([("qap", "qan"), ("qbp", "qbn")]), falls[(falls >= start) & (falls <= stop)]),
+        sm.sampling_margin(cml([("a2p", "a2n")]), *sm.windows(rises, falls, start, stop, high=True)),
+        sm.sampling_margin(cml([("b3p", "b3n")]), *sm.windows(rises, falls, start, stop, high=False)),
+    ]
+
+
 def figures(data, bits, vdd):
     time = data["time"]
     out = {}
@@ -181,9 +200,6 @@ def figures(data, bits, vdd):
     def cmos(names):
         return [sm.transitions(time, data[name], 0.0, vdd) for name in names]
 
-    def cml(pairs):
-        return [sm.transitions(time, data[p] - data[n], -CML_SWING, CML_SWING) for p, n in pairs]
-
     def instants(values, level, direction):
         found = sm.crossings(time, values, level, direction)
         return found[(found >= start) & (found <= stop)]
@@ -191,7 +207,6 @@ def figures(data, bits, vdd):
     def select(values, level, high):
         return sm.windows(sm.crossings(time, values, level, 1), sm.crossings(time, values, level, -1), start, stop, high)
 
-    clock = data["cp"] - data["cn"]
     stages = {
         "stage1": (4 * UI, [
             sm.sampling_margin(cmos([f"d{n}" for n in range(8)]), instants(data["k2t"], vdd / 2, -1)),
@@ -203,11 +218,7 @@ def figures(data, bits, vdd):
             sm.sampling_margin(cmos(["e0", "e2"]), *select(data["k4p"], vdd / 2, False)),
             sm.sampling_margin(cmos(["f1", "f3"]), *select(data["k4p"], vdd / 2, True)),
         ]),
-        "retimer": (UI, [
-            sm.sampling_margin(cml([("qap", "qan"), ("qbp", "qbn")]), instants(clock, 0.0, -1)),
-            sm.sampling_margin(cml([("a2p", "a2n")]), *select(clock, 0.0, True)),
-            sm.sampling_margin(cml([("b3p", "b3n")]), *select(clock, 0.0, False)),
-        ]),
+        "retimer": (UI, retimer_margins(data, start, stop)),
     }
     for name, (ui, margins) in stages.items():
         out[f"margin_{name}_pct"] = min(sm.margin_share(*margin, ui) for margin in margins)

@@ -133,13 +133,22 @@ def simulate(folder, text):
 # Figures
 # -----------------------------------------------------------------------------
 
+def detectors(data):
+    """(name, clock, output) of each detector, differential. RED is clocked
+    by D and FED by D swapped, so FED's rising clock edge is D's falling edge."""
+    d = data["dp"] - data["dn"]
+    return [
+        ("red", d,  data["rqp"] - data["rqn"]),
+        ("fed", -d, data["fqp"] - data["fqn"]),
+    ]
+
+
 def figures(data):
     time = data["time"]
-    d = data["dp"] - data["dn"]
     out = {"toggle_errors": 0, "toggle_edges": 0}
     means = []
     spreads = []
-    for name, clock, q in (("red", d, data["rqp"] - data["rqn"]), ("fed", -d, data["fqp"] - data["fqn"])):
+    for name, clock, q in detectors(data):
         errors, edges, delays = em.toggle_check(time, clock, q, T_CHECK, MIN_LEVEL, GUARD, MAX_DELAY)
         out["toggle_errors"] += errors
         out["toggle_edges"] += edges

@@ -314,7 +314,9 @@ echo "offset_step_ps = $&step_ps"
 let margin_ps = margin*1e12
 echo "span_margin_ps = $&margin_ps"
 
-* setting 7 with A at tap 3, after A alone at tap 0
+* Delay that setting 7 with A at tap 3 adds over setting 0 with A at tap 0,
+* the shorter of rising and falling. The PG2 start from the main edge at TXP
+* comes from the pulse timing bench.
 let up = rise7-rise0+arise8-arise9
 let down = fall7-fall0+afall8-afall9
 let reach = (up+down-abs(up-down))/2

@@ -1,4 +1,4 @@
-Far end: trace loss, laser bandwidth and L-I, receiver gain
+Far end: trace loss and Z0, laser bandwidth and L-I, receiver gain
 
 * -----------------------------------------------------------------------------
 * bench.sp  Far-end figures at one corner
@@ -6,11 +6,12 @@ Far end: trace loss, laser bandwidth and L-I, receiver gain
 
 .include $ROOT/farend/farend.sp
 
-* trace between 50 ohm ends, 1 V incident
+* trace between 50 ohm ends, 1 V incident, far end changed for Z0
+.param trace_end = 50
 Vtrace   src      0        dc 0 ac 2
 Rsource  src      near     50
 Xtrace   near     far      0        farend_trace
-Rload    far      0        50
+Rload    far      0        {trace_end}
 
 * bare laser from an ideal current source
 Ilaser   0        anode    dc 4m ac 1
@@ -37,10 +38,12 @@ Rrxn     rxn      0        50
 .control
 set num_threads=1
 
-* trace loss at 8 GHz, laser bandwidth at 4 mA
+* trace loss at 8 GHz
 ac lin 1 8e9 8e9
 let trace_loss_db = -db(v(far))
 print trace_loss_db
+
+* laser bandwidth at 4 mA
 ac dec 100 1e8 3e10
 let response = db(v(light)) - db(v(light)[0])
 meas ac vcsel_bw_hz when response=-3.0103 fall=1
@@ -85,5 +88,18 @@ let ring_rise_under_pct = 100 * (step_high_mw - rise_dip_mw) / step_oma
 let ring_fall_under_pct = 100 * (step_low_mw - fall_dip_mw) / step_oma
 let ring_fall_over_pct  = 100 * (fall_bump_mw - step_low_mw) / step_oma
 print ring_rise_over_pct ring_rise_under_pct ring_fall_under_pct ring_fall_over_pct
+
+* Input impedance with the far end open and shorted, for the post script's Z0.
+* It comes last, so that every other analysis sees the 50 ohm end.
+alterparam trace_end = 1t
+reset
+ac lin 8 1e9 8e9
+let zin = 50 * v(near) / (v(src) - v(near))
+wrdata trace_open.txt real(zin) imag(zin)
+alterparam trace_end = 1u
+reset
+ac lin 8 1e9 8e9
+let zin = 50 * v(near) / (v(src) - v(near))
+wrdata trace_short.txt real(zin) imag(zin)
 .endc
 .end

@@ -2,9 +2,12 @@
 # figures.py  Far-end runs and measurements
 # -----------------------------------------------------------------------------
 
+import argparse
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -204,3 +207,97 @@ def _crossing(time, fraction, level):
         raise FigureError(f"step never crosses {level:g}")
     k = above[0]
     return np.interp(level, [fraction[k - 1], fraction[k]], [time[k - 1], time[k]])
+
+
+def pulse_agreement(time, pulse, reference_time, reference, ui):
+    """How far a pulse lies from a reference pulse, each on its own time axis.
+
+    Returns the peak's shift in time (later is positive), the peak's height
+    over the reference's less one, the largest difference over the
+    reference's span as a fraction of its peak, and the sum after the
+    reference's peak plus one UI over the reference's sum there, less one.
+    Each peak is taken on its own samples, because a parabola through
+    interpolated samples snaps to the coarser axis.
+    """
+    time, pulse = _checked(time, pulse)
+    reference_time, reference = _checked(reference_time, reference)
+    if reference_time[0] < time[0] or reference_time[-1] > time[-1]:
+        raise FigureError("the pulse does not span the reference")
+    when, height = peak(time, pulse)
+    reference_when, reference_height = peak(reference_time, reference)
+    if reference_height <= 0:
+        raise FigureError("the reference has no positive peak")
+
+    on_reference = np.interp(reference_time, time, pulse)
+    after = reference_time > reference_when + ui
+    tail = reference[after].sum()
+    if after.sum() < 3 or tail <= 0:
+        raise FigureError("the reference has no tail after its peak")
+    return {
+        "shift":     when - reference_when,
+        "height":    height / reference_height - 1,
+        "deviation": np.max(np.abs(on_reference - reference)) / reference_height,
+        "tail":      on_reference[after].sum() / tail - 1,
+    }
+
+
+def characteristic_impedance(z_open, z_short):
+    """Z0 of a symmetric line from its input impedance with the far end open
+    and shorted, sqrt(Zopen*Zshort). numpy's root has a real part of at least
+    zero, the passive one."""
+    z_open = np.asarray(z_open, dtype=complex)
+    z_short = np.asarray(z_short, dtype=complex)
+    if z_open.shape != z_short.shape:
+        raise FigureError("open and shorted impedances differ in length")
+    if not (np.all(np.isfinite(z_open)) and np.all(np.isfinite(z_short))):
+        raise FigureError("impedance holds NaN or infinity")
+    if np.any(z_open == 0) or np.any(z_short == 0):
+        raise FigureError("an input impedance is zero")
+    return np.sqrt(z_open * z_short)
+
+
+def impedance_table(open_path, short_path, frequencies):
+    """|Z0| at each frequency, from wrdata of the real and imaginary input
+    impedance with the far end open and with it shorted. Every frequency must
+    be a row of both."""
+    open_freq, open_real, open_imag = columns(open_path, 2)
+    short_freq, short_real, short_imag = columns(short_path, 2)
+    if open_freq.shape != short_freq.shape or np.any(open_freq != short_freq):
+        raise FigureError("open and shorted runs differ in frequency")
+    z0 = characteristic_impedance(open_real + 1j * open_imag, short_real + 1j * short_imag)
+    found = {}
+    for wanted in frequencies:
+        rows = np.nonzero(np.isclose(open_freq, wanted, rtol=1e-6, atol=0))[0]
+        if rows.size != 1:
+            raise FigureError(f"no single row at {wanted:g} Hz")
+        found[wanted] = abs(z0[rows[0]])
+    return found
+
+
+# =============================================================================
+# Post script of the farend bench
+# =============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trace |Z0| from a farend bench run")
+    parser.add_argument("folder", nargs="?", type=Path, help="run folder, $SIGNOFF_DIR by default")
+    args = parser.parse_args(argv)
+    folder = args.folder
+    if folder is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            print("error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+            return 1
+        folder = Path(os.environ["SIGNOFF_DIR"])
+
+    try:
+        table = impedance_table(folder / "trace_open.txt", folder / "trace_short.txt", [1e9, 8e9])
+    except FigureError as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+    print(f"z0_1ghz_ohm = {table[1e9]:.4f}")
+    print(f"z0_8ghz_ohm = {table[8e9]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,7 +24,7 @@ TRACE = {
     "er":         3.6,       # relative permittivity at fref
     "tand":       0.02,      # loss tangent at fref
     "rdc":        60.0,      # ohm/m, 25 um x 12 um copper
-    "rskin":      2980.0,    # ohm/m, skin resistance at fref
+    "rskin":      2782.0,    # ohm/m at fref, set for 3.00 dB there
     "skin_onset": 1e8,       # Hz
     "fref":       8e9,       # Hz
     "debye_low":  1e8,       # Hz, dielectric relaxation band
@@ -32,8 +32,9 @@ TRACE = {
 }
 
 # ladder build
-SECTIONS         = 60        # 1.25 ps each, cut-off near 250 GHz
-BRANCHES_DECADE  = 1.5
+SECTIONS         = 55        # fewest that hold the pulse test, 1.23 ps each
+SKIN_DECADE      = 2.0       # at 1.5 the pulse's tail sum is 1.04 % high
+DEBYE_DECADE     = 1.5       # at 1.0 S21 is 0.1 dB high at 30 GHz
 BRANCH_HIGH      = 3e11      # Hz, top of the skin and Debye branches
 
 
@@ -53,21 +54,39 @@ def _debye(f, trace):
     return (e_inf + spread * np.log10((w2 + 1j * w) / (w1 + 1j * w))) / trace["er"], e_inf, spread
 
 
-def line_constants(trace=TRACE):
-    """Inductance and reference capacitance per metre."""
-    velocity = LIGHT / np.sqrt(trace["er"])
-    return trace["z0"] / velocity, 1.0 / (trace["z0"] * velocity)
-
-
-def series_impedance(f, trace=TRACE):
-    """R + jwL per metre. The skin term is rskin*sqrt(2jf/fref) well above the
-    onset, scaled by (2/pi)*atan(sqrt(jf/onset)), which is the part of the
-    sqrt(jw) relaxation spectrum above the onset."""
-    inductance, _ = line_constants(trace)
+def conductor_impedance(f, trace=TRACE):
+    """DC resistance and skin term per metre. The skin term is
+    rskin*sqrt(2jf/fref) well above the onset, scaled by
+    (2/pi)*atan(sqrt(jf/onset)), which is the part of the sqrt(jw) relaxation
+    spectrum above the onset. Its imaginary part is the internal inductance."""
     f = np.asarray(f, dtype=float)
     skin = trace["rskin"] * np.sqrt(2j * f / trace["fref"])
     skin = skin * (2 / np.pi) * np.arctan(np.sqrt(1j * f / trace["skin_onset"]))
-    return trace["rdc"] + skin + 1j * 2 * np.pi * f * inductance
+    return trace["rdc"] + skin
+
+
+def line_constants(trace=TRACE):
+    """External inductance and reference capacitance per metre.
+
+    The capacitance sets z0 and er for a lossless line. The external inductance
+    is then what remains of |Z0| = z0 at fref once the conductor's resistance
+    and internal inductance are counted, so it is less than z0/velocity.
+    """
+    velocity = LIGHT / np.sqrt(trace["er"])
+    capacitance = 1.0 / (trace["z0"] * velocity)
+    w = 2 * np.pi * trace["fref"]
+    conductor = conductor_impedance(trace["fref"], trace)
+    series = trace["z0"] ** 2 * w * capacitance * abs(_debye(trace["fref"], trace)[0])
+    if series <= abs(conductor.real):
+        raise ValueError("the conductor's resistance alone exceeds z0 at fref")
+    return (np.sqrt(series ** 2 - conductor.real ** 2) - conductor.imag) / w, capacitance
+
+
+def series_impedance(f, trace=TRACE):
+    """R + jwL per metre, conductor and external inductance."""
+    inductance, _ = line_constants(trace)
+    f = np.asarray(f, dtype=float)
+    return conductor_impedance(f, trace) + 1j * 2 * np.pi * f * inductance
 
 
 def shunt_admittance(f, trace=TRACE):
@@ -143,7 +162,8 @@ def _log_nodes(low, high, per_decade):
     return np.sqrt(edges[:-1] * edges[1:]), np.log(edges[1] / edges[0])
 
 
-def ladder_values(trace=TRACE, sections=SECTIONS, per_decade=BRANCHES_DECADE, high=BRANCH_HIGH):
+def ladder_values(trace=TRACE, sections=SECTIONS, skin_decade=SKIN_DECADE, debye_decade=DEBYE_DECADE,
+                  high=BRANCH_HIGH):
     """Element values of one section, totals over the trace divided by sections.
 
     The skin term is rskin*sqrt(2/wref)*sqrt(jw) above the onset, and sqrt(jw)
@@ -161,7 +181,7 @@ def ladder_values(trace=TRACE, sections=SECTIONS, per_decade=BRANCHES_DECADE, hi
     # skin
     wref = 2 * np.pi * trace["fref"]
     scale = trace["rskin"] * np.sqrt(2.0 / wref) / np.pi * piece
-    xs, step = _log_nodes(2 * np.pi * trace["skin_onset"], whigh, per_decade)
+    xs, step = _log_nodes(2 * np.pi * trace["skin_onset"], whigh, skin_decade)
     skin_r = scale * np.sqrt(xs) * step
     skin_l = skin_r / xs
     l_high = 2 * scale / np.sqrt(whigh)
@@ -169,7 +189,7 @@ def ladder_values(trace=TRACE, sections=SECTIONS, per_decade=BRANCHES_DECADE, hi
     # dielectric
     d_high = min(whigh, 2 * np.pi * trace["debye_high"])
     per_ln = capacitance * piece / trace["er"] * spread / np.log(10)
-    xd, step = _log_nodes(2 * np.pi * trace["debye_low"], d_high, per_decade)
+    xd, step = _log_nodes(2 * np.pi * trace["debye_low"], d_high, debye_decade)
     debye_c = np.full(xd.size, per_ln * step)
     debye_r = 1.0 / (xd * debye_c)
     c_high = per_ln * np.log(2 * np.pi * trace["debye_high"] / d_high)
@@ -233,7 +253,9 @@ def ladder_netlist(values=None, name="farend_trace", command="python3 model/chan
         share = 0.5 if k in (0, n) else 1.0
         lines.append(f"* arm {k}")
         count = len(values["skin_r"])
-        nodes = [ends[k]] + [f"s{k}_{j}" for j in range(1, count)] + [f"x{k}"]
+        nodes = [ends[k]] + [f"s{k}_{j}" for j in range(1, count)]
+        if count:
+            nodes.append(f"x{k}")
         for j, (r, l) in enumerate(zip(values["skin_r"], values["skin_l"])):
             lines.append(f"Rs{k}_{j}  {nodes[j]}  {nodes[j + 1]}  {r * share:.6g}")
             lines.append(f"Ls{k}_{j}  {nodes[j]}  {nodes[j + 1]}  {l * share:.6g}")

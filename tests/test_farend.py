@@ -2,6 +2,7 @@
 # test_farend.py  Trace, laser and receiver of the far end
 # -----------------------------------------------------------------------------
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -17,7 +18,12 @@ import figures
 from figures import FigureError
 
 TRACE_SP = ROOT / "farend" / "trace.sp"
+BENCH_SP = ROOT / "farend" / "bench.sp"
 UI = 62.5e-12
+
+# ladder pulse against the line model
+PEAK_SHIFT  = 1e-12
+PULSE_ERROR = 0.01
 
 
 def trace_deck(title, body):
@@ -50,11 +56,11 @@ print loss_db
 .endc"""
     log = figures.run(trace_deck("trace loss", body), tmp_path)
     loss = figures.printed(log, ["loss_db"])["loss_db"]
-    assert loss == pytest.approx(3.0, abs=0.3)
+    assert loss == pytest.approx(3.0, abs=0.1)
     assert loss == pytest.approx(channel.loss_db(8e9), abs=0.05)
 
 
-def test_trace_pulse_response_matches_model(tmp_path):
+def ladder_pulse_agreement(folder, trace_path):
     edge, start = 20e-12, 20e-12
     flat = UI - edge
     body = f"""
@@ -64,24 +70,34 @@ Xtrace near far 0 farend_trace
 Rload far 0 50
 .control
 tran 0.25p 2.5n 0 0.25p
-wrdata {tmp_path / 'pulse.txt'} v(far)
+wrdata {folder / 'pulse.txt'} v(far)
 .endc"""
-    figures.run(trace_deck("trace pulse", body), tmp_path)
-    time, spice = figures.columns(tmp_path / "pulse.txt", 1)
+    deck = "\n".join(["trace pulse", f".include {trace_path}", body, ".end", ""])
+    figures.run(deck, folder)
+    time, spice = figures.columns(folder / "pulse.txt", 1)
 
     model_time, model = channel.pulse_response(width=flat, edge=edge, start=start)
     keep = model_time <= time[-1]
-    model_time, model = model_time[keep], model[keep]
-    spice = np.interp(model_time, time, spice)
+    return figures.pulse_agreement(time, spice, model_time[keep], model[keep], UI)
 
-    t_model, p_model = figures.peak(model_time, model)
-    t_spice, p_spice = figures.peak(model_time, spice)
-    assert p_spice == pytest.approx(p_model, rel=0.03)
-    assert abs(t_spice - t_model) < 2e-12
 
-    after = model_time > t_model + UI
-    assert np.max(np.abs(spice - model)[after]) < 0.01 * p_model
-    assert np.sum(spice[after]) == pytest.approx(np.sum(model[after]), rel=0.05)
+def within_pulse_limits(agreement):
+    return (abs(agreement["shift"]) <= PEAK_SHIFT and abs(agreement["height"]) <= PULSE_ERROR
+            and agreement["deviation"] <= PULSE_ERROR and abs(agreement["tail"]) <= PULSE_ERROR)
+
+
+def test_trace_pulse_response_matches_model(tmp_path):
+    agreement = ladder_pulse_agreement(tmp_path, TRACE_SP)
+    assert abs(agreement["shift"]) <= PEAK_SHIFT
+    assert abs(agreement["height"]) <= PULSE_ERROR
+    assert agreement["deviation"] <= PULSE_ERROR
+    assert abs(agreement["tail"]) <= PULSE_ERROR
+
+
+def test_one_section_fewer_misses_the_pulse_limits(tmp_path):
+    trace_path = tmp_path / "trace.sp"
+    trace_path.write_text(channel.ladder_netlist(channel.ladder_values(sections=channel.SECTIONS - 1)))
+    assert not within_pulse_limits(ladder_pulse_agreement(tmp_path, trace_path))
 
 
 # =============================================================================
@@ -208,9 +224,66 @@ wrdata {tmp_path / 'rx.txt'} v(rxp) v(rxn)
     assert (rxp + rxn)[0] / 2 == pytest.approx((0.7 - 0.15) / 2, abs=1e-3)
 
 
+def test_bench_figures_of_a_known_line(tmp_path, capsys):
+    # 75 ohm LC ladder of 30 sections, 1.5 ps each, in place of the trace
+    ladder = {"r": 0.01, "l": 75 * 1.5e-12, "c": 1.5e-12 / 75, "skin_r": [], "skin_l": [],
+              "debye_r": [], "debye_c": [], "sections": 30}
+    for name in ("farend.sp", "laser.sp", "receiver.sp"):
+        shutil.copy(ROOT / "farend" / name, tmp_path / name)
+    (tmp_path / "trace.sp").write_text(channel.ladder_netlist(ladder))
+    title, rest = BENCH_SP.read_text().split("\n", 1)
+    rest = rest.replace("$ROOT/farend/farend.sp", str(tmp_path / "farend.sp"))
+    log = figures.run("\n".join([title, ".param vdd=0.7 rscale=1 cscale=1 wire=1", rest]), tmp_path, "bench")
+
+    loss = -20 * np.log10(abs(channel.ladder_s21(8e9, ladder)))
+    assert figures.printed(log, ["trace_loss_db"])["trace_loss_db"] == pytest.approx(loss, abs=1e-3)
+
+    # image impedance of a T section, the ladder's Z0
+    expected = {}
+    for freq in (1e9, 8e9):
+        series = ladder["r"] + 2j * np.pi * freq * ladder["l"]
+        shunt = 2j * np.pi * freq * ladder["c"]
+        expected[freq] = abs(np.sqrt(series / shunt * (1 + series * shunt / 4)))
+    assert expected[8e9] == pytest.approx(74.95, abs=0.01)
+
+    capsys.readouterr()
+    assert figures.main([str(tmp_path)]) == 0
+    printed = figures.printed(capsys.readouterr().out, ["z0_1ghz_ohm", "z0_8ghz_ohm"])
+    assert printed["z0_1ghz_ohm"] == pytest.approx(expected[1e9], abs=0.01)
+    assert printed["z0_8ghz_ohm"] == pytest.approx(expected[8e9], abs=0.01)
+
+
 # =============================================================================
 # Model of the trace
 # =============================================================================
+
+def test_line_is_50_ohm_at_fref_with_the_internal_inductance():
+    fref = channel.TRACE["fref"]
+    z0 = np.sqrt(channel.series_impedance(fref) / channel.shunt_admittance(fref))
+    assert abs(z0) == pytest.approx(50.0, abs=1e-6)
+    assert z0.imag < 0
+
+    inductance, capacitance = channel.line_constants()
+    internal = channel.conductor_impedance(fref).imag / (2 * np.pi * fref)
+    assert internal > 0
+    assert inductance + internal < 50.0 ** 2 * capacitance
+
+
+def test_line_loses_3db_at_fref():
+    assert channel.loss_db(channel.TRACE["fref"]) == pytest.approx(3.0, abs=0.005)
+
+
+def test_external_inductance_of_a_lossless_line():
+    lossless = dict(channel.TRACE, rdc=0.0, rskin=0.0, tand=0.0, z0=75.0)
+    inductance, capacitance = channel.line_constants(lossless)
+    assert np.sqrt(inductance / capacitance) == pytest.approx(75.0, rel=1e-9)
+    assert 1 / np.sqrt(inductance * capacitance) == pytest.approx(channel.LIGHT / np.sqrt(lossless["er"]), rel=1e-9)
+
+
+def test_line_constants_refuse_a_conductor_over_z0():
+    with pytest.raises(ValueError):
+        channel.line_constants(dict(channel.TRACE, rdc=1e6))
+
 
 def test_lossless_trace_is_a_pure_delay():
     lossless = dict(channel.TRACE, rdc=0.0, rskin=0.0, tand=0.0)
@@ -246,6 +319,116 @@ def test_pulse_response_refuses_bad_times():
 # =============================================================================
 # Measurement helpers
 # =============================================================================
+
+def known_line(zc, gamma_length):
+    return zc / np.tanh(gamma_length), zc * np.tanh(gamma_length)
+
+
+def test_characteristic_impedance_of_a_known_line():
+    zc = np.array([56.0 - 7.5j, 49.9 - 3.5j])
+    z_open, z_short = known_line(zc, np.array([0.05 + 0.48j, 0.17 + 3.4j]))
+    z0 = figures.characteristic_impedance(z_open, z_short)
+    assert z0.real == pytest.approx(zc.real, abs=1e-9)
+    assert z0.imag == pytest.approx(zc.imag, abs=1e-9)
+
+    # either end's reactance of the other sign moves Z0 off the line's
+    wrong = figures.characteristic_impedance(np.conj(z_open), z_short)
+    assert np.max(np.abs(wrong - zc)) > 1.0
+
+
+def test_characteristic_impedance_refuses_garbled_input():
+    with pytest.raises(FigureError):
+        figures.characteristic_impedance([50.0, 60.0], [50.0])
+    with pytest.raises(FigureError):
+        figures.characteristic_impedance([np.nan], [50.0])
+    with pytest.raises(FigureError):
+        figures.characteristic_impedance([0.0], [50.0])
+
+
+def write_input_impedance(path, freq, impedance):
+    rows = [f" {f:.8e} {z.real:.8e} {f:.8e} {z.imag:.8e}" for f, z in zip(freq, impedance)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_impedance_table_of_a_known_line(tmp_path):
+    freq = np.arange(1, 9) * 1e9
+    zc = 45.0 - 4.0j * np.sqrt(1e9 / freq)
+    z_open, z_short = known_line(zc, (0.02 + 0.4j) * freq / 1e9)
+    write_input_impedance(tmp_path / "trace_open.txt", freq, z_open)
+    write_input_impedance(tmp_path / "trace_short.txt", freq, z_short)
+    table = figures.impedance_table(tmp_path / "trace_open.txt", tmp_path / "trace_short.txt", [1e9, 8e9])
+    assert table[1e9] == pytest.approx(abs(zc[0]), abs=1e-6)
+    assert table[8e9] == pytest.approx(abs(zc[-1]), abs=1e-6)
+    assert table[1e9] > table[8e9]
+
+
+def test_impedance_table_refuses_missing_or_garbled_runs(tmp_path, monkeypatch, capsys):
+    freq = np.arange(1, 9) * 1e9
+    z_open, z_short = known_line(np.full(8, 50.0 + 0j), 0.4j * freq / 1e9)
+    write_input_impedance(tmp_path / "trace_open.txt", freq, z_open)
+    write_input_impedance(tmp_path / "trace_short.txt", freq, z_short)
+    short = tmp_path / "trace_short.txt"
+
+    with pytest.raises(FigureError):
+        figures.impedance_table(tmp_path / "trace_open.txt", tmp_path / "absent.txt", [8e9])
+    with pytest.raises(FigureError):
+        figures.impedance_table(tmp_path / "trace_open.txt", short, [16e9])
+
+    write_input_impedance(tmp_path / "shifted.txt", freq * 1.01, z_short)
+    with pytest.raises(FigureError):
+        figures.impedance_table(tmp_path / "trace_open.txt", tmp_path / "shifted.txt", [8e9])
+    (tmp_path / "garbled.txt").write_text(short.read_text().replace("e+09", "GHz", 1))
+    with pytest.raises(FigureError):
+        figures.impedance_table(tmp_path / "trace_open.txt", tmp_path / "garbled.txt", [8e9])
+
+    # the post script fails on a folder without the runs, or with no folder
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert figures.main([str(empty)]) == 1
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert figures.main([]) == 1
+    assert "z0_8ghz_ohm" not in capsys.readouterr().out
+
+
+def gaussian_pulse(time, centre, height=0.8):
+    main = np.exp(-((time - centre) / 30e-12) ** 2)
+    tail = 0.05 * np.exp(-((time - centre - 400e-12) / 300e-12) ** 2)
+    return height * (main + tail)
+
+
+def test_pulse_agreement_of_known_pulses():
+    reference_time = np.arange(0, 2e-9, 0.1e-12)
+    time = np.arange(0, 2e-9, 0.25e-12)
+    reference = gaussian_pulse(reference_time, 150e-12)
+
+    later = figures.pulse_agreement(time, gaussian_pulse(time, 152e-12), reference_time, reference, UI)
+    assert later["shift"] == pytest.approx(2e-12, abs=0.02e-12)
+    earlier = figures.pulse_agreement(time, gaussian_pulse(time, 148e-12), reference_time, reference, UI)
+    assert earlier["shift"] == pytest.approx(-2e-12, abs=0.02e-12)
+
+    taller = figures.pulse_agreement(time, gaussian_pulse(time, 150e-12, 0.816), reference_time, reference, UI)
+    assert taller["shift"] == pytest.approx(0.0, abs=0.01e-12)
+    assert taller["height"] == pytest.approx(0.02, abs=1e-4)
+    assert taller["deviation"] == pytest.approx(0.02, abs=1e-4)
+    assert taller["tail"] == pytest.approx(0.02, abs=1e-4)
+
+    # a pulse on the reference's own axis agrees exactly
+    same = figures.pulse_agreement(reference_time, reference, reference_time, reference, UI)
+    assert max(abs(value) for value in same.values()) < 1e-12
+
+
+def test_pulse_agreement_refuses_garbled_input():
+    reference_time = np.arange(0, 2e-9, 0.1e-12)
+    reference = gaussian_pulse(reference_time, 150e-12)
+    with pytest.raises(FigureError):
+        figures.pulse_agreement(reference_time[:1000], reference[:1000], reference_time, reference, UI)
+    with pytest.raises(FigureError):
+        figures.pulse_agreement(reference_time, np.full_like(reference, np.nan), reference_time, reference, UI)
+    with pytest.raises(FigureError):
+        figures.pulse_agreement(reference_time, reference, reference_time, -reference, UI)
+    with pytest.raises(FigureError):
+        figures.pulse_agreement(reference_time, reference, reference_time, reference, 2e-9)
+
 
 def test_bandwidth_of_a_known_pole_and_resonance():
     freq = np.logspace(8, 11, 3001)

@@ -26,8 +26,8 @@ PEAK_SHIFT  = 1e-12
 PULSE_ERROR = 0.01
 
 
-def trace_deck(title, body):
-    return "\n".join([title, f".include {TRACE_SP}", body, ".end", ""])
+def trace_deck(title, body, trace=TRACE_SP):
+    return "\n".join([title, f".include {trace}", body, ".end", ""])
 
 
 def farend_deck(title, body):
@@ -72,8 +72,7 @@ Rload far 0 50
 tran 0.25p 2.5n 0 0.25p
 wrdata {folder / 'pulse.txt'} v(far)
 .endc"""
-    deck = "\n".join(["trace pulse", f".include {trace_path}", body, ".end", ""])
-    figures.run(deck, folder)
+    figures.run(trace_deck("trace pulse", body, trace_path), folder)
     time, spice = figures.columns(folder / "pulse.txt", 1)
 
     model_time, model = channel.pulse_response(width=flat, edge=edge, start=start)
@@ -88,10 +87,7 @@ def within_pulse_limits(agreement):
 
 def test_trace_pulse_response_matches_model(tmp_path):
     agreement = ladder_pulse_agreement(tmp_path, TRACE_SP)
-    assert abs(agreement["shift"]) <= PEAK_SHIFT
-    assert abs(agreement["height"]) <= PULSE_ERROR
-    assert agreement["deviation"] <= PULSE_ERROR
-    assert abs(agreement["tail"]) <= PULSE_ERROR
+    assert within_pulse_limits(agreement), agreement
 
 
 def test_one_section_fewer_misses_the_pulse_limits(tmp_path):
@@ -411,6 +407,17 @@ def test_pulse_agreement_of_known_pulses():
     assert taller["height"] == pytest.approx(0.02, abs=1e-4)
     assert taller["deviation"] == pytest.approx(0.02, abs=1e-4)
     assert taller["tail"] == pytest.approx(0.02, abs=1e-4)
+
+    shorter = figures.pulse_agreement(time, gaussian_pulse(time, 150e-12, 0.784), reference_time, reference, UI)
+    assert shorter["height"] == pytest.approx(-0.02, abs=1e-4)
+    assert shorter["deviation"] == pytest.approx(0.02, abs=1e-4)
+    assert shorter["tail"] == pytest.approx(-0.02, abs=1e-4)
+
+    # a bump far down the tail counts in the deviation
+    bump = gaussian_pulse(time, 150e-12) + 0.012 * 0.8 * np.exp(-((time - 1.2e-9) / 20e-12) ** 2)
+    bumped = figures.pulse_agreement(time, bump, reference_time, reference, UI)
+    assert bumped["deviation"] == pytest.approx(0.012, rel=0.01)
+    assert bumped["height"] == pytest.approx(0.0, abs=1e-6)
 
     # a pulse on the reference's own axis agrees exactly
     same = figures.pulse_agreement(reference_time, reference, reference_time, reference, UI)

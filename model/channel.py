@@ -33,8 +33,9 @@ TRACE = {
 
 # ladder build
 SECTIONS         = 55        # fewest that hold the pulse test, 1.23 ps each
-SKIN_DECADE      = 2.0       # at 1.5 the pulse's tail sum is 1.04 % high
-DEBYE_DECADE     = 1.5       # at 1.0 S21 is 0.1 dB high at 30 GHz
+SKIN_DECADE      = 3.0       # skin branches a decade, dealt out over the arms
+DEBYE_DECADE     = 3.0       # Debye branches a decade, dealt out over the shunts
+BRANCHES_PLACE   = 3         # most branches in one arm or shunt
 BRANCH_HIGH      = 3e11      # Hz, top of the skin and Debye branches
 
 
@@ -206,36 +207,87 @@ def ladder_values(trace=TRACE, sections=SECTIONS, skin_decade=SKIN_DECADE, debye
     }
 
 
+def _deal(count, places, per_place):
+    """Branch indices held by each of `places`, per_place at most. A turn of
+    the deal spans ceil(count/per_place) places, and place k holds every
+    branch j with j = k modulo the turn, so each place samples the whole
+    spectrum."""
+    if count == 0:
+        return [[] for _ in range(places)]
+    turn = -(-count // per_place)
+    if turn > places:
+        raise ValueError("more branches than the ladder has places for")
+    return [[j for j in range(count) if j % turn == k % turn] for k in range(places)]
+
+
+def ladder_layout(values=None, per_place=BRANCHES_PLACE):
+    """Arms and shunts in the order of the netlist: arm 0, shunt 0, arm 1, ...,
+    shunt n-1, arm n, where arms 0 and n are half arms.
+
+    The skin and Debye branches are dealt out over the arms and the shunts, a
+    few to each, and every branch is scaled so that its sum over the trace is
+    that of one branch in each section. The trace averages them because a turn
+    of the deal (four sections, 5 ps) is short against the wavelengths that
+    S21 and the pulse test hold. This leaves about a third of the unknowns of
+    a full set of branches in every section.
+    """
+    values = values or ladder_values()
+    n = values["sections"]
+    shares = [0.5 if k in (0, n) else 1.0 for k in range(n + 1)]
+
+    skin = _deal(len(values["skin_r"]), n + 1, per_place)
+    arms = []
+    for k, share in enumerate(shares):
+        branches = []
+        for j in skin[k]:
+            scale = share * n / sum(shares[m] for m in range(n + 1) if j in skin[m])
+            branches.append((values["skin_r"][j] * scale, values["skin_l"][j] * scale))
+        arms.append({"r": values["r"] * share, "l": values["l"] * share, "skin": branches})
+
+    debye = _deal(len(values["debye_r"]), n, per_place)
+    shunts = []
+    for k in range(n):
+        branches = []
+        for j in debye[k]:
+            scale = n / sum(j in held for held in debye)
+            branches.append((values["debye_r"][j] / scale, values["debye_c"][j] * scale))
+        shunts.append({"c": values["c"], "debye": branches})
+    return arms, shunts
+
+
 def ladder_s21(f, values=None, z0=50.0):
     """S21 of the lumped ladder as written to the netlist, by ABCD cascade."""
-    values = values or ladder_values()
+    arms, shunts = ladder_layout(values)
     w = 2 * np.pi * np.maximum(np.asarray(f, dtype=float), 1.0)
     jw = 1j * w
-    z = values["r"] + jw * values["l"]
-    for r, l in zip(values["skin_r"], values["skin_l"]):
-        z = z + r * jw * l / (r + jw * l)
-    y = jw * values["c"]
-    for r, c in zip(values["debye_r"], values["debye_c"]):
-        y = y + jw * c / (1 + jw * r * c)
-
-    # half series, shunt, half series
     one = np.ones_like(w, dtype=complex)
-    a, b, c, d = one, 0 * one, 0 * one, one
-    half = [one, z / 2, 0 * one, one]
-    shunt = [one, 0 * one, y, one]
+    zero = 0 * one
+
+    steps = []
+    for k, arm in enumerate(arms):
+        z = arm["r"] + jw * arm["l"]
+        for r, l in arm["skin"]:
+            z = z + r * jw * l / (r + jw * l)
+        steps.append((one, z, zero, one))
+        if k < len(shunts):
+            y = jw * shunts[k]["c"]
+            for r, c in shunts[k]["debye"]:
+                y = y + jw * c / (1 + jw * r * c)
+            steps.append((one, zero, y, one))
+
     # far above cut-off the cascade overflows, where S21 is zero anyway
+    a, b, c, d = one, zero, zero, one
     with np.errstate(over="ignore", invalid="ignore"):
-        for _ in range(values["sections"]):
-            for m in (half, shunt, half):
-                a, b, c, d = (a * m[0] + b * m[2], a * m[1] + b * m[3],
-                              c * m[0] + d * m[2], c * m[1] + d * m[3])
+        for m in steps:
+            a, b, c, d = (a * m[0] + b * m[2], a * m[1] + b * m[3],
+                          c * m[0] + d * m[2], c * m[1] + d * m[3])
         result = s21_from_abcd(a, b, c, d, z0)
     return np.where(np.isfinite(result), result, 0.0)
 
 
 def ladder_netlist(values=None, name="farend_trace", command="python3 model/channel.py ladder farend/trace.sp"):
-    values = values or ladder_values()
-    n = values["sections"]
+    arms, shunts = ladder_layout(values)
+    n = len(shunts)
     rule = "* " + "-" * 77
     lines = [
         f"* Generated by model/channel.py ({command}). Do not edit.",
@@ -246,26 +298,22 @@ def ladder_netlist(values=None, name="farend_trace", command="python3 model/chan
         f".subckt {name} in out vss",
         "",
     ]
-    # half arm, then shunt and full arm in turn, ending in a half arm
-    shunts = [f"m{k}" for k in range(n)]
-    ends = ["in"] + shunts + ["out"]
-    for k in range(n + 1):
-        share = 0.5 if k in (0, n) else 1.0
+    ends = ["in"] + [f"m{k}" for k in range(n)] + ["out"]
+    for k, arm in enumerate(arms):
         lines.append(f"* arm {k}")
-        count = len(values["skin_r"])
-        nodes = [ends[k]] + [f"s{k}_{j}" for j in range(1, count)]
-        if count:
+        nodes = [ends[k]] + [f"s{k}_{j}" for j in range(1, len(arm["skin"]))]
+        if arm["skin"]:
             nodes.append(f"x{k}")
-        for j, (r, l) in enumerate(zip(values["skin_r"], values["skin_l"])):
-            lines.append(f"Rs{k}_{j}  {nodes[j]}  {nodes[j + 1]}  {r * share:.6g}")
-            lines.append(f"Ls{k}_{j}  {nodes[j]}  {nodes[j + 1]}  {l * share:.6g}")
-        lines.append(f"R{k}  {nodes[-1]}  l{k}  {values['r'] * share:.6g}")
-        lines.append(f"L{k}  l{k}  {ends[k + 1]}  {values['l'] * share:.6g}")
+        for j, (r, l) in enumerate(arm["skin"]):
+            lines.append(f"Rs{k}_{j}  {nodes[j]}  {nodes[j + 1]}  {r:.6g}")
+            lines.append(f"Ls{k}_{j}  {nodes[j]}  {nodes[j + 1]}  {l:.6g}")
+        lines.append(f"R{k}  {nodes[-1]}  l{k}  {arm['r']:.6g}")
+        lines.append(f"L{k}  l{k}  {ends[k + 1]}  {arm['l']:.6g}")
         if k == n:
             break
         lines.append(f"* shunt {k}")
-        lines.append(f"C{k}  m{k}  vss  {values['c']:.6g}")
-        for j, (r, c) in enumerate(zip(values["debye_r"], values["debye_c"])):
+        lines.append(f"C{k}  m{k}  vss  {shunts[k]['c']:.6g}")
+        for j, (r, c) in enumerate(shunts[k]["debye"]):
             lines.append(f"Rd{k}_{j}  m{k}  d{k}_{j}  {r:.6g}")
             lines.append(f"Cd{k}_{j}  d{k}_{j}  vss  {c:.6g}")
         lines.append("")

@@ -305,6 +305,33 @@ def test_ladder_follows_the_line():
     assert 20 * np.log10(np.abs(channel.ladder_s21(freq) / channel.s21(freq))) == pytest.approx(0, abs=0.1)
 
 
+def test_layout_keeps_every_branch_over_the_trace():
+    values = channel.ladder_values()
+    arms, shunts = channel.ladder_layout(values)
+    n = values["sections"]
+    assert len(arms) == n + 1 and len(shunts) == n
+    assert max(len(arm["skin"]) for arm in arms) == channel.BRANCHES_PLACE
+    assert sum(arm["l"] for arm in arms) == pytest.approx(n * values["l"], rel=1e-12)
+
+    # every branch keeps its corner, and its sum is n sections' worth
+    for r, l in zip(values["skin_r"], values["skin_l"]):
+        held = [branch for arm in arms for branch in arm["skin"] if np.isclose(branch[0] / branch[1], r / l)]
+        assert sum(branch[0] for branch in held) == pytest.approx(n * r, rel=1e-12)
+    for r, c in zip(values["debye_r"], values["debye_c"]):
+        held = [branch for shunt in shunts for branch in shunt["debye"] if np.isclose(branch[0] * branch[1], r * c)]
+        assert sum(branch[1] for branch in held) == pytest.approx(n * c, rel=1e-12)
+
+    # an arm holds branches from the bottom, middle and top of the band
+    assert [len(arm["skin"]) for arm in arms[1:5]] == [3, 2, 2, 3]
+    assert arms[4]["skin"][0][0] / arms[4]["skin"][0][1] < 2 * np.pi * 2e8
+    assert arms[4]["skin"][-1][0] / arms[4]["skin"][-1][1] > 2 * np.pi * 5e10
+
+
+def test_layout_refuses_more_branches_than_places():
+    with pytest.raises(ValueError):
+        channel.ladder_layout(channel.ladder_values(sections=2))
+
+
 def test_pulse_response_refuses_bad_times():
     with pytest.raises(ValueError):
         channel.pulse_response(step=0.0)

@@ -4,8 +4,10 @@
 # -----------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,21 +17,57 @@ import measure  # noqa: E402
 import txp_headroom_measure as hm  # noqa: E402
 
 UI          = 62.5e-12
+PERIOD      = 2 * UI         # 1-0-1-0 data
 EDGE        = 15e-12
 CML_OHMS    = 50
 CODE_OHMS   = 1000
-START       = 400e-12        # idle until here, the DC point holds TXP's mean
+TERMINATION = 50             # back-termination at rscale 1
+START       = 20e-12         # idle until here, the DC point holds TXP's mean
 STEP        = 1e-12
 WIDTH       = 30e-12         # every pulse
-PG2_DELAY   = 90e-12         # PG2 start after PG1 start
 SKEW        = 0.0            # pulse a-edge after the D edge at the sources
-CODES       = (0, 8, 15)
 REST        = 160e-12        # rest window ahead of a pattern
 PULSE_SPAN  = 150e-12        # pulse window after its edge
+TOP_CODE    = 15
 
-# 0000000-1-0, then 1111111-0-1
-BITS = [0] * 8 + [1] + [0] * 8 + [1] * 8 + [0] + [1] * 6
-STOP = START + (len(BITS) + 2) * UI
+# Largest sum of PG1 and PG2 height codes of one polarity, the register
+# block's clamp. HEADROOM_HSUM runs another sum while choosing it.
+HSUM_MAX    = 21
+
+# -----------------------------------------------------------------------------
+# Code runs: 0000-1-00000 then 111111-0-1111
+# -----------------------------------------------------------------------------
+# Every pulse at one code, PG2 90 ps after PG1, coupling capacitor at the
+# idle operating point. Each run carries PG1 plus PG2 of twice its code, so
+# it counts towards the rows only where that sum is within the clamp.
+
+CODES       = (0, 8, 15)
+CODE_PG2    = 90e-12
+CODE_BITS   = [0] * 4 + [1] + [0] * 5 + [1] * 6 + [0] + [1] * 4
+
+# -----------------------------------------------------------------------------
+# Clamp runs: 1-0-1-0 with PG2 swept
+# -----------------------------------------------------------------------------
+# One polarity carries PG1 plus PG2 at the clamp, PG2 at the larger code,
+# and the other polarity is at code 0, which gives the largest move of TXP's
+# mean towards the stressed side. In 1-0-1-0 data the same-polarity edges
+# come every 2 UI, so PG2's landing repeats with its start taken modulo 2 UI.
+# The reachable starts (offset 0 to 7, tap A 0 to 3) span more than 2 UI at
+# every corner, 24 to 170 ps at ff_cold, so the phases below cover every
+# reachable code in this data: PG2 starting 10 ps ahead of the next
+# same-polarity PG1 to 30 ps after it, 115 to 155 ps after its own edge.
+# The least headroom must fall inside the sweep, not at either end, or the
+# run fails. PG2 steps to the next phase every edge pair, in rising order,
+# so that no two PG2 pulses meet. The lead pairs let TXP settle from the
+# idle start and are not counted, and a last pair takes the last phase's PG2.
+
+PHASES      = tuple(phase * 1e-12 for phase in range(-10, 31, 10))
+LEAD_PAIRS  = 2
+
+# A clamp run counts only if TXP's mean in it lies on the stressed side of
+# the steady state that its coupling current implies. Otherwise it is run
+# once more from that steady state, moved by MEAN_MARGIN to the stressed side.
+MEAN_MARGIN = 2e-3
 
 PROBES = {
     "txp": "v(txp)",
@@ -45,11 +83,29 @@ PROBES = {
     "i1f": "i(vm1f)",
     "i2f": "i(vm2f)",
     "vdd": "v(vdd)",
+    "couple": "i(l.xfar.lbond)",
 }
+
+GENERATORS = ("1r", "2r", "1f", "2f")
 
 
 class BenchError(Exception):
     pass
+
+
+class Case:
+    """One transient: data bits, a height code per generator, PG2's start
+    after PG1 for every edge, and the TXP mean that the coupling capacitor
+    starts at (None for the idle operating point)."""
+
+    def __init__(self, name, bits, codes, delays, hsum, cap=None, polarity=None):
+        self.name, self.bits, self.codes = name, list(bits), dict(codes)
+        self.delays, self.hsum, self.cap = delays, hsum, cap
+        self.polarity = polarity
+
+    def stop(self):
+        # a clamp run's last window ends 1.5 UI after its last edge
+        return stop_time(self.bits, 0 if self.polarity is None else 1)
 
 
 # -----------------------------------------------------------------------------
@@ -66,6 +122,13 @@ def edges(bits):
         elif bits[index] < bits[index - 1]:
             falling.append(time)
     return rising, falling
+
+
+def stop_time(bits, tail=0):
+    """End of a run `tail` bits after the data, half a step off the step
+    grid, because a stop on the grid can leave a last step of 1e-21 s that
+    fails to converge."""
+    return START + (len(bits) + tail) * UI + STEP / 2
 
 
 def cml_pwl(toggles, start_high, idle_until=None):
@@ -94,32 +157,93 @@ def data_toggles(bits):
     return toggles
 
 
-def pulse_toggles(edge_times, delay):
+def pulse_toggles(edge_times, delays):
     """a toggles at every pulse start and b at every pulse end, so a XOR b is
-    the pulse."""
-    a = [time + SKEW + delay for time in edge_times]
+    the pulse. `delays` holds one start after the edge for each edge."""
+    if len(delays) != len(edge_times):
+        raise BenchError(f"{len(delays)} pulse delays for {len(edge_times)} edges")
+    a = [time + SKEW + delay for time, delay in zip(edge_times, delays)]
     b = [time + WIDTH for time in a]
     return a, b
+
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+
+def code_case(code):
+    rising, falling = edges(CODE_BITS)
+    delays = {"1r": [0.0] * len(rising), "2r": [CODE_PG2] * len(rising),
+              "1f": [0.0] * len(falling), "2f": [CODE_PG2] * len(falling)}
+    return Case(f"code{code}", CODE_BITS, {name: code for name in GENERATORS}, delays, 2 * code)
+
+
+def split(hsum):
+    """PG1 and PG2 codes of the stressed polarity, PG2 the larger."""
+    if not 0 <= hsum <= 2 * TOP_CODE:
+        raise BenchError(f"height sum {hsum} outside 0 to {2 * TOP_CODE}")
+    second = min(TOP_CODE, hsum)
+    return hsum - second, second
+
+
+def clamp_bits(polarity):
+    """1-0-1-0 whose stressed edge leads every pair. Polarity 'f' stresses
+    the falling edges and 'r' the rising ones."""
+    if polarity not in ("f", "r"):
+        raise BenchError(f"polarity {polarity!r} is neither 'f' nor 'r'")
+    bits = [1, 0] * (LEAD_PAIRS + len(PHASES) + 1)
+    return bits if polarity == "f" else [1 - bit for bit in bits]
+
+
+def clamp_delays(polarity, bits):
+    """PG2 starts per edge: the lead pairs at the first phase, then one edge
+    at each phase, then the last pair's edge at the last phase."""
+    rising, falling = edges(bits)
+    stressed = falling if polarity == "f" else rising
+    other = rising if polarity == "f" else falling
+    sweep = [PERIOD + PHASES[0]] * LEAD_PAIRS + [PERIOD + phase for phase in PHASES]
+    if len(stressed) != len(sweep) + 1:
+        raise BenchError(f"{len(stressed)} stressed edges for {len(sweep) + 1} PG2 starts")
+    stressed_delays = sweep + [PERIOD + PHASES[-1]]
+    other_delays = [CODE_PG2] * len(other)
+    if polarity == "f":
+        return {"1r": [0.0] * len(rising), "2r": other_delays,
+                "1f": [0.0] * len(falling), "2f": stressed_delays}
+    return {"1r": [0.0] * len(rising), "2r": stressed_delays,
+            "1f": [0.0] * len(falling), "2f": other_delays}
+
+
+def clamp_case(polarity, hsum, charges, idle_mean, rscale):
+    """Clamp run with the coupling capacitor at the steady state of 1-0-1-0
+    data at these codes, from the pulse charges of the code runs."""
+    first, second = split(hsum)
+    codes = {name: 0 for name in GENERATORS}
+    codes[f"1{polarity}"], codes[f"2{polarity}"] = first, second
+    bits = clamp_bits(polarity)
+    sunk = hm.at_code(charges["1r"], codes["1r"]) + hm.at_code(charges["2r"], codes["2r"])
+    sourced = hm.at_code(charges["1f"], codes["1f"]) + hm.at_code(charges["2f"], codes["2f"])
+    shift = hm.mean_shift(sunk, sourced, PERIOD, TERMINATION * rscale)
+    return Case(f"hsum_{'fall' if polarity == 'f' else 'rise'}", bits, codes,
+                clamp_delays(polarity, bits), hsum, cap=idle_mean + shift, polarity=polarity)
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
-def differential(name, plus, minus, toggles, idle_until=None):
+def differential(name, plus, minus, toggles, idle_until=None, start_high=False):
     return [
-        f"V{name}p {name}p_src 0 {cml_pwl(toggles, False, idle_until)}",
-        f"V{name}n {name}n_src 0 {cml_pwl(toggles, True, idle_until)}",
+        f"V{name}p {name}p_src 0 {cml_pwl(toggles, start_high, idle_until)}",
+        f"V{name}n {name}n_src 0 {cml_pwl(toggles, not start_high, idle_until)}",
         f"R{name}p {name}p_src {plus} {CML_OHMS}",
         f"R{name}n {name}n_src {minus} {CML_OHMS}",
     ]
 
 
-def deck(header, netlist, code, capture):
-    rising, falling = edges(BITS)
-    bits = [(code >> bit) & 1 for bit in range(4)]
+def deck(header, netlist, case, capture):
+    rising, falling = edges(case.bits)
     lines = [
-        f"TXP headroom, code {code}",
+        f"TXP headroom, {case.name}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/farend/farend.sp",
@@ -130,11 +254,18 @@ def deck(header, netlist, code, capture):
         "Iref vdd iref 50u",
         "Xbias iref vbn vbi vdd 0 bias",
         "",
-        "* code pins through 1 kohm",
-        *[f"Rcode{bit} code{bit} {'vdd' if bits[bit] else '0'} {CODE_OHMS}" for bit in range(4)],
+        "* height codes through 1 kohm",
+    ]
+    for name in GENERATORS:
+        code = case.codes[name]
+        if not 0 <= code <= TOP_CODE:
+            raise BenchError(f"{case.name}: code {code} of PG{name} outside 0 to {TOP_CODE}")
+        lines += [f"Rc{name}{bit} c{name}{bit} {'vdd' if (code >> bit) & 1 else '0'} {CODE_OHMS}"
+                  for bit in range(4)]
+    lines += [
         "",
         "* D at CML levels, balanced until START",
-        *differential("d", "dp", "dn", data_toggles(BITS), idle_until=START),
+        *differential("d", "dp", "dn", data_toggles(case.bits), idle_until=START, start_high=bool(case.bits[0])),
         "",
         "* main path from the predriver on",
         "Xpre dp dn xp xn pd vbn vdd 0 predriver",
@@ -143,21 +274,23 @@ def deck(header, netlist, code, capture):
         "",
         "* rising-edge pulses sink at TXP",
     ]
-    for name, delay in (("1r", 0.0), ("2r", PG2_DELAY)):
-        a, b = pulse_toggles(rising, delay)
+    for name in ("1r", "2r"):
+        a, b = pulse_toggles(rising, case.delays[name])
+        codes = " ".join(f"c{name}{bit}" for bit in (3, 2, 1, 0))
         lines += differential(f"a{name}", f"a{name}p", f"a{name}n", a)
         lines += differential(f"b{name}", f"b{name}p", f"b{name}n", b)
         lines += [
-            f"Xpg{name} a{name}p a{name}n b{name}p b{name}n code3 code2 code1 code0 o{name} vdd pd vbn vbi vdd 0 pulse_switch",
+            f"Xpg{name} a{name}p a{name}n b{name}p b{name}n {codes} o{name} vdd pd vbn vbi vdd 0 pulse_switch",
             f"Vs{name} txp o{name} 0",
         ]
     lines += ["", "* falling-edge pulses source into TXP through the mirrors"]
-    for index, (name, delay) in enumerate((("1f", 0.0), ("2f", PG2_DELAY)), start=1):
-        a, b = pulse_toggles(falling, delay)
+    for index, name in enumerate(("1f", "2f"), start=1):
+        a, b = pulse_toggles(falling, case.delays[name])
+        codes = " ".join(f"c{name}{bit}" for bit in (3, 2, 1, 0))
         lines += differential(f"a{name}", f"a{name}p", f"a{name}n", a)
         lines += differential(f"b{name}", f"b{name}p", f"b{name}n", b)
         lines += [
-            f"Xpg{name} a{name}p a{name}n b{name}p b{name}n code3 code2 code1 code0 m{index}in vdd pd vbn vbi vdd 0 pulse_switch",
+            f"Xpg{name} a{name}p a{name}n b{name}p b{name}n {codes} m{index}in vdd pd vbn vbi vdd 0 pulse_switch",
             f"Xm{name} m{index}in m{index}out vbi vdd 0 pmos_mirror",
             f"Vm{name} m{index}out txp 0",
         ]
@@ -166,11 +299,23 @@ def deck(header, netlist, code, capture):
         "* far end on TXP, matched load on TXN",
         "Xfar txp pmw rxp rxn 0 farend",
         "Xdum txn 0 farend_dummy",
+    ]
+    if case.cap is not None:
+        lines += [
+            "",
+            "* The coupling capacitor starts at the steady state of the run's data",
+            "* and codes. A device ic= needs uic, which these models do not survive,",
+            "* so both ends of the trace are held at that mean during the operating",
+            "* point and released, which leaves the trace without current.",
+            f".ic v(txp)={case.cap:.6g} v(xfar.line)={case.cap:.6g}",
+        ]
+    lines += [
         "",
         "* Gear integration, because the trapezoidal rule rings on the far end's",
         "* bond wire at some steps and lifts TXP's peak by several millivolts.",
-        ".options method=gear",
-        f".tran {STEP:.3g} {STOP:.4g} 0 {STEP:.3g}",
+        "* Gmin stepping never converges here and only delays source stepping.",
+        ".options method=gear gminsteps=0",
+        f".tran {STEP:.3g} {case.stop():.7g} 0 {STEP:.3g}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -198,9 +343,17 @@ def simulate(folder, name, text):
 # Figures
 # -----------------------------------------------------------------------------
 
-def figures(data, code):
+def headroom(data, start, stop):
+    """Least mirror source-drain and least tail drain voltage in a window."""
     time = data["time"]
-    rising, falling = edges(BITS)
+    mirror = hm.least(time, data["vdd"] - data["txp"], start, stop)
+    tail = min(hm.least(time, data[name], start, stop) for name in ("tail", "dac1r", "dac2r", "dac1f", "dac2f"))
+    return 1e3 * mirror, 1e3 * tail
+
+
+def code_figures(data, code):
+    time = data["time"]
+    rising, falling = edges(CODE_BITS)
     begin, end = START, time[-1]
     out = {}
     out["pmos_vsd_mv"] = 1e3 * hm.least(time, data["vdd"] - data["txp"], begin, end)
@@ -218,9 +371,9 @@ def figures(data, code):
     rise, rise_rest = rising[-1], falling[-1]
     for name, current, edge, rest, span in (
             ("charge_fc", "i1f", fall, fall_rest, PULSE_SPAN),
-            ("charge_pg2_fc", "i2f", fall, fall_rest, PG2_DELAY + PULSE_SPAN),
+            ("charge_pg2_fc", "i2f", fall, fall_rest, CODE_PG2 + PULSE_SPAN),
             ("charge_rise_fc", "i1r", rise, rise_rest, PULSE_SPAN),
-            ("charge_pg2_rise_fc", "i2r", rise, rise_rest, PG2_DELAY + PULSE_SPAN)):
+            ("charge_pg2_rise_fc", "i2r", rise, rise_rest, CODE_PG2 + PULSE_SPAN)):
         out[name] = 1e15 * hm.pulse_charge(time, data[current], edge, edge + span, rest - REST, rest - 20e-12)
 
     # PG1 start against the main edge, both at half height at TXP
@@ -233,12 +386,86 @@ def figures(data, code):
             start = hm.first_crossing(time, pulse, peak / 2, edge, edge + PULSE_SPAN, rising=True)
             main = hm.first_crossing(time, data["txp"], mean, edge, edge + PULSE_SPAN, rising=txp_rising)
             out[name] = 1e12 * (start - main)
+    return out
 
-    labelled = {}
-    for name, value in out.items():
-        stem, unit = name.rsplit("_", 1)
-        labelled[f"{stem}_code{code}_{unit}"] = value
-    return labelled
+
+def clamp_windows(polarity, bits):
+    """{PG2 start in ps: (start, stop)} over the counted edges. A stressed
+    edge's PG2 lands on the next stressed edge, so its window runs over the
+    2 UI that begin just before that edge."""
+    rising, falling = edges(bits)
+    stressed = falling if polarity == "f" else rising
+    delays = clamp_delays(polarity, bits)[f"2{polarity}"]
+    windows = {}
+    for index in range(LEAD_PAIRS, len(stressed) - 1):
+        start = stressed[index + 1] + min(PHASES) - 10e-12
+        windows[round(delays[index] * 1e12, 3)] = (start, start + PERIOD)
+    return windows
+
+
+def clamp_figures(data, case, rscale):
+    """Headroom of a clamp run over its counted edges and at each PG2 start.
+    TXP's mean over the sweep is given with the steady state that the
+    coupling current implies, since a mean current through the capacitor
+    would move it over microseconds."""
+    time = data["time"]
+    windows = clamp_windows(case.polarity, case.bits)
+    first = min(start for start, _ in windows.values())
+    last = max(stop for _, stop in windows.values())
+    out = {}
+    out["pmos_vsd_mv"], out["tail_vds_mv"] = headroom(data, first, last)
+
+    stressed = 0 if case.polarity == "f" else 1
+    kind = "pmos_vsd" if case.polarity == "f" else "tail_vds"
+    points = {delay: headroom(data, start, stop)[stressed] for delay, (start, stop) in windows.items()}
+    for delay, value in points.items():
+        out[f"{kind}_pg2_{delay:g}ps_mv"] = value
+    worst_delay, worst_value = hm.worst(points)
+    if worst_delay in (min(points), max(points)):
+        raise BenchError(f"{case.name}: least headroom at the sweep's end, PG2 at {worst_delay:g} ps")
+    out[f"{kind}_worst_pg2_ps"] = worst_delay
+    out[f"{kind}_worst_mv"] = worst_value
+
+    # mean over whole periods after the lead pairs
+    rising, falling = edges(case.bits)
+    stressed_edges = falling if case.polarity == "f" else rising
+    begin, end = stressed_edges[LEAD_PAIRS], stressed_edges[-1]
+    run_mean = hm.mean(time, data["txp"], begin, end)
+    couple = hm.mean(time, data["couple"], begin, end)
+    out["txp_mean_start_mv"] = 1e3 * case.cap
+    out["txp_mean_run_mv"] = 1e3 * run_mean
+    out["couple_mean_ua"] = 1e6 * couple
+    out["txp_mean_steady_mv"] = 1e3 * (run_mean + TERMINATION * rscale * couple)
+    return out
+
+
+def stressed_side(polarity, figures):
+    """True when the run's TXP mean is no nearer its headroom than the
+    implied steady state: above it for the mirror, below it for the tails."""
+    run, steady = figures["txp_mean_run_mv"], figures["txp_mean_steady_mv"]
+    return run >= steady if polarity == "f" else run <= steady
+
+
+def pick(runs, hsum):
+    """Least mirror and least tail headroom, each with its run, over the runs
+    whose PG1 plus PG2 sum the clamp allows."""
+    mirror, tail = {}, {}
+    for name, (run_sum, figures) in runs.items():
+        if run_sum > hsum:
+            continue
+        mirror[name] = figures["pmos_vsd_mv"]
+        tail[name] = figures["tail_vds_mv"]
+    return hm.worst(mirror), hm.worst(tail)
+
+
+def hsum_setting():
+    text = os.environ.get("HEADROOM_HSUM", str(HSUM_MAX))
+    try:
+        hsum = int(text)
+    except ValueError:
+        raise BenchError(f"HEADROOM_HSUM is not a whole number: {text!r}") from None
+    split(hsum)
+    return hsum
 
 
 def main():
@@ -246,23 +473,71 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
+        rscale = float(os.environ["SIGNOFF_RSCALE"])
     except KeyError as missing:
         sys.exit(f"txp_headroom.py runs under signoff, which sets {missing}")
-    results = {}
+    except ValueError as garbled:
+        sys.exit(f"txp_headroom.py: SIGNOFF_RSCALE is not a number: {garbled}")
+
+    started = clock.process_time()
+    results, runs = {}, {}
     try:
+        hsum = hsum_setting()
+
+        # code runs
+        charges = {name: {} for name in GENERATORS}
         for code in CODES:
-            capture = folder / f"txp_code{code}.txt"
-            simulate(folder, f"txp_code{code}", deck(header, netlist, code, capture))
+            case = code_case(code)
+            capture = folder / f"txp_{case.name}.txt"
+            simulate(folder, f"txp_{case.name}", deck(header, netlist, case, capture))
             data = measure.read_wrdata(capture, list(PROBES), single_scale=True)
-            results[code] = figures(data, code)
+            figures = code_figures(data, code)
+            results[case.name] = figures
+            runs[case.name] = (case.hsum, figures)
+            for name, key in (("1f", "charge_fc"), ("2f", "charge_pg2_fc"),
+                              ("1r", "charge_rise_fc"), ("2r", "charge_pg2_rise_fc")):
+                charges[name][code] = 1e-15 * figures[key]
+            if code == 0:
+                idle_mean = float(data["txp"][0])
+
+        # clamp runs
+        for polarity in ("f", "r"):
+            case = clamp_case(polarity, hsum, charges, idle_mean, rscale)
+            for attempt in (1, 2):
+                capture = folder / f"txp_{case.name}_{attempt}.txt"
+                simulate(folder, f"txp_{case.name}_{attempt}", deck(header, netlist, case, capture))
+                data = measure.read_wrdata(capture, list(PROBES), single_scale=True)
+                figures = clamp_figures(data, case, rscale)
+                figures["runs"] = attempt
+                if stressed_side(polarity, figures):
+                    break
+                if attempt == 2:
+                    raise BenchError(f"{case.name}: TXP's mean stays on the easy side of its steady state")
+                toward = 1 if polarity == "f" else -1
+                case.cap = 1e-3 * figures["txp_mean_steady_mv"] + toward * MEAN_MARGIN
+            results[case.name] = figures
+            runs[case.name] = (case.hsum, figures)
+
+        (_, mirror), (_, tail) = pick(runs, hsum)
     except (BenchError, measure.MeasureError, hm.HeadroomError) as failure:
         sys.exit(f"txp_headroom: {failure}")
 
     for code in CODES:
-        for name, value in results[code].items():
-            print(f"{name} = {value:.6g}")
-    print(f"pmos_vsd_min_mv = {min(results[code][f'pmos_vsd_code{code}_mv'] for code in CODES):.6g}")
-    print(f"tail_vds_min_mv = {min(results[code][f'tail_vds_code{code}_mv'] for code in CODES):.6g}")
+        for name, value in results[f"code{code}"].items():
+            stem, unit = name.rsplit("_", 1)
+            print(f"{stem}_code{code}_{unit} = {value:.6g}")
+    for run in ("hsum_fall", "hsum_rise"):
+        for name, value in results[run].items():
+            print(f"{run}_{name} = {value:.6g}")
+    print(f"hsum = {hsum}")
+    print(f"hsum_max = {HSUM_MAX}")
+    print(f"idle_mean_mv = {1e3 * idle_mean:.6g}")
+    print(f"pmos_vsd_min_mv = {mirror:.6g}")
+    print(f"tail_vds_min_mv = {tail:.6g}")
+    for name, (run_sum, _) in runs.items():
+        print(f"{name}_counted = {int(run_sum <= hsum)}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + clock.process_time() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # txp_headroom_measure.py  Least levels and pulse charge at TXP
 # -----------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 
 
@@ -64,3 +66,49 @@ def first_crossing(time, values, level, start, stop, rising):
     index = hits[0]
     fraction = (level - window[index]) / (window[index + 1] - window[index])
     return float(grid[index] + fraction * (grid[index + 1] - grid[index]))
+
+
+# -----------------------------------------------------------------------------
+# Worst case and coupling steady state
+# -----------------------------------------------------------------------------
+
+def _finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise HeadroomError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise HeadroomError(f"{what} is not finite: {value!r}")
+    return float(value)
+
+
+def worst(figures):
+    """Label and value of the least of {label: value}."""
+    if not figures:
+        raise HeadroomError("no figures to pick the worst from")
+    values = {label: _finite(value, f"figure {label!r}") for label, value in figures.items()}
+    label = min(values, key=values.get)
+    return label, values[label]
+
+
+def at_code(table, code):
+    """Value at `code` from {code: value}, linear between the codes given."""
+    if len(table) < 2:
+        raise HeadroomError(f"need two codes or more to interpolate, got {sorted(table)}")
+    codes = sorted(table)
+    code = _finite(code, "code")
+    if not codes[0] <= code <= codes[-1]:
+        raise HeadroomError(f"code {code:g} lies outside the codes run, {codes[0]} to {codes[-1]}")
+    values = [_finite(table[known], f"value at code {known}") for known in codes]
+    return float(np.interp(code, codes, values))
+
+
+def mean_shift(sunk, sourced, period, resistance):
+    """Move of TXP's mean when `sunk` and `sourced` charge pass TXP every
+    `period`. The coupling capacitor blocks DC, so the net current returns
+    through `resistance` (the back-termination), and more sinking lowers TXP."""
+    sunk = _finite(sunk, "sunk charge")
+    sourced = _finite(sourced, "sourced charge")
+    period = _finite(period, "period")
+    resistance = _finite(resistance, "resistance")
+    if period <= 0 or resistance <= 0:
+        raise HeadroomError(f"period {period:g} and resistance {resistance:g} must be positive")
+    return -resistance * (sunk - sourced) / period

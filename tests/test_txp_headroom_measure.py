@@ -6,19 +6,7 @@ import numpy as np
 import pytest
 
 import txp_headroom_measure as hm
-
-
-def uneven_time(stop, step=0.5e-12, seed=3):
-    rng = np.random.default_rng(seed)
-    grid = np.arange(0.0, stop - step / 2, step)
-    return np.concatenate((grid[:1], grid[1:] + rng.uniform(-0.3, 0.3, grid.size - 1) * step, [stop]))
-
-
-def trapezoid_pulse(time, start, width, height, edge):
-    """Flat top of `height` for `width`, with linear edges of `edge` outside it."""
-    rise = np.clip((time - (start - edge)) / edge, 0.0, 1.0)
-    fall = np.clip((start + width + edge - time) / edge, 0.0, 1.0)
-    return height * np.minimum(rise, fall)
+from headroom_shapes import trapezoid_pulse, uneven_time
 
 
 # -----------------------------------------------------------------------------
@@ -128,54 +116,60 @@ def test_garbled_waveforms_fail():
 
 
 # -----------------------------------------------------------------------------
-# Bench figures on a synthetic run
+# Worst case
 # -----------------------------------------------------------------------------
 
-def synthetic_run(fall_amps, rise_amps):
-    import txp_headroom as bench
-
-    rising, falling = bench.edges(bench.BITS)
-    time = uneven_time(bench.STOP)
-    flat = np.zeros_like(time)
-    fall, rise = falling[0], rising[-1]
-
-    # TXP crosses its 0.37 V mean 6.67 ps after the falling edge and 8 ps after the rising one
-    txp_levels = [(0.0, 0.37), (rising[0], 0.37), (rising[0] + 20e-12, 0.27), (fall, 0.27),
-                  (fall + 20e-12, 0.57), (fall + 70e-12, 0.57), (fall + 90e-12, 0.37),
-                  (falling[-1], 0.37), (falling[-1] + 20e-12, 0.47), (rise, 0.47),
-                  (rise + 20e-12, 0.22), (rise + 70e-12, 0.22), (rise + 90e-12, 0.37), (bench.STOP, 0.37)]
-    knots = [moment for moment, _ in txp_levels]
-    data = {
-        "time": time,
-        "vdd": flat + 0.7,
-        "txp": np.interp(time, knots, [level for _, level in txp_levels]),
-        "tail": 0.25 - trapezoid_pulse(time, rise + 5e-12, 30e-12, 0.08, 10e-12),
-        "dac1r": flat + 0.30, "dac2r": flat + 0.31, "dac1f": flat + 0.29, "dac2f": flat + 0.32,
-        "in1f": flat + 0.45, "in2f": flat + 0.46,
-        "i1f": 60e-6 + trapezoid_pulse(time, fall + 10e-12, 30e-12, fall_amps, 1e-12),
-        "i2f": 60e-6 + trapezoid_pulse(time, fall + 100e-12, 30e-12, fall_amps / 2, 1e-12),
-        "i1r": trapezoid_pulse(time, rise + 10e-12, 30e-12, rise_amps, 1e-12),
-        "i2r": trapezoid_pulse(time, rise + 100e-12, 30e-12, rise_amps / 2, 1e-12),
-    }
-    return bench, data
+def test_worst_takes_the_least_in_either_order():
+    assert hm.worst({"a": 112.0, "b": 97.5}) == ("b", 97.5)
+    assert hm.worst({"a": 97.5, "b": 112.0}) == ("a", 97.5)
 
 
-def test_bench_figures_take_each_pulse_from_its_own_edge():
-    bench, data = synthetic_run(2.5e-3, 1.0e-3)
-    figures = bench.figures(data, 15)
-    assert figures["charge_code15_fc"] == pytest.approx(77.5, rel=1e-2)
-    assert figures["charge_rise_code15_fc"] == pytest.approx(31.0, rel=1e-2)
-    assert figures["charge_pg2_code15_fc"] == pytest.approx(38.75, rel=1e-2)
-    assert figures["pmos_vsd_code15_mv"] == pytest.approx(130.0, abs=0.1)
-    assert figures["txp_low_code15_mv"] == pytest.approx(220.0, abs=0.1)
-    assert figures["tail_vds_code15_mv"] == pytest.approx(170.0, abs=0.1)
-    assert figures["tail_vds_dac_code15_mv"] == pytest.approx(290.0, abs=0.1)
-    assert figures["pg1_fall_start_code15_ps"] == pytest.approx(9.5 - 6.667, abs=0.3)
-    assert figures["pg1_rise_start_code15_ps"] == pytest.approx(9.5 - 8.0, abs=0.3)
+def test_worst_keeps_negative_headroom():
+    assert hm.worst({"a": 5.0, "b": -3.0, "c": 0.0}) == ("b", -3.0)
 
 
-def test_bench_figures_follow_swapped_pulse_heights():
-    bench, data = synthetic_run(1.0e-3, 2.5e-3)
-    figures = bench.figures(data, 8)
-    assert figures["charge_code8_fc"] == pytest.approx(31.0, rel=1e-2)
-    assert figures["charge_rise_code8_fc"] == pytest.approx(77.5, rel=1e-2)
+@pytest.mark.parametrize("figures", [{}, {"a": float("nan")}, {"a": 1.0, "b": None}, {"a": "97"}])
+def test_worst_refuses_bad_figures(figures):
+    with pytest.raises(hm.HeadroomError):
+        hm.worst(figures)
+
+
+# -----------------------------------------------------------------------------
+# Charge at a code
+# -----------------------------------------------------------------------------
+
+def test_charge_between_codes_is_linear():
+    table = {0: -4e-15, 8: 40e-15, 15: 75e-15}
+    assert hm.at_code(table, 8) == pytest.approx(40e-15)
+    assert hm.at_code(table, 4) == pytest.approx(18e-15)
+    assert hm.at_code(table, 12) == pytest.approx(60e-15)
+
+
+@pytest.mark.parametrize("table, code", [({0: 0.0, 15: 1.0}, 16), ({0: 0.0, 15: 1.0}, -1),
+                                         ({8: 1.0}, 8), ({0: 0.0, 15: float("inf")}, 3)])
+def test_charge_outside_the_table_fails(table, code):
+    with pytest.raises(hm.HeadroomError):
+        hm.at_code(table, code)
+
+
+# -----------------------------------------------------------------------------
+# Mean shift through the back-termination
+# -----------------------------------------------------------------------------
+
+def test_net_sourced_charge_lifts_the_mean():
+    # 100 fC net sourced every 125 ps is 0.8 mA, 46 mV through 57.5 ohm
+    assert hm.mean_shift(0.0, 100e-15, 125e-12, 57.5) == pytest.approx(0.046)
+
+
+def test_net_sunk_charge_lowers_the_mean_in_proportion():
+    low = hm.mean_shift(150e-15, 50e-15, 125e-12, 50.0)
+    assert low == pytest.approx(-0.040)
+    assert hm.mean_shift(150e-15, 50e-15, 250e-12, 50.0) == pytest.approx(low / 2)
+    assert hm.mean_shift(50e-15, 150e-15, 125e-12, 50.0) == pytest.approx(-low)
+
+
+@pytest.mark.parametrize("args", [(1e-15, 0.0, 0.0, 50.0), (1e-15, 0.0, 125e-12, -50.0),
+                                  (float("nan"), 0.0, 125e-12, 50.0), ("1e-15", 0.0, 125e-12, 50.0)])
+def test_mean_shift_refuses_bad_input(args):
+    with pytest.raises(hm.HeadroomError):
+        hm.mean_shift(*args)

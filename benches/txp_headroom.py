@@ -35,7 +35,7 @@ TOP_CODE    = 15
 HSUM_MAX    = 21
 
 # -----------------------------------------------------------------------------
-# Code runs: 0000-1-00000 then 111111-0-1111
+# Code runs: 0000-1-0000
 # -----------------------------------------------------------------------------
 # Every pulse at one code, PG2 90 ps after PG1, coupling capacitor at the
 # idle operating point. Each run carries PG1 plus PG2 of twice its code, so
@@ -43,7 +43,7 @@ HSUM_MAX    = 21
 
 CODES       = (0, 8, 15)
 CODE_PG2    = 90e-12
-CODE_BITS   = [0] * 4 + [1] + [0] * 5 + [1] * 6 + [0] + [1] * 4
+CODE_BITS   = [0] * 4 + [1] + [0] * 4
 
 # -----------------------------------------------------------------------------
 # Clamp runs: 1-0-1-0 with PG2 swept
@@ -59,15 +59,19 @@ CODE_BITS   = [0] * 4 + [1] + [0] * 5 + [1] * 6 + [0] + [1] * 4
 # The least headroom must fall inside the sweep, not at either end, or the
 # run fails. PG2 steps to the next phase every edge pair, in rising order,
 # so that no two PG2 pulses meet. The lead pairs let TXP settle from the
-# idle start and are not counted, and a last pair takes the last phase's PG2.
+# idle start and are not counted, and two closing pairs take the last phase's
+# PG2 and hold the pattern to the end of its window.
 
 PHASES      = tuple(phase * 1e-12 for phase in range(-10, 31, 10))
 LEAD_PAIRS  = 2
 
-# A clamp run counts only if TXP's mean in it lies on the stressed side of
-# the steady state that its coupling current implies. Otherwise it is run
-# once more from that steady state, moved by MEAN_MARGIN to the stressed side.
-MEAN_MARGIN = 2e-3
+# Overlapping pulses deliver less charge than the code runs give them, so the
+# mean from those charges lies 5 to 30 mV off. A short settle run at the
+# middle phase therefore comes first, and the sweep starts the coupling
+# capacitor at the steady state that the settle run's coupling current
+# implies, MEAN_MARGIN further towards the stressed side.
+SETTLE      = (PHASES[len(PHASES) // 2],) * 2
+MEAN_MARGIN = 1e-3
 
 PROBES = {
     "txp": "v(txp)",
@@ -96,16 +100,14 @@ class BenchError(Exception):
 class Case:
     """One transient: data bits, a height code per generator, PG2's start
     after PG1 for every edge, and the TXP mean that the coupling capacitor
-    starts at (None for the idle operating point)."""
+    starts at (None for the idle operating point). A clamp run adds its
+    stressed polarity and its PG2 phases."""
 
-    def __init__(self, name, bits, codes, delays, hsum, cap=None, polarity=None):
+    def __init__(self, name, bits, codes, delays, hsum, cap=None, polarity=None, phases=None):
         self.name, self.bits, self.codes = name, list(bits), dict(codes)
         self.delays, self.hsum, self.cap = delays, hsum, cap
-        self.polarity = polarity
+        self.polarity, self.phases = polarity, phases
 
-    def stop(self):
-        # a clamp run's last window ends 1.5 UI after its last edge
-        return stop_time(self.bits, 0 if self.polarity is None else 1)
 
 
 # -----------------------------------------------------------------------------
@@ -124,11 +126,10 @@ def edges(bits):
     return rising, falling
 
 
-def stop_time(bits, tail=0):
-    """End of a run `tail` bits after the data, half a step off the step
-    grid, because a stop on the grid can leave a last step of 1e-21 s that
-    fails to converge."""
-    return START + (len(bits) + tail) * UI + STEP / 2
+def stop_time(bits):
+    """End of a run, half a step off the step grid, because a stop on the
+    grid can leave a last step of 1e-21 s that fails to converge."""
+    return START + len(bits) * UI + STEP / 2
 
 
 def cml_pwl(toggles, start_high, idle_until=None):
@@ -186,45 +187,55 @@ def split(hsum):
     return hsum - second, second
 
 
-def clamp_bits(polarity):
+def clamp_bits(polarity, phases, closing=2):
     """1-0-1-0 whose stressed edge leads every pair. Polarity 'f' stresses
     the falling edges and 'r' the rising ones."""
     if polarity not in ("f", "r"):
         raise BenchError(f"polarity {polarity!r} is neither 'f' nor 'r'")
-    bits = [1, 0] * (LEAD_PAIRS + len(PHASES) + 1)
+    bits = [1, 0] * (LEAD_PAIRS + len(phases) + closing)
     return bits if polarity == "f" else [1 - bit for bit in bits]
 
 
-def clamp_delays(polarity, bits):
+def clamp_delays(polarity, bits, phases):
     """PG2 starts per edge: the lead pairs at the first phase, then one edge
-    at each phase, then the last pair's edge at the last phase."""
+    at each phase, and the closing pairs at the last phase."""
     rising, falling = edges(bits)
     stressed = falling if polarity == "f" else rising
     other = rising if polarity == "f" else falling
-    sweep = [PERIOD + PHASES[0]] * LEAD_PAIRS + [PERIOD + phase for phase in PHASES]
-    if len(stressed) != len(sweep) + 1:
-        raise BenchError(f"{len(stressed)} stressed edges for {len(sweep) + 1} PG2 starts")
-    stressed_delays = sweep + [PERIOD + PHASES[-1]]
+    closing = len(stressed) - LEAD_PAIRS - len(phases)
+    if closing < 1:
+        raise BenchError(f"{len(stressed)} stressed edges leave no closing pair after {len(phases)} phases")
+    starts = ([PERIOD + phases[0]] * LEAD_PAIRS + [PERIOD + phase for phase in phases]
+              + [PERIOD + phases[-1]] * closing)
     other_delays = [CODE_PG2] * len(other)
     if polarity == "f":
         return {"1r": [0.0] * len(rising), "2r": other_delays,
-                "1f": [0.0] * len(falling), "2f": stressed_delays}
-    return {"1r": [0.0] * len(rising), "2r": stressed_delays,
+                "1f": [0.0] * len(falling), "2f": starts}
+    return {"1r": [0.0] * len(rising), "2r": starts,
             "1f": [0.0] * len(falling), "2f": other_delays}
 
 
-def clamp_case(polarity, hsum, charges, idle_mean, rscale):
-    """Clamp run with the coupling capacitor at the steady state of 1-0-1-0
-    data at these codes, from the pulse charges of the code runs."""
+def estimated_mean(polarity, hsum, charges, idle_mean, rscale):
+    """TXP's mean in 1-0-1-0 data at the clamp codes, from the code runs'
+    pulse charges: their net returns through the back-termination."""
     first, second = split(hsum)
     codes = {name: 0 for name in GENERATORS}
     codes[f"1{polarity}"], codes[f"2{polarity}"] = first, second
-    bits = clamp_bits(polarity)
     sunk = hm.at_code(charges["1r"], codes["1r"]) + hm.at_code(charges["2r"], codes["2r"])
     sourced = hm.at_code(charges["1f"], codes["1f"]) + hm.at_code(charges["2f"], codes["2f"])
-    shift = hm.mean_shift(sunk, sourced, PERIOD, TERMINATION * rscale)
-    return Case(f"hsum_{'fall' if polarity == 'f' else 'rise'}", bits, codes,
-                clamp_delays(polarity, bits), hsum, cap=idle_mean + shift, polarity=polarity)
+    return idle_mean + hm.mean_shift(sunk, sourced, PERIOD, TERMINATION * rscale)
+
+
+def clamp_case(polarity, hsum, cap, phases=PHASES, name=None):
+    """Clamp run of one polarity with the coupling capacitor started at TXP
+    mean `cap`. The settle run needs no closing pair beyond its mean."""
+    first, second = split(hsum)
+    codes = {name: 0 for name in GENERATORS}
+    codes[f"1{polarity}"], codes[f"2{polarity}"] = first, second
+    bits = clamp_bits(polarity, phases, 2 if name is None else 1)
+    name = name or f"hsum_{'fall' if polarity == 'f' else 'rise'}"
+    return Case(name, bits, codes, clamp_delays(polarity, bits, phases), hsum,
+                cap=cap, polarity=polarity, phases=phases)
 
 
 # -----------------------------------------------------------------------------
@@ -315,7 +326,7 @@ def deck(header, netlist, case, capture):
         "* bond wire at some steps and lifts TXP's peak by several millivolts.",
         "* Gmin stepping never converges here and only delays source stepping.",
         ".options method=gear gminsteps=0",
-        f".tran {STEP:.3g} {case.stop():.7g} 0 {STEP:.3g}",
+        f".tran {STEP:.3g} {stop_time(case.bits):.7g} 0 {STEP:.3g}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -337,6 +348,12 @@ def simulate(folder, name, text):
              if line.startswith(("Error", "ERROR")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
+
+
+def run_case(header, netlist, folder, case):
+    capture = folder / f"txp_{case.name}.txt"
+    simulate(folder, f"txp_{case.name}", deck(header, netlist, case, capture))
+    return measure.read_wrdata(capture, list(PROBES), single_scale=True)
 
 
 # -----------------------------------------------------------------------------
@@ -365,10 +382,10 @@ def code_figures(data, code):
     out["tail_vds_mv"] = min(out["tail_vds_driver_mv"], out["tail_vds_dac_mv"])
     out["mirror_in_low_mv"] = 1e3 * min(hm.least(time, data[name], begin, end) for name in ("in1f", "in2f"))
 
-    # Pulse charge above a rest level taken in the settled run ahead of each
-    # pattern, because the isolated bit leaves no quiet time near the edge.
+    # Pulse charge above a rest level taken in the settled run ahead of the
+    # isolated bit, because the bit leaves no quiet time near its edges.
     fall, fall_rest = falling[0], rising[0]
-    rise, rise_rest = rising[-1], falling[-1]
+    rise, rise_rest = rising[0], rising[0]
     for name, current, edge, rest, span in (
             ("charge_fc", "i1f", fall, fall_rest, PULSE_SPAN),
             ("charge_pg2_fc", "i2f", fall, fall_rest, CODE_PG2 + PULSE_SPAN),
@@ -389,31 +406,46 @@ def code_figures(data, code):
     return out
 
 
-def clamp_windows(polarity, bits):
+def clamp_windows(case):
     """{PG2 start in ps: (start, stop)} over the counted edges. A stressed
     edge's PG2 lands on the next stressed edge, so its window runs over the
     2 UI that begin just before that edge."""
-    rising, falling = edges(bits)
-    stressed = falling if polarity == "f" else rising
-    delays = clamp_delays(polarity, bits)[f"2{polarity}"]
+    rising, falling = edges(case.bits)
+    stressed = falling if case.polarity == "f" else rising
+    delays = case.delays[f"2{case.polarity}"]
     windows = {}
-    for index in range(LEAD_PAIRS, len(stressed) - 1):
-        start = stressed[index + 1] + min(PHASES) - 10e-12
+    for index in range(LEAD_PAIRS, LEAD_PAIRS + len(case.phases)):
+        start = stressed[index + 1] + min(case.phases) - 10e-12
         windows[round(delays[index] * 1e12, 3)] = (start, start + PERIOD)
     return windows
 
 
-def clamp_figures(data, case, rscale):
-    """Headroom of a clamp run over its counted edges and at each PG2 start.
-    TXP's mean over the sweep is given with the steady state that the
-    coupling current implies, since a mean current through the capacitor
-    would move it over microseconds."""
+def mean_figures(data, case, rscale):
+    """TXP's mean over whole periods after the lead pairs, and the steady
+    state that the mean coupling current implies, since that current would
+    move the capacitor over microseconds."""
     time = data["time"]
-    windows = clamp_windows(case.polarity, case.bits)
+    rising, falling = edges(case.bits)
+    stressed = falling if case.polarity == "f" else rising
+    begin, end = stressed[LEAD_PAIRS], stressed[LEAD_PAIRS + len(case.phases)]
+    run_mean = hm.mean(time, data["txp"], begin, end)
+    couple = hm.mean(time, data["couple"], begin, end)
+    return {
+        "txp_mean_start_mv": 1e3 * case.cap,
+        "txp_mean_run_mv": 1e3 * run_mean,
+        "couple_mean_ua": 1e6 * couple,
+        "txp_mean_steady_mv": 1e3 * (run_mean + TERMINATION * rscale * couple),
+    }
+
+
+def clamp_figures(data, case, rscale):
+    """Headroom of a clamp run from its first counted edge on and at each
+    PG2 start, with TXP's mean."""
+    time = data["time"]
+    windows = clamp_windows(case)
     first = min(start for start, _ in windows.values())
-    last = max(stop for _, stop in windows.values())
     out = {}
-    out["pmos_vsd_mv"], out["tail_vds_mv"] = headroom(data, first, last)
+    out["pmos_vsd_mv"], out["tail_vds_mv"] = headroom(data, first, time[-1])
 
     stressed = 0 if case.polarity == "f" else 1
     kind = "pmos_vsd" if case.polarity == "f" else "tail_vds"
@@ -425,25 +457,16 @@ def clamp_figures(data, case, rscale):
         raise BenchError(f"{case.name}: least headroom at the sweep's end, PG2 at {worst_delay:g} ps")
     out[f"{kind}_worst_pg2_ps"] = worst_delay
     out[f"{kind}_worst_mv"] = worst_value
-
-    # mean over whole periods after the lead pairs
-    rising, falling = edges(case.bits)
-    stressed_edges = falling if case.polarity == "f" else rising
-    begin, end = stressed_edges[LEAD_PAIRS], stressed_edges[-1]
-    run_mean = hm.mean(time, data["txp"], begin, end)
-    couple = hm.mean(time, data["couple"], begin, end)
-    out["txp_mean_start_mv"] = 1e3 * case.cap
-    out["txp_mean_run_mv"] = 1e3 * run_mean
-    out["couple_mean_ua"] = 1e6 * couple
-    out["txp_mean_steady_mv"] = 1e3 * (run_mean + TERMINATION * rscale * couple)
+    out.update(mean_figures(data, case, rscale))
     return out
 
 
-def stressed_side(polarity, figures):
-    """True when the run's TXP mean is no nearer its headroom than the
-    implied steady state: above it for the mirror, below it for the tails."""
-    run, steady = figures["txp_mean_run_mv"], figures["txp_mean_steady_mv"]
-    return run >= steady if polarity == "f" else run <= steady
+def sweep_start(polarity, settle):
+    """TXP mean to start the sweep from: the settle run's steady state, moved
+    MEAN_MARGIN towards the stressed side (up for the mirror, down for the
+    tails)."""
+    toward = 1 if polarity == "f" else -1
+    return 1e-3 * settle["txp_mean_steady_mv"] + toward * MEAN_MARGIN
 
 
 def pick(runs, hsum):
@@ -488,9 +511,7 @@ def main():
         charges = {name: {} for name in GENERATORS}
         for code in CODES:
             case = code_case(code)
-            capture = folder / f"txp_{case.name}.txt"
-            simulate(folder, f"txp_{case.name}", deck(header, netlist, case, capture))
-            data = measure.read_wrdata(capture, list(PROBES), single_scale=True)
+            data = run_case(header, netlist, folder, case)
             figures = code_figures(data, code)
             results[case.name] = figures
             runs[case.name] = (case.hsum, figures)
@@ -500,21 +521,16 @@ def main():
             if code == 0:
                 idle_mean = float(data["txp"][0])
 
-        # clamp runs
+        # clamp runs, each after its settle run
         for polarity in ("f", "r"):
-            case = clamp_case(polarity, hsum, charges, idle_mean, rscale)
-            for attempt in (1, 2):
-                capture = folder / f"txp_{case.name}_{attempt}.txt"
-                simulate(folder, f"txp_{case.name}_{attempt}", deck(header, netlist, case, capture))
-                data = measure.read_wrdata(capture, list(PROBES), single_scale=True)
-                figures = clamp_figures(data, case, rscale)
-                figures["runs"] = attempt
-                if stressed_side(polarity, figures):
-                    break
-                if attempt == 2:
-                    raise BenchError(f"{case.name}: TXP's mean stays on the easy side of its steady state")
-                toward = 1 if polarity == "f" else -1
-                case.cap = 1e-3 * figures["txp_mean_steady_mv"] + toward * MEAN_MARGIN
+            estimate = estimated_mean(polarity, hsum, charges, idle_mean, rscale)
+            settle = clamp_case(polarity, hsum, estimate, SETTLE, f"settle_{polarity}")
+            data = run_case(header, netlist, folder, settle)
+            settled = mean_figures(data, settle, rscale)
+            case = clamp_case(polarity, hsum, sweep_start(polarity, settled))
+            figures = clamp_figures(run_case(header, netlist, folder, case), case, rscale)
+            figures["txp_mean_estimate_mv"] = 1e3 * estimate
+            figures["txp_mean_settle_mv"] = settled["txp_mean_steady_mv"]
             results[case.name] = figures
             runs[case.name] = (case.hsum, figures)
 

@@ -10,8 +10,8 @@ import txp_headroom_measure as hm
 from headroom_shapes import trapezoid_pulse, uneven_time
 
 
-def flat_run(bits, tail=0, txp=0.37):
-    time = uneven_time(bench.stop_time(bits, tail))
+def flat_run(bits, txp=0.37):
+    time = uneven_time(bench.stop_time(bits))
     flat = np.zeros_like(time)
     data = {name: flat + 0.30 for name in bench.PROBES}
     data.update({"time": time, "vdd": flat + 0.7, "txp": flat + txp, "couple": flat})
@@ -79,30 +79,28 @@ def test_split_outside_the_codes_fails(hsum):
 
 @pytest.mark.parametrize("polarity", ["f", "r"])
 def test_sweep_steps_pg2_once_per_phase_in_rising_order(polarity):
-    bits = bench.clamp_bits(polarity)
-    delays = bench.clamp_delays(polarity, bits)[f"2{polarity}"]
+    case = bench.clamp_case(polarity, 21, 0.37)
+    delays = case.delays[f"2{polarity}"]
     assert delays == sorted(delays)
-    counted = delays[bench.LEAD_PAIRS:-1]
-    assert counted == [bench.PERIOD + phase for phase in bench.PHASES]
-    windows = bench.clamp_windows(polarity, bits)
-    assert sorted(windows) == [round((bench.PERIOD + phase) * 1e12, 3) for phase in bench.PHASES]
+    assert delays[bench.LEAD_PAIRS:-2] == [bench.PERIOD + phase for phase in bench.PHASES]
+    assert sorted(bench.clamp_windows(case)) == [round((bench.PERIOD + phase) * 1e12, 3) for phase in bench.PHASES]
 
 
 def test_sweep_stresses_the_edge_of_its_polarity():
-    fall = bench.clamp_bits("f")
+    fall = bench.clamp_bits("f", bench.PHASES)
     rising, falling = bench.edges(fall)
     assert fall[:2] == [1, 0]
-    assert len(bench.clamp_delays("f", fall)["2f"]) == len(falling)
-    assert bench.clamp_bits("r") == [1 - bit for bit in fall]
+    assert len(bench.clamp_delays("f", fall, bench.PHASES)["2f"]) == len(falling)
+    assert bench.clamp_bits("r", bench.PHASES) == [1 - bit for bit in fall]
+    assert bench.clamp_case("f", 21, 0.37).codes == {"1r": 0, "2r": 0, "1f": 6, "2f": 15}
+    assert bench.clamp_case("r", 21, 0.37).codes == {"1r": 6, "2r": 15, "1f": 0, "2f": 0}
     with pytest.raises(bench.BenchError):
-        bench.clamp_bits("x")
+        bench.clamp_bits("x", bench.PHASES)
 
 
 def test_data_source_starts_at_the_first_bit(tmp_path):
     for polarity, high in (("f", True), ("r", False)):
-        bits = bench.clamp_bits(polarity)
-        case = bench.Case("x", bits, {name: 0 for name in bench.GENERATORS},
-                          bench.clamp_delays(polarity, bits), 21, polarity=polarity)
+        case = bench.clamp_case(polarity, 21, 0.37)
         text = bench.deck(tmp_path / "h", tmp_path / "c", case, tmp_path / "o")
         source = next(line for line in text.splitlines() if line.startswith("Vdp "))
         after_idle = source.split()[8]
@@ -113,23 +111,31 @@ def linear_charges(per_code):
     return {name: {code: per_code * code for code in bench.CODES} for name in bench.GENERATORS}
 
 
-def test_clamp_case_starts_the_capacitor_at_the_net_charge_shift():
+def test_estimate_moves_the_mean_by_the_net_charge():
     # 21 codes of 5 fC sourced every 125 ps through 57.5 ohm is +48.3 mV
-    case = bench.clamp_case("f", 21, linear_charges(5e-15), 0.37, 1.15)
-    assert case.codes == {"1r": 0, "2r": 0, "1f": 6, "2f": 15}
-    assert case.cap == pytest.approx(0.37 + 0.0483, abs=1e-6)
-    case = bench.clamp_case("r", 21, linear_charges(5e-15), 0.37, 1.15)
-    assert case.codes == {"1r": 6, "2r": 15, "1f": 0, "2f": 0}
-    assert case.cap == pytest.approx(0.37 - 0.0483, abs=1e-6)
+    assert bench.estimated_mean("f", 21, linear_charges(5e-15), 0.37, 1.15) == pytest.approx(0.37 + 0.0483, abs=1e-6)
+    assert bench.estimated_mean("r", 21, linear_charges(5e-15), 0.37, 1.15) == pytest.approx(0.37 - 0.0483, abs=1e-6)
 
 
-def test_clamp_case_counts_the_quiet_polarity_offset():
+def test_estimate_counts_the_quiet_polarity_offset():
     charges = linear_charges(5e-15)
     for name in ("1r", "2r"):
         charges[name] = {0: -4e-15, 8: 36e-15, 15: 71e-15}
-    case = bench.clamp_case("f", 21, charges, 0.37, 1.0)
     # both quiet rising pulses return -4 fC each: -8 fC more sourced
-    assert case.cap == pytest.approx(0.37 + 50 * (105e-15 + 8e-15) / 125e-12, abs=1e-6)
+    assert bench.estimated_mean("f", 21, charges, 0.37, 1.0) == pytest.approx(
+        0.37 + 50 * (105e-15 + 8e-15) / 125e-12, abs=1e-6)
+
+
+@pytest.mark.parametrize("polarity, start", [("f", 0.391), ("r", 0.389)])
+def test_sweep_starts_past_the_settled_state_on_the_stressed_side(polarity, start):
+    assert bench.sweep_start(polarity, {"txp_mean_steady_mv": 390.0}) == pytest.approx(start)
+
+
+def test_settle_run_holds_the_middle_phase():
+    case = bench.clamp_case("f", 12, 0.39, bench.SETTLE, "settle_f")
+    middle = bench.PERIOD + bench.PHASES[len(bench.PHASES) // 2]
+    assert set(case.delays["2f"]) == {middle}
+    assert case.name == "settle_f" and case.cap == 0.39
 
 
 def test_code_runs_count_twice_their_code():
@@ -148,14 +154,11 @@ def clamp_run(polarity, dips, floor=0.001):
     by dips[index] volts 20 ps after stressed edge index + 1, where PG2 of
     edge index lands. A dip of `floor` at the middle phase keeps the least
     inside the sweep."""
-    bits = bench.clamp_bits(polarity)
-    case = bench.Case("hsum", bits, {name: 0 for name in bench.GENERATORS},
-                      bench.clamp_delays(polarity, bits), 21, cap=0.37, polarity=polarity)
-    data = flat_run(bits, 1)
-    dips = {MIDDLE: floor} | dips
-    rising, falling = bench.edges(bits)
+    case = bench.clamp_case(polarity, 21, 0.37)
+    data = flat_run(case.bits)
+    rising, falling = bench.edges(case.bits)
     stressed = falling if polarity == "f" else rising
-    for index, depth in dips.items():
+    for index, depth in ({MIDDLE: floor} | dips).items():
         bump = trapezoid_pulse(data["time"], stressed[index + 1] + 20e-12, 10e-12, depth, 5e-12)
         if polarity == "f":
             data["txp"] = data["txp"] + bump
@@ -199,8 +202,7 @@ def test_worst_phase_in_either_order():
 
 def test_lead_pairs_are_not_counted():
     case, data = clamp_run("f", {0: 0.08, 1: 0.08})
-    figures = bench.clamp_figures(data, case, 1.0)
-    assert figures["pmos_vsd_mv"] == pytest.approx(329.0, abs=0.1)
+    assert bench.clamp_figures(data, case, 1.0)["pmos_vsd_mv"] == pytest.approx(329.0, abs=0.1)
     case, data = clamp_run("f", {bench.LEAD_PAIRS + 1: 0.08})
     assert bench.clamp_figures(data, case, 1.0)["pmos_vsd_mv"] == pytest.approx(250.0, abs=0.1)
 
@@ -210,16 +212,14 @@ def test_swapped_polarity_misses_the_dip():
     data["tail"] = data["tail"] - trapezoid_pulse(data["time"], bench.edges(case.bits)[0][MIDDLE + 1] + 20e-12,
                                                   10e-12, 0.002, 5e-12)
     assert bench.clamp_figures(data, case, 1.0)["pmos_vsd_mv"] == pytest.approx(280.0, abs=0.1)
-    case.polarity = "r"
-    case.bits = bench.clamp_bits("r")
-    swapped = bench.clamp_figures(data, case, 1.0)
-    assert swapped["tail_vds_worst_mv"] == pytest.approx(298.0, abs=0.1)
+    swapped = bench.clamp_case("r", 21, 0.37)
+    assert bench.clamp_figures(data, swapped, 1.0)["tail_vds_worst_mv"] == pytest.approx(298.0, abs=0.1)
 
 
 def test_mean_and_steady_state_over_the_sweep():
     case, data = clamp_run("f", {}, floor=0.0)
     rising, falling = bench.edges(case.bits)
-    begin, end = falling[bench.LEAD_PAIRS], falling[-1]
+    begin, end = falling[bench.LEAD_PAIRS], falling[bench.LEAD_PAIRS + len(bench.PHASES)]
     inside = (data["time"] > begin) & (data["time"] < end)
     data["txp"] = np.where(inside, 0.40, 0.20) + trapezoid_pulse(data["time"], falling[MIDDLE + 1] + 20e-12,
                                                                  10e-12, 0.001, 5e-12)
@@ -232,14 +232,6 @@ def test_mean_and_steady_state_over_the_sweep():
     assert figures["txp_mean_steady_mv"] == pytest.approx(400.0 - 5.75, abs=0.2)
 
 
-@pytest.mark.parametrize("polarity, run, steady, counted", [
-    ("f", 415.0, 407.0, True), ("f", 407.0, 415.0, False),
-    ("r", 340.0, 350.0, True), ("r", 350.0, 340.0, False)])
-def test_stressed_side_of_the_steady_state(polarity, run, steady, counted):
-    figures = {"txp_mean_run_mv": run, "txp_mean_steady_mv": steady}
-    assert bench.stressed_side(polarity, figures) is counted
-
-
 # -----------------------------------------------------------------------------
 # Code runs on a synthetic waveform
 # -----------------------------------------------------------------------------
@@ -249,13 +241,11 @@ def code_run(fall_amps, rise_amps):
     rising, falling = bench.edges(bits)
     data = flat_run(bits)
     time = data["time"]
-    fall, rise = falling[0], rising[-1]
+    rise, fall = rising[0], falling[0]
 
-    # TXP crosses its 0.37 V mean 6.67 ps after the falling edge and 8 ps after the rising one
-    txp_levels = [(0.0, 0.37), (rising[0], 0.37), (rising[0] + 20e-12, 0.27), (fall, 0.27),
-                  (fall + 20e-12, 0.57), (fall + 70e-12, 0.57), (fall + 90e-12, 0.37),
-                  (falling[-1], 0.37), (falling[-1] + 20e-12, 0.47), (rise, 0.47),
-                  (rise + 20e-12, 0.22), (rise + 70e-12, 0.22), (rise + 90e-12, 0.37), (time[-1], 0.37)]
+    # TXP crosses its 0.37 V mean 8 ps after the rising edge and 10 ps after the falling one
+    txp_levels = [(0.0, 0.37), (rise - 100e-12, 0.47), (rise, 0.47), (rise + 20e-12, 0.22), (fall, 0.22),
+                  (fall + 20e-12, 0.52), (fall + 60e-12, 0.57), (fall + 70e-12, 0.57), (fall + 90e-12, 0.47), (time[-1], 0.47)]
     data["txp"] = np.interp(time, [moment for moment, _ in txp_levels], [level for _, level in txp_levels])
     data["tail"] = 0.25 - trapezoid_pulse(time, rise + 5e-12, 30e-12, 0.08, 10e-12)
     data.update({"dac1r": time * 0 + 0.30, "dac2r": time * 0 + 0.31, "dac1f": time * 0 + 0.29,
@@ -277,7 +267,7 @@ def test_code_figures_take_each_pulse_from_its_own_edge():
     assert figures["txp_low_mv"] == pytest.approx(220.0, abs=0.1)
     assert figures["tail_vds_mv"] == pytest.approx(170.0, abs=0.1)
     assert figures["tail_vds_dac_mv"] == pytest.approx(290.0, abs=0.1)
-    assert figures["pg1_fall_start_ps"] == pytest.approx(9.5 - 6.667, abs=0.3)
+    assert figures["pg1_fall_start_ps"] == pytest.approx(9.5 - 10.0, abs=0.3)
     assert figures["pg1_rise_start_ps"] == pytest.approx(9.5 - 8.0, abs=0.3)
 
 
@@ -304,8 +294,7 @@ def test_sum_setting_defaults_to_the_clamp(monkeypatch):
 
 
 def test_deck_holds_the_capacitor_start_and_each_code(tmp_path):
-    case = bench.clamp_case("f", 21, linear_charges(5e-15), 0.37, 1.0)
-    assert case.polarity == "f"
+    case = bench.clamp_case("f", 21, bench.estimated_mean("f", 21, linear_charges(5e-15), 0.37, 1.0))
     text = bench.deck(tmp_path / "header.spice", tmp_path / "cells.spice", case, tmp_path / "out.txt")
     assert ".ic v(txp)=0.412 v(xfar.line)=0.412" in text
     assert "Rc2f3 c2f3 vdd 1000" in text and "Rc2f0 c2f0 vdd 1000" in text
@@ -317,3 +306,9 @@ def test_deck_holds_the_capacitor_start_and_each_code(tmp_path):
 def test_pulse_delays_must_match_the_edges():
     with pytest.raises(bench.BenchError):
         bench.pulse_toggles([1e-9, 2e-9], [0.0])
+
+
+def test_sweep_without_a_closing_pair_fails():
+    bits = [1, 0] * (bench.LEAD_PAIRS + len(bench.PHASES))
+    with pytest.raises(bench.BenchError):
+        bench.clamp_delays("f", bits, bench.PHASES)

@@ -251,7 +251,7 @@ def differential(name, plus, minus, toggles, idle_until=None, start_high=False):
     ]
 
 
-def deck(header, netlist, case, capture):
+def deck(header, netlist, case, capture, gmin_stepping=False):
     rising, falling = edges(case.bits)
     lines = [
         f"TXP headroom, {case.name}",
@@ -324,8 +324,11 @@ def deck(header, netlist, case, capture):
         "",
         "* Gear integration, because the trapezoidal rule rings on the far end's",
         "* bond wire at some steps and lifts TXP's peak by several millivolts.",
-        "* Gmin stepping never converges here and only delays source stepping.",
-        ".options method=gear gminsteps=0",
+        "* Gmin stepping fails here and costs 2,000 iterations before source",
+        "* stepping, so it is left out unless source stepping alone fails. With",
+        "* TXP held by .ic, source stepping alone lost IREF's node at ss_cold until",
+        "* every node got 1 Gohm to ground, which moves vbi by 0.1 mV.",
+        ".options method=gear rshunt=1e9" + ("" if gmin_stepping else " gminsteps=0"),
         f".tran {STEP:.3g} {stop_time(case.bits):.7g} 0 {STEP:.3g}",
         ".control",
         "run",
@@ -347,12 +350,23 @@ def simulate(folder, name, text):
     fatal = [line for line in report.split("\n")
              if line.startswith(("Error", "ERROR")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
+        failure = OperatingPointError if "operating point could not" in report else BenchError
+        raise failure(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
 
 
-def run_case(header, netlist, folder, case):
+class OperatingPointError(BenchError):
+    pass
+
+
+def run_case(header, netlist, folder, case, retries):
+    """Run one case, once more with gmin stepping if its operating point
+    fails, and count that in `retries`."""
     capture = folder / f"txp_{case.name}.txt"
-    simulate(folder, f"txp_{case.name}", deck(header, netlist, case, capture))
+    try:
+        simulate(folder, f"txp_{case.name}", deck(header, netlist, case, capture))
+    except OperatingPointError:
+        retries.append(case.name)
+        simulate(folder, f"txp_{case.name}_gmin", deck(header, netlist, case, capture, gmin_stepping=True))
     return measure.read_wrdata(capture, list(PROBES), single_scale=True)
 
 
@@ -503,7 +517,7 @@ def main():
         sys.exit(f"txp_headroom.py: SIGNOFF_RSCALE is not a number: {garbled}")
 
     started = clock.process_time()
-    results, runs = {}, {}
+    results, runs, retries = {}, {}, []
     try:
         hsum = hsum_setting()
 
@@ -511,7 +525,7 @@ def main():
         charges = {name: {} for name in GENERATORS}
         for code in CODES:
             case = code_case(code)
-            data = run_case(header, netlist, folder, case)
+            data = run_case(header, netlist, folder, case, retries)
             figures = code_figures(data, code)
             results[case.name] = figures
             runs[case.name] = (case.hsum, figures)
@@ -525,10 +539,10 @@ def main():
         for polarity in ("f", "r"):
             estimate = estimated_mean(polarity, hsum, charges, idle_mean, rscale)
             settle = clamp_case(polarity, hsum, estimate, SETTLE, f"settle_{polarity}")
-            data = run_case(header, netlist, folder, settle)
+            data = run_case(header, netlist, folder, settle, retries)
             settled = mean_figures(data, settle, rscale)
             case = clamp_case(polarity, hsum, sweep_start(polarity, settled))
-            figures = clamp_figures(run_case(header, netlist, folder, case), case, rscale)
+            figures = clamp_figures(run_case(header, netlist, folder, case, retries), case, rscale)
             figures["txp_mean_estimate_mv"] = 1e3 * estimate
             figures["txp_mean_settle_mv"] = settled["txp_mean_steady_mv"]
             results[case.name] = figures
@@ -548,6 +562,7 @@ def main():
     print(f"hsum = {hsum}")
     print(f"hsum_max = {HSUM_MAX}")
     print(f"idle_mean_mv = {1e3 * idle_mean:.6g}")
+    print(f"op_retries = {len(retries)}")
     print(f"pmos_vsd_min_mv = {mirror:.6g}")
     print(f"tail_vds_min_mv = {tail:.6g}")
     for name, (run_sum, _) in runs.items():

@@ -312,3 +312,61 @@ def test_sweep_without_a_closing_pair_fails():
     bits = [1, 0] * (bench.LEAD_PAIRS + len(bench.PHASES))
     with pytest.raises(bench.BenchError):
         bench.clamp_delays("f", bits, bench.PHASES)
+
+
+# -----------------------------------------------------------------------------
+# Simulator failures
+# -----------------------------------------------------------------------------
+
+def fake_ngspice(monkeypatch, text, code=0):
+    class Done:
+        returncode = code
+
+    def run(command, cwd, stdout, stderr):
+        stdout.write(text)
+        return Done()
+
+    monkeypatch.setattr(bench.subprocess, "run", run)
+
+
+@pytest.mark.parametrize("text, code, failure", [
+    ("Error: The operating point could not be simulated successfully.\n", 1, bench.OperatingPointError),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", 1, bench.BenchError),
+    ("run simulation(s) aborted\n", 0, bench.BenchError),
+    ("No. of Data Rows : 1402\n", 1, bench.BenchError)])
+def test_simulator_failures_are_told_apart(monkeypatch, tmp_path, text, code, failure):
+    fake_ngspice(monkeypatch, text, code)
+    with pytest.raises(failure) as caught:
+        bench.simulate(tmp_path, "run", "deck\n")
+    if failure is bench.BenchError:
+        assert not isinstance(caught.value, bench.OperatingPointError)
+
+
+def test_clean_simulator_log_passes(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "No. of Data Rows : 1402\n")
+    bench.simulate(tmp_path, "run", "deck\n")
+
+
+def test_failed_operating_point_is_run_once_more_with_gmin_stepping(monkeypatch, tmp_path):
+    decks = []
+
+    def simulate(folder, name, text):
+        decks.append(text)
+        if len(decks) == 1:
+            raise bench.OperatingPointError("no operating point")
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench.measure, "read_wrdata", lambda *args, **kwargs: {"time": [0.0, 1.0]})
+    retries = []
+    bench.run_case(tmp_path, tmp_path, tmp_path, bench.code_case(8), retries)
+    assert retries == ["code8"]
+    assert "gminsteps=0" in decks[0] and "gminsteps" not in decks[1]
+
+
+def test_second_operating_point_failure_stops_the_bench(monkeypatch, tmp_path):
+    def simulate(folder, name, text):
+        raise bench.OperatingPointError("no operating point")
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(bench.BenchError):
+        bench.run_case(tmp_path, tmp_path, tmp_path, bench.code_case(8), [])

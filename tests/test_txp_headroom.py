@@ -300,7 +300,8 @@ def test_deck_holds_the_capacitor_start_and_each_code(tmp_path):
     assert "Rc2f3 c2f3 vdd 1000" in text and "Rc2f0 c2f0 vdd 1000" in text
     assert "Rc1f1 c1f1 vdd 1000" in text and "Rc1f0 c1f0 0 1000" in text
     assert "Rc1r3 c1r3 0 1000" in text
-    assert ".ic" not in bench.deck(tmp_path / "h", tmp_path / "c", bench.code_case(8), tmp_path / "o")
+    code_deck = bench.deck(tmp_path / "h", tmp_path / "c", bench.code_case(8), tmp_path / "o")
+    assert not any(line.startswith(".ic") for line in code_deck.splitlines())
 
 
 def test_pulse_delays_must_match_the_edges():

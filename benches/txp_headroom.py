@@ -32,7 +32,7 @@ TOP_CODE    = 15
 
 # Largest sum of PG1 and PG2 height codes of one polarity, the register
 # block's clamp. HEADROOM_HSUM runs another sum while choosing it.
-HSUM_MAX    = 21
+HSUM_MAX    = 11
 
 # -----------------------------------------------------------------------------
 # Code runs: 0000-1-0000

@@ -66,7 +66,7 @@ PHASES      = tuple(phase * 1e-12 for phase in range(-10, 31, 10))
 LEAD_PAIRS  = 2
 
 # Overlapping pulses deliver less charge than the code runs give them, so the
-# mean from those charges lies 5 to 30 mV off. A short settle run at the
+# mean from those charges lies as much as 30 mV off at ss_cold. A short settle run at the
 # middle phase therefore comes first, and the sweep starts the coupling
 # capacitor at the steady state that the settle run's coupling current
 # implies, MEAN_MARGIN further towards the stressed side.
@@ -107,7 +107,6 @@ class Case:
         self.name, self.bits, self.codes = name, list(bits), dict(codes)
         self.delays, self.hsum, self.cap = delays, hsum, cap
         self.polarity, self.phases = polarity, phases
-
 
 
 # -----------------------------------------------------------------------------
@@ -215,12 +214,17 @@ def clamp_delays(polarity, bits, phases):
             "1f": [0.0] * len(falling), "2f": other_delays}
 
 
+def clamp_codes(polarity, hsum):
+    """Height codes of a clamp run, the other polarity at code 0."""
+    codes = {generator: 0 for generator in GENERATORS}
+    codes[f"1{polarity}"], codes[f"2{polarity}"] = split(hsum)
+    return codes
+
+
 def estimated_mean(polarity, hsum, charges, idle_mean, rscale):
     """TXP's mean in 1-0-1-0 data at the clamp codes, from the code runs'
     pulse charges: their net returns through the back-termination."""
-    first, second = split(hsum)
-    codes = {name: 0 for name in GENERATORS}
-    codes[f"1{polarity}"], codes[f"2{polarity}"] = first, second
+    codes = clamp_codes(polarity, hsum)
     sunk = hm.at_code(charges["1r"], codes["1r"]) + hm.at_code(charges["2r"], codes["2r"])
     sourced = hm.at_code(charges["1f"], codes["1f"]) + hm.at_code(charges["2f"], codes["2f"])
     return idle_mean + hm.mean_shift(sunk, sourced, PERIOD, TERMINATION * rscale)
@@ -229,12 +233,9 @@ def estimated_mean(polarity, hsum, charges, idle_mean, rscale):
 def clamp_case(polarity, hsum, cap, phases=PHASES, name=None):
     """Clamp run of one polarity with the coupling capacitor started at TXP
     mean `cap`. The settle run needs no closing pair beyond its mean."""
-    first, second = split(hsum)
-    codes = {name: 0 for name in GENERATORS}
-    codes[f"1{polarity}"], codes[f"2{polarity}"] = first, second
     bits = clamp_bits(polarity, phases, 2 if name is None else 1)
     name = name or f"hsum_{'fall' if polarity == 'f' else 'rise'}"
-    return Case(name, bits, codes, clamp_delays(polarity, bits, phases), hsum,
+    return Case(name, bits, clamp_codes(polarity, hsum), clamp_delays(polarity, bits, phases), hsum,
                 cap=cap, polarity=polarity, phases=phases)
 
 
@@ -495,6 +496,28 @@ def pick(runs, hsum):
     return hm.worst(mirror), hm.worst(tail)
 
 
+def report(results, runs, hsum, idle_mean, retries):
+    """Print every figure, then the rows' least headroom, which a run at a
+    sum other than HSUM_MAX gives under other names so that no row reads it."""
+    (_, mirror), (_, tail) = pick(runs, hsum)
+    for code in CODES:
+        for name, value in results[f"code{code}"].items():
+            stem, unit = name.rsplit("_", 1)
+            print(f"{stem}_code{code}_{unit} = {value:.6g}")
+    for run in ("hsum_fall", "hsum_rise"):
+        for name, value in results[run].items():
+            print(f"{run}_{name} = {value:.6g}")
+    for name, (run_sum, _) in runs.items():
+        print(f"{name}_counted = {int(run_sum <= hsum)}")
+    print(f"hsum = {hsum}")
+    print(f"hsum_max = {HSUM_MAX}")
+    print(f"idle_mean_mv = {1e3 * idle_mean:.6g}")
+    print(f"op_retries = {len(retries)}")
+    suffix = "" if hsum == HSUM_MAX else f"_hsum{hsum}"
+    print(f"pmos_vsd_min{suffix}_mv = {mirror:.6g}")
+    print(f"tail_vds_min{suffix}_mv = {tail:.6g}")
+
+
 def hsum_setting():
     text = os.environ.get("HEADROOM_HSUM", str(HSUM_MAX))
     try:
@@ -548,25 +571,10 @@ def main():
             results[case.name] = figures
             runs[case.name] = (case.hsum, figures)
 
-        (_, mirror), (_, tail) = pick(runs, hsum)
+        report(results, runs, hsum, idle_mean, retries)
     except (BenchError, measure.MeasureError, hm.HeadroomError) as failure:
         sys.exit(f"txp_headroom: {failure}")
 
-    for code in CODES:
-        for name, value in results[f"code{code}"].items():
-            stem, unit = name.rsplit("_", 1)
-            print(f"{stem}_code{code}_{unit} = {value:.6g}")
-    for run in ("hsum_fall", "hsum_rise"):
-        for name, value in results[run].items():
-            print(f"{run}_{name} = {value:.6g}")
-    print(f"hsum = {hsum}")
-    print(f"hsum_max = {HSUM_MAX}")
-    print(f"idle_mean_mv = {1e3 * idle_mean:.6g}")
-    print(f"op_retries = {len(retries)}")
-    print(f"pmos_vsd_min_mv = {mirror:.6g}")
-    print(f"tail_vds_min_mv = {tail:.6g}")
-    for name, (run_sum, _) in runs.items():
-        print(f"{name}_counted = {int(run_sum <= hsum)}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime + clock.process_time() - started:.1f}")
 

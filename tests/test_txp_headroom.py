@@ -371,3 +371,63 @@ def test_second_operating_point_failure_stops_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "simulate", simulate)
     with pytest.raises(bench.BenchError):
         bench.run_case(tmp_path, tmp_path, tmp_path, bench.code_case(8), [])
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_RSCALE"])
+def test_bench_outside_signoff_fails(monkeypatch, tmp_path, missing):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.15")
+    monkeypatch.delenv(missing)
+    with pytest.raises(SystemExit) as stopped:
+        bench.main()
+    assert missing in str(stopped.value)
+
+
+def test_garbled_resistor_scale_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1,15")
+    with pytest.raises(SystemExit) as stopped:
+        bench.main()
+    assert "SIGNOFF_RSCALE" in str(stopped.value)
+
+
+def test_failed_simulation_ends_the_bench_with_an_error(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.0")
+    fake_ngspice(monkeypatch, "doAnalyses: TRAN:  Timestep too small\n", 1)
+    with pytest.raises(SystemExit) as stopped:
+        bench.main()
+    assert stopped.value.code not in (0, None)
+    assert "min_mv" not in capsys.readouterr().out
+
+
+def report_inputs(hsum):
+    results = {f"code{code}": {"pmos_vsd_mv": 150.0 - code, "tail_vds_mv": 140.0 - code} for code in bench.CODES}
+    results["hsum_fall"] = {"pmos_vsd_mv": 101.5, "tail_vds_mv": 142.0}
+    results["hsum_rise"] = {"pmos_vsd_mv": 163.0, "tail_vds_mv": 128.5}
+    runs = {name: (2 * int(name[4:]) if name.startswith("code") else hsum, figures)
+            for name, figures in results.items()}
+    return results, runs
+
+
+def test_report_gives_the_rows_their_figures_at_the_clamp(capsys):
+    results, runs = report_inputs(bench.HSUM_MAX)
+    bench.report(results, runs, bench.HSUM_MAX, 0.372, [])
+    lines = capsys.readouterr().out.splitlines()
+    assert "pmos_vsd_min_mv = 101.5" in lines
+    assert "tail_vds_min_mv = 128.5" in lines
+    assert f"hsum_max = {bench.HSUM_MAX}" in lines
+    assert "code15_counted = 0" in lines and "code0_counted = 1" in lines
+
+
+def test_report_at_another_sum_leaves_the_rows_unread(capsys):
+    other = bench.HSUM_MAX + 1
+    results, runs = report_inputs(other)
+    bench.report(results, runs, other, 0.372, ["code8"])
+    text = capsys.readouterr().out
+    assert "pmos_vsd_min_mv" not in text and "tail_vds_min_mv" not in text
+    assert f"pmos_vsd_min_hsum{other}_mv = 101.5" in text
+    assert "op_retries = 1" in text

@@ -532,8 +532,10 @@ def main():
     cost = run_ngspice(folder, path)
     figures = lane_figures(folder, bits, vdd, txp_start)
 
-    print(f"codes = {codes_path.name}")
     print(f"transistor_blocks = {blocks}")
+    for name, entry in read_codes(codes_path).items():
+        for key, value in entry.items():
+            print(f"code_{name}_{key} = {value}")
     for name, value in (figures | cost).items():
         print(f"{name} = {value:.6g}")
 

@@ -1,52 +1,113 @@
-Replica loop start-up from a supply ramp
+Bias start-up from power-up, loaded as in the lane
 
 * -----------------------------------------------------------------------------
-* bias_startup.sp  Bias start-up from a 1 ns supply ramp
+* bias_startup.sp  vbi and vbn settle from power-up
 * -----------------------------------------------------------------------------
 
-* supply and reference current ramp together from zero
-Vdd   vdd   0     pwl(0 0 1n {vdd})
-Iref  vdd   iref  pwl(0 0 1n 50u)
-Vpd   pd    0     0
+* -----------------------------------------------------------------------------
+* Supplies and reference
+* -----------------------------------------------------------------------------
 
-* bias block
-Xbias iref  vbn   vbi   vdd   0     bias
+* Every node starts at 0 V and the supplies ramp in 100 ps, as in the lane.
+Vbias  vdd_bias 0        pwl(0 0 100p {vdd})
+Vcml   vdd_cml  0        pwl(0 0 100p {vdd})
+Vdrv   vdd_drv  0        pwl(0 0 100p {vdd})
 
-* settled copy, which gives the final vbi
-Vddr  vddr  0     {vdd}
-Irefr vddr  irefr 50u
-Xref  irefr vbnr  vbir  vddr  0     bias
+* IREF behind a real source impedance
+Viref_src iref_src 0     pwl(0 0 100p {vdd})
+Iref   iref_src iref     pwl(0 0 100p 50u)
+Riref  iref_src iref     1meg
 
-* lane gate load, 2000 fins on vbn and 1500 on vbi
-Nlane 0     vbn   0     0     nmos_lvt   l=20n  nfin=2000
-Clane vbn   0     {20f*wire}
-Nlanb 0     vbi   0     0     nmos_lvt   l=20n  nfin=1500
+* idle control, high for idle, set low by the control block for mission
+Vpd    pdsrc    0        pwl(0 0 100p {vdd})
+Rpd    pdsrc    pd       1k
 
-* test stage, inputs at CML levels through 50 ohm
-Vip   sp    0     pwl(0 0 1n {vdd})
-Vin   sn    0     pwl(0 0 1n {vdd-0.32})
-Rsp   sp    ip    50
-Rsn   sn    in    50
-Npdn  pdb   pd    0     0     nmos_lvt   l=20n  nfin=2
-Npdp  pdb   pd    vdd   vdd   pmos_lvt   l=20n  nfin=2
-Ntgn  vbt   pdb   vbn   0     nmos_lvt   l=20n  nfin=4
-Ntgp  vbt   pd    vbn   vdd   pmos_lvt   l=20n  nfin=4
-Noff  vbt   pd    0     0     nmos_lvt   l=20n  nfin=4
-Rlp   vdd   outn  {640*rscale}
-Rln   vdd   outp  {640*rscale}
-Nsp   outn  ip    tail  0     nmos_slvt  l=20n  nfin=60
-Nsn   outp  in    tail  0     nmos_slvt  l=20n  nfin=60
-Ntl   tail  vbt   0     0     nmos_lvt   l=20n  nfin=40
+* -----------------------------------------------------------------------------
+* Static inputs
+* -----------------------------------------------------------------------------
 
-.tran 1p 60n
+* serializer outputs at CMOS levels and CK8 held, through their source impedance
+Vqa    qasrc    0        pwl(0 0 100p {vdd})
+Vqb    qbsrc    0        0
+Rqap   qasrc    qap      1k
+Rqan   qbsrc    qan      1k
+Rqbp   qbsrc    qbp      1k
+Rqbn   qasrc    qbn      1k
+Vckp   ckpsrc   0        pwl(0 0 100p {vdd})
+Vckn   cknsrc   0        pwl(0 0 100p {vdd-0.32})
+Rckp   ckpsrc   ck8p     50
+Rckn   cknsrc   ck8n     50
 
-* final levels
-.meas tran swing_end    avg par('v(vdd)-v(outn)') from=55n to=60n
-.meas tran swing_end_mv param='1000*swing_end'
+* codes: taps 3, offset 7 and height 15, the most gate load on vbi
+Vone   onesrc   0        pwl(0 0 100p {vdd})
+Rone   onesrc   one      1k
+Vzero  zero     0        0
 
-* swing last entering 10 mV of its design value, vbi last entering 5 mV of the copy
-.meas tran t_swing        when par('abs(v(vdd)-v(outn)-0.32*vdd/0.7)')=0.01 fall=last
-.meas tran t_vbi          when par('v(vbir)-v(vbi)')=5m fall=last
-.meas tran startup_ns     param='t_swing*1e9'
-.meas tran vbi_startup_ns param='t_vbi*1e9'
+* -----------------------------------------------------------------------------
+* Bias block
+* -----------------------------------------------------------------------------
+
+Xbias  iref vbn vbi vdd_bias 0                           bias
+
+* -----------------------------------------------------------------------------
+* Every block on vbn and vbi, connected as in the slice
+* -----------------------------------------------------------------------------
+
+* serializer
+Xck8   ck8p ck8n ck8bp ck8bn pd vbn vdd_cml 0            ck8_buffer
+Xmux   qap qan qbp qbn ck8bp ck8bn dp dn pd vbn vdd_cml 0  cml_mux2
+
+* main path
+Xrep   dp dn mrp mrn pd vbn vdd_cml 0                    main_replica
+Xpre   mrp mrn xp xn pd vbn vdd_cml 0                    predriver
+Xdrv   xp xn txp txn vbi vdd_drv 0                       main_driver
+Xbleed txp vbi vdd_drv 0                                 bleed
+
+* edge detectors
+Xred   dp dn rep ren pd vbn vdd_cml 0                    edge_detector
+Xfed   dn dp fep fen pd vbn vdd_cml 0                    edge_detector
+
+* PG1r and PG2r
+Xa1r   rep ren a1rp a1rn one one pd vbn vdd_cml 0        delayer
+Xb1r   a1rp a1rn b1rp b1rn one one pd vbn vdd_cml 0      delayer
+Xs1r   a1rp a1rn b1rp b1rn one one one one txp vdd_drv pd vbn vbi vdd_cml 0  pulse_switch
+Xo2r   rep ren o2rp o2rn one one one pd vbn vdd_cml 0    pg_offset
+Xa2r   o2rp o2rn a2rp a2rn one one pd vbn vdd_cml 0      delayer
+Xb2r   a2rp a2rn b2rp b2rn one one pd vbn vdd_cml 0      delayer
+Xs2r   a2rp a2rn b2rp b2rn one one one one txp vdd_drv pd vbn vbi vdd_cml 0  pulse_switch
+
+* PG1f and PG2f with their mirrors
+Xa1f   fep fen a1fp a1fn one one pd vbn vdd_cml 0        delayer
+Xb1f   a1fp a1fn b1fp b1fn one one pd vbn vdd_cml 0      delayer
+Xs1f   a1fp a1fn b1fp b1fn one one one one m1f vdd_drv pd vbn vbi vdd_cml 0  pulse_switch
+Xm1f   m1f txp vbi vdd_drv 0                             pmos_mirror
+Xo2f   fep fen o2fp o2fn one one one pd vbn vdd_cml 0    pg_offset
+Xa2f   o2fp o2fn a2fp a2fn one one pd vbn vdd_cml 0      delayer
+Xb2f   a2fp a2fn b2fp b2fn one one pd vbn vdd_cml 0      delayer
+Xs2f   a2fp a2fn b2fp b2fn one one one one m2f vdd_drv pd vbn vbi vdd_cml 0  pulse_switch
+Xm2f   m2f txp vbi vdd_drv 0                             pmos_mirror
+
+* -----------------------------------------------------------------------------
+* TXP load
+* -----------------------------------------------------------------------------
+
+* pad, and the trace's 50 ohm into the coupling capacitor held at TXP's mean
+Cpad   txp      0        {150f*cscale}
+Vmean  meansrc  0        pwl(0 0 100p {0.524*vdd})
+Rline  txp      meansrc  50
+
+* -----------------------------------------------------------------------------
+* Idle, then mission with the clocks held
+* -----------------------------------------------------------------------------
+
+* The step is capped at 50 ps because the settle is static after the ramp, and
+* 48 ns leaves the last 8 ns to show that the final values hold.
+.control
+tran 1p 48n 0 50p uic
+wrdata idle.txt v(vbi) v(vbn)
+alter @vpd[pwl] = [ 0 0 1n 0 ]
+tran 1p 48n 0 50p uic
+wrdata mission.txt v(vbi) v(vbn)
+rusage cputime
+.endc
 .end

@@ -24,9 +24,11 @@ Nrtl  rtail vbn   vss   vss   nmos_lvt   l=20n  nfin=4
 * the load drops the swing less the high-side sag, not the tail current.
 Nrof  vdd   rout  rtail vss   nmos_slvt  l=20n  nfin=12
 
-* swing reference, 0.24 V at the tap for 0.7 V, in proportion to VDD
-Rrf1  vdd   ftap  {24k*rscale}
-Rrf2  ftap  vss   {46k*rscale}
+* Swing reference, 0.251 V at the tap for 0.7 V (0.335 V of swing), in
+* proportion to VDD. The slow supply still leaves 318 mV, above the 300 mV a
+* latch needs, where 0.32 V scaled to 304 mV and the replica lost up to 5 mV.
+Rrf1  vdd   ftap  {25.1k*rscale}
+Rrf2  ftap  vss   {44.9k*rscale}
 
 * error amplifier
 Natl  atail vbi   vss   vss   nmos_lvt   l=20n  nfin=2      $ 25 uA
@@ -36,14 +38,14 @@ Nlda  adio  adio  vdd   vdd   pmos_slvt  l=20n  nfin=6
 Nldb  ctl   adio  vdd   vdd   pmos_slvt  l=20n  nfin=6
 
 * output stage
-Nopu  vbn   ctl   vdd   vdd   pmos_slvt  l=20n  nfin=12     $ same density as Nldb
-Nopd  vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=2      $ 25 uA
+Nopu  vbn   ctl   vdd   vdd   pmos_slvt  l=20n  nfin=36     $ same density as Nldb, 3x slew
+Nopd  vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=6      $ 75 uA
 Cvbn  vbn   vss   {3p*cscale}
 
 * start-up, pulls vbn up until it passes the inverter's threshold
 Nkip  kick  vbn   vdd   vdd   pmos_lvt   l=20n  nfin=1
 Nkin  kick  vbn   vss   vss   nmos_lvt   l=20n  nfin=2
-Nsu   vdd   kick  vbn   vss   nmos_lvt   l=20n  nfin=8
+Nsu   vdd   kick  vbn   vss   nmos_lvt   l=20n  nfin=24     $ 3 pF past 0.3 V in about 1 ns
 
 * wire load
 Cw1   iref  vss   {0.15f*wire}

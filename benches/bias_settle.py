@@ -71,19 +71,20 @@ def state_figures(path):
     return figures
 
 
-def main(folder):
-    results = {state: state_figures(Path(folder) / f"{state}.txt") for state in STATES}
-    worst = max(figures["startup_ns"] for figures in results.values())
-    print(f"startup_ns = {worst:.4f}")
-    for state, figures in results.items():
-        print(f"startup_{state}_ns = {figures['startup_ns']:.4f}")
-        for line in LINES:
-            print(f"{line}_{state}_mv = {figures[f'{line}_mv']:.3f}")
+def main(folder, state):
+    if state not in STATES:
+        raise MeasureError(f"state {state!r} is not one of {STATES}")
+    figures = state_figures(Path(folder) / f"{state}.txt")
+    print(f"startup_ns = {figures['startup_ns']:.4f}")
+    for line in LINES:
+        print(f"{line}_mv = {figures[f'{line}_mv']:.3f}")
 
 
 if __name__ == "__main__":
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
+        if len(sys.argv) != 2:
+            raise MeasureError("usage: bias_settle.py idle|mission")
+        main(os.environ.get("SIGNOFF_DIR", "."), sys.argv[1])
     except MeasureError as error:
         print(f"bias_settle error: {error}")
         sys.exit(1)

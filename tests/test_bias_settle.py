@@ -105,29 +105,28 @@ def test_the_later_line_sets_a_state(tmp_path, slow):
     assert figures["startup_ns"] == pytest.approx(entry(0.2e-9, 1.5e-9) * 1e9, abs=0.02)
 
 
-@pytest.mark.parametrize("order", [("idle", "mission"), ("mission", "idle")])
-def test_the_later_state_is_printed(tmp_path, capsys, order):
+def test_a_state_prints_its_figures(tmp_path, capsys):
     time, fast = rising(0.2e-9)
-    _, late = rising(0.3e-9, delay=1e-9)
-    write(tmp_path / f"{order[0]}.txt", time, fast, fast)
-    write(tmp_path / f"{order[1]}.txt", time, late, fast)
-    bias_settle.main(tmp_path)
+    _, late = rising(0.3e-9, delay=1e-9, final=0.427)
+    write(tmp_path / "mission.txt", time, fast, late)
+    bias_settle.main(tmp_path, "mission")
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["startup_ns"]) == pytest.approx(entry(0.3e-9, 1e-9) * 1e9, abs=0.02)
-    assert float(lines[f"startup_{order[0]}_ns"]) == pytest.approx(entry(0.2e-9) * 1e9, abs=0.02)
-    assert float(lines["vbi_idle_mv"]) == pytest.approx(FINAL * 1e3, rel=1e-4)
+    assert float(lines["vbi_mv"]) == pytest.approx(FINAL * 1e3, rel=1e-4)
+    assert float(lines["vbn_mv"]) == pytest.approx(427.0, rel=1e-4)
 
 
-def test_a_missing_state_fails(tmp_path):
-    time, values = rising(0.2e-9)
-    write(tmp_path / "idle.txt", time, values, values)
+def test_an_unknown_state_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not one of"):
+        bias_settle.main(tmp_path, "standby")
+
+
+def test_a_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        bias_settle.main(tmp_path)
+        bias_settle.main(tmp_path, "idle")
 
 
 def test_a_garbled_file_fails(tmp_path):
-    time, values = rising(0.2e-9)
-    write(tmp_path / "idle.txt", time, values, values)
-    (tmp_path / "mission.txt").write_text("0 0.1 0 0.1\n1e-12 0.1 1e-12 vbn\n")
+    (tmp_path / "idle.txt").write_text("0 0.1 0 0.1\n1e-12 0.1 1e-12 vbn\n")
     with pytest.raises(MeasureError, match="not a number"):
-        bias_settle.main(tmp_path)
+        bias_settle.main(tmp_path, "idle")

@@ -46,14 +46,23 @@ Nba   bn    ibp   tb    0     nmos_lvt   l=20n  nfin=20
 Nbb   bp    ibn   tb    0     nmos_lvt   l=20n  nfin=20
 Nbt   tb    vbn   0     0     nmos_lvt   l=20n  nfin=20
 
-* device, out on a TXP-like node and dump at the supply
+* device, out on TXP and dump at the supply
 Xdut  ap    an    bp    bn    c3    c2    c1    c0    out   dmp   pd    vbn   vbi   sup   0     pulse_switch
 Vout  txp   out   0
-Rbt   vdd   txp   {50*rscale}
-Cpad  txp   0     150f
-Rln   txp   ac    50
-Vac   ac    0     {vdd-0.28}
-Ibl   txp   0     {0.28/(50*rscale)}
+
+* TXP at the bleed's mean, the driver balanced as in idle, and the far end as
+* its pad and a matched line behind the coupling capacitor
+Vxp   xs    0     {vdd-0.16}
+Rxp   xs    xp    50
+Rxn   xs    xn    50
+Xdrv  xp    xn    txp   txn   vbi   vdd   0     main_driver
+Xbld  txp   vbi   vdd   0     bleed
+Cpp   txp   0     {150f*cscale}
+Rlp   txp   lp    50
+Ccp   lp    0     100n
+Cpn   txn   0     {150f*cscale}
+Rln   txn   ln    50
+Ccn   ln    0     100n
 
 .tran 0.5p 2.3n 0 0.5p
 
@@ -89,5 +98,7 @@ Ibl   txp   0     {0.28/(50*rscale)}
 .meas tran idle_out     avg i(vout)                     from=0.7n to=0.95n
 .meas tran idle_block   avg par('i(vsup)+i(vdmp)+i(vout)')  from=0.7n to=0.95n
 .meas tran idle_out_ua      param='idle_out*1e6'
+.meas tran txp_mean   avg v(txp)   from=1.40n to=2.28n
+.meas tran txp_drop_mv      param='1000*(vdd-txp_mean)'
 .meas tran idle_current_ua  param='idle_block*1e6'
 .end

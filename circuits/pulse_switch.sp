@@ -101,56 +101,53 @@ Nyt    sy     vbt    vss    vss    nmos_lvt   l=20n  nfin=40
 Nswo   out    yp     sd     vss    nmos_slvt  l=20n  nfin=240
 Nswd   dump   yn     sd     vss    nmos_slvt  l=20n  nfin=240
 
-* binary legs at 12.5 uA/fin
+* Legs of 11.5 fins on average, steps of 11 or 12 fins. A 12-fin LSB put
+* the code-15 pulse at 2.58 mA at ff_cold in a zero.
 Nd0    sd     g0     vss    vss    nmos_lvt   l=20n  nfin=12     $ 150 uA
-Nd1    sd     g1     vss    vss    nmos_lvt   l=20n  nfin=24
-Nd2    sd     g2     vss    vss    nmos_lvt   l=20n  nfin=48
-Nd3    sd     g3     vss    vss    nmos_lvt   l=20n  nfin=96     $ full scale 2.25 mA, 2.5 mA at ff with sd high
+Nd1    sd     g1     vss    vss    nmos_lvt   l=20n  nfin=23
+Nd2    sd     g2     vss    vss    nmos_lvt   l=20n  nfin=46
+Nd3    sd     g3     vss    vss    nmos_lvt   l=20n  nfin=92     $ 173 fins, 2.5 mA peak at ff_cold
 
-* leg gates, vbi when the bit is set and the block is on
+* Leg gates follow the code alone and stay at vbi in idle. Switching them at
+* wake would charge 173 fins of gate from the shared vbi line and pull the
+* main driver's tail down for several nanoseconds. The pass gates scale with
+* their legs, because sd couples into each gate on every pulse and a 2-fin
+* pass gate left the largest leg's gate low for most of a pulse.
 
 * bit 0
-Nn0a   e0x    code0  vss    vss    nmos_lvt   l=20n  nfin=1
-Nn0b   eb0    pdb    e0x    vss    nmos_lvt   l=20n  nfin=1
-Nn0c   eb0    code0  vdd    vdd    pmos_lvt   l=20n  nfin=1
-Nn0d   eb0    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn0n   eb0    code0  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn0p   eb0    code0  vdd    vdd    pmos_lvt   l=20n  nfin=1
 Ni0n   e0     eb0    vss    vss    nmos_lvt   l=20n  nfin=1
 Ni0p   e0     eb0    vdd    vdd    pmos_lvt   l=20n  nfin=1
-Ng0n   g0     e0     vbi    vss    nmos_lvt   l=20n  nfin=2
-Ng0p   g0     eb0    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng0n   g0     e0     vbi    vss    nmos_lvt   l=20n  nfin=3      $ one fin of pass gate for four of leg
+Ng0p   g0     eb0    vbi    vdd    pmos_lvt   l=20n  nfin=3
 Ng0d   g0     eb0    vss    vss    nmos_lvt   l=20n  nfin=2
 
 * bit 1
-Nn1a   e1x    code1  vss    vss    nmos_lvt   l=20n  nfin=1
-Nn1b   eb1    pdb    e1x    vss    nmos_lvt   l=20n  nfin=1
-Nn1c   eb1    code1  vdd    vdd    pmos_lvt   l=20n  nfin=1
-Nn1d   eb1    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn1n   eb1    code1  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn1p   eb1    code1  vdd    vdd    pmos_lvt   l=20n  nfin=1
 Ni1n   e1     eb1    vss    vss    nmos_lvt   l=20n  nfin=1
 Ni1p   e1     eb1    vdd    vdd    pmos_lvt   l=20n  nfin=1
-Ng1n   g1     e1     vbi    vss    nmos_lvt   l=20n  nfin=2
-Ng1p   g1     eb1    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng1n   g1     e1     vbi    vss    nmos_lvt   l=20n  nfin=6
+Ng1p   g1     eb1    vbi    vdd    pmos_lvt   l=20n  nfin=6
 Ng1d   g1     eb1    vss    vss    nmos_lvt   l=20n  nfin=2
 
 * bit 2
-Nn2a   e2x    code2  vss    vss    nmos_lvt   l=20n  nfin=1
-Nn2b   eb2    pdb    e2x    vss    nmos_lvt   l=20n  nfin=1
-Nn2c   eb2    code2  vdd    vdd    pmos_lvt   l=20n  nfin=1
-Nn2d   eb2    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn2n   eb2    code2  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn2p   eb2    code2  vdd    vdd    pmos_lvt   l=20n  nfin=1
 Ni2n   e2     eb2    vss    vss    nmos_lvt   l=20n  nfin=1
 Ni2p   e2     eb2    vdd    vdd    pmos_lvt   l=20n  nfin=1
-Ng2n   g2     e2     vbi    vss    nmos_lvt   l=20n  nfin=2
-Ng2p   g2     eb2    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng2n   g2     e2     vbi    vss    nmos_lvt   l=20n  nfin=12
+Ng2p   g2     eb2    vbi    vdd    pmos_lvt   l=20n  nfin=12
 Ng2d   g2     eb2    vss    vss    nmos_lvt   l=20n  nfin=2
 
 * bit 3
-Nn3a   e3x    code3  vss    vss    nmos_lvt   l=20n  nfin=1
-Nn3b   eb3    pdb    e3x    vss    nmos_lvt   l=20n  nfin=1
-Nn3c   eb3    code3  vdd    vdd    pmos_lvt   l=20n  nfin=1
-Nn3d   eb3    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nn3n   eb3    code3  vss    vss    nmos_lvt   l=20n  nfin=1
+Nn3p   eb3    code3  vdd    vdd    pmos_lvt   l=20n  nfin=1
 Ni3n   e3     eb3    vss    vss    nmos_lvt   l=20n  nfin=1
 Ni3p   e3     eb3    vdd    vdd    pmos_lvt   l=20n  nfin=1
-Ng3n   g3     e3     vbi    vss    nmos_lvt   l=20n  nfin=2
-Ng3p   g3     eb3    vbi    vdd    pmos_lvt   l=20n  nfin=2
+Ng3n   g3     e3     vbi    vss    nmos_lvt   l=20n  nfin=24
+Ng3p   g3     eb3    vbi    vdd    pmos_lvt   l=20n  nfin=24
 Ng3d   g3     eb3    vss    vss    nmos_lvt   l=20n  nfin=2
 
 * -----------------------------------------------------------------------------
@@ -178,21 +175,17 @@ Cw18   sy     vss    {0.15f*wire}
 Cw19   sd     vss    {0.15f*wire}
 Cw20   out    vss    {0.15f*wire}
 Cw21   dump   vss    {0.15f*wire}
-Cw22   e0x    vss    {0.15f*wire}
-Cw23   eb0    vss    {0.15f*wire}
-Cw24   e0     vss    {0.15f*wire}
-Cw25   g0     vss    {0.15f*wire}
-Cw26   e1x    vss    {0.15f*wire}
-Cw27   eb1    vss    {0.15f*wire}
-Cw28   e1     vss    {0.15f*wire}
-Cw29   g1     vss    {0.15f*wire}
-Cw30   e2x    vss    {0.15f*wire}
-Cw31   eb2    vss    {0.15f*wire}
-Cw32   e2     vss    {0.15f*wire}
-Cw33   g2     vss    {0.15f*wire}
-Cw34   e3x    vss    {0.15f*wire}
-Cw35   eb3    vss    {0.15f*wire}
-Cw36   e3     vss    {0.15f*wire}
-Cw37   g3     vss    {0.15f*wire}
+Cw22   eb0    vss    {0.15f*wire}
+Cw23   e0     vss    {0.15f*wire}
+Cw24   g0     vss    {0.15f*wire}
+Cw25   eb1    vss    {0.15f*wire}
+Cw26   e1     vss    {0.15f*wire}
+Cw27   g1     vss    {0.15f*wire}
+Cw28   eb2    vss    {0.15f*wire}
+Cw29   e2     vss    {0.15f*wire}
+Cw30   g2     vss    {0.15f*wire}
+Cw31   eb3    vss    {0.15f*wire}
+Cw32   e3     vss    {0.15f*wire}
+Cw33   g3     vss    {0.15f*wire}
 
 .ends pulse_switch

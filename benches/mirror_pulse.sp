@@ -8,7 +8,8 @@ Largest sunk and sourced pulse at code 15, TXP in a one and a zero
 
 * supplies and bias
 Vdd   vdd   0     {vdd}
-Vpd   pd    0     0
+Vpd   pds   0     0
+Rpd   pds   pd    1k
 Iref  vdd   iref  50u
 Xbias iref  vbn   vbi   vdd   0     bias
 

@@ -6,7 +6,8 @@ Pulse charge against code, sunk and sourced, TXP in a one and a zero
 
 * supplies and bias
 Vdd   vdd   0     {vdd}
-Vpd   pd    0     0
+Vpd   pds   0     0
+Rpd   pds   pd    1k
 Iref  vdd   iref  50u
 Xbias iref  vbn   vbi   vdd   0     bias
 
@@ -193,7 +194,7 @@ Xmir  sfo   mout  vbi   vdd   0     pmos_mirror
 Vmo   mout  txp   0
 
 * Gear, as in the headroom bench. Steps of up to 4 ps give the charges of
-* 1 ps steps within 0.5 percent.
+* 1 ps steps within 0.8 fC at tt and take half the time.
 .options method=gear
 .tran 1p 52.9n 0 4p
 

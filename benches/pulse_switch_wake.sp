@@ -53,7 +53,7 @@ Vq2f  q2f   txp   0
 
 .tran 2p 6n 0 2p
 
-* idle levels, then the worst dip after wake and the tail 5 ns later
+* idle levels, the worst excursions after wake and the tail 5 ns later
 .meas tran vbi_idle   avg v(vbi)                  from=300p to=500p
 .meas tran vbi_low    min v(vbi)                  from=500p to=6n
 .meas tran vbi_high   max v(vbi)                  from=500p to=6n
@@ -61,7 +61,10 @@ Vq2f  q2f   txp   0
 .meas tran tail_idle  avg par('vdd-v(txn)')       from=300p to=500p
 .meas tran tail_low   min par('vdd-v(txn)')       from=500p to=6n
 .meas tran tail_late  avg par('vdd-v(txn)')       from=5.4n to=5.6n
+.meas tran tail_high  max par('vdd-v(txn)')       from=500p to=6n
 .meas tran wake_vbi_dip_mv      param='1000*(vbi_idle-vbi_low)'
+.meas tran wake_vbi_rise_mv     param='1000*(vbi_high-vbi_idle)'
+.meas tran wake_tail_rise_pct   param='100*(tail_high-tail_idle)/tail_idle'
 .meas tran wake_tail_dip_pct    param='100*(tail_idle-tail_low)/tail_idle'
 .meas tran wake_tail_late_pct   param='100*(tail_idle-tail_late)/tail_idle'
 .meas tran main_tail_ma         param='1000*tail_idle/(50*rscale)'

@@ -98,7 +98,7 @@ Ccn   ln    0     100n
 .meas tran idle_out     avg i(vout)                     from=0.7n to=0.95n
 .meas tran idle_block   avg par('i(vsup)+i(vdmp)+i(vout)')  from=0.7n to=0.95n
 .meas tran idle_out_ua      param='idle_out*1e6'
-.meas tran txp_mean   avg v(txp)   from=1.40n to=2.28n
-.meas tran txp_drop_mv      param='1000*(vdd-txp_mean)'
+.meas tran txp_idle   avg v(txp)   from=0.7n to=0.95n
+.meas tran txp_idle_drop_mv param='1000*(vdd-txp_idle)'
 .meas tran idle_current_ua  param='idle_block*1e6'
 .end

@@ -101,15 +101,15 @@ Nyt    sy     vbt    vss    vss    nmos_lvt   l=20n  nfin=40
 Nswo   out    yp     sd     vss    nmos_slvt  l=20n  nfin=240
 Nswd   dump   yn     sd     vss    nmos_slvt  l=20n  nfin=240
 
-* Legs of 11.5 fins on average, steps of 11 or 12 fins. A 12-fin LSB put
-* the code-15 pulse at 2.58 mA at ff_cold in a zero.
-Nd0    sd     g0     vss    vss    nmos_lvt   l=20n  nfin=12     $ 150 uA
+* Code steps of 11 or 12 fins. A 12-fin LSB put the code-15 pulse at
+* 2.58 mA at ff_cold in a zero.
+Nd0    sd     g0     vss    vss    nmos_lvt   l=20n  nfin=11     $ 140 uA
 Nd1    sd     g1     vss    vss    nmos_lvt   l=20n  nfin=23
 Nd2    sd     g2     vss    vss    nmos_lvt   l=20n  nfin=46
-Nd3    sd     g3     vss    vss    nmos_lvt   l=20n  nfin=92     $ 173 fins, 2.5 mA peak at ff_cold
+Nd3    sd     g3     vss    vss    nmos_lvt   l=20n  nfin=92     $ 172 fins, 2.48 mA peak at ff_cold
 
 * Leg gates follow the code alone and stay at vbi in idle. Switching them at
-* wake would charge 173 fins of gate from the shared vbi line and pull the
+* wake would charge 172 fins of gate from the shared vbi line and pull the
 * main driver's tail down for several nanoseconds. The pass gates scale with
 * their legs, because sd couples into each gate on every pulse and a 2-fin
 * pass gate left the largest leg's gate low for most of a pulse.

@@ -81,8 +81,10 @@ Nxo    xp     vbt    vss    vss    nmos_lvt   l=20n  nfin=2
 * -----------------------------------------------------------------------------
 
 * In idle both driver outputs would float to VDD and turn on both switches,
-* which would then pass current from dump into out with the DAC off. Both
-* loads are cut off and both outputs pulled low instead, so out stays isolated.
+* which would then pass current from dump into out. Both loads are cut off
+* and both outputs pulled low instead, so out stays isolated. The biased legs
+* hold sd at 0 V in idle, so the off switches leak 0.3 uA from out at tt and
+* 3 uA at ff_hot.
 
 Nhyp   yhp    pd     vdd    vdd    pmos_slvt  l=20n  nfin=96     $ under 10 mV at 0.5 mA
 Nhyn   yhn    pd     vdd    vdd    pmos_slvt  l=20n  nfin=96

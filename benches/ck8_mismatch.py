@@ -100,6 +100,26 @@ def simulate(folder, name, text):
         raise BenchError(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
 
 
+def seed_error(capture):
+    """Duty-cycle error of one seed's buffer output, from its wrdata capture."""
+    data = sm.read_columns(capture, ["outp", "outn"])
+    stop = T_SETTLE + PERIOD * int((data["time"][-1] - T_SETTLE) / PERIOD)
+    return sm.duty_error(data["time"], data["outp"] - data["outn"], T_SETTLE, stop)
+
+
+def worst(errors, seeds=SEEDS):
+    """Largest and mean duty-cycle error over every seed."""
+    try:
+        values = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"duty-cycle errors are not all numbers: {errors!r}") from None
+    if values.shape != (seeds,):
+        raise BenchError(f"expected {seeds} duty-cycle errors, got shape {values.shape}")
+    if not np.isfinite(values).all() or (values < 0).any():
+        raise BenchError(f"duty-cycle errors must be finite and not negative: {values}")
+    return float(values.max()), float(values.mean())
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -114,12 +134,11 @@ def main():
         varied.write_text(with_mismatch(text, CELL, seed))
         capture = folder / f"seed{seed}.txt"
         simulate(folder, f"seed{seed}", deck(header, varied, capture))
-        data = sm.read_columns(capture, ["outp", "outn"])
-        stop = T_SETTLE + PERIOD * int((data["time"][-1] - T_SETTLE) / PERIOD)
-        errors.append(sm.duty_error(data["time"], data["outp"] - data["outn"], T_SETTLE, stop))
+        errors.append(seed_error(capture))
+    largest, mean = worst(errors)
     print(f"seeds = {SEEDS}")
-    print(f"duty_error_mismatch_ps = {max(errors) * 1e12:.2f}")
-    print(f"duty_error_mismatch_mean_ps = {np.mean(errors) * 1e12:.2f}")
+    print(f"duty_error_mismatch_ps = {largest * 1e12:.3f}")
+    print(f"duty_error_mismatch_mean_ps = {mean * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -86,7 +86,10 @@ Xfdmq  txqn 0     farend_dummy
 .options rshunt=1e9 method=gear
 
 .control
-tran 0.5p 1800p
+
+* A 1 ps maximum step halves the CPU time of a 0.5 ps one and moved the
+* offsets by under 0.05 ps at ss_cold.
+tran 0.5p 1800p 0 1p
 let d_diff = v(dp)-v(dn)
 
 * main edge at TXP, mid-level of the settled swing
@@ -116,13 +119,23 @@ let main_delay_rise_ps = 1e12*(main_r-d_r)
 let main_delay_fall_ps = 1e12*(main_f-d_f)
 let pg1r_delay_ps = 1e12*(pulse_r-d_r)
 let pg1f_delay_ps = 1e12*(pulse_f-d_f)
-let pg1r_skew_ps = 1e12*(pulse_r-main_r)
-let pg1f_skew_ps = 1e12*(pulse_f-main_f)
+let pg1r_offset_ps = 1e12*(pulse_r-main_r)
+let pg1f_offset_ps = 1e12*(pulse_f-main_f)
 echo "main_delay_rise_ps = $&main_delay_rise_ps"
 echo "main_delay_fall_ps = $&main_delay_fall_ps"
 echo "pg1r_delay_ps = $&pg1r_delay_ps"
 echo "pg1f_delay_ps = $&pg1f_delay_ps"
-echo "pg1r_skew_ps = $&pg1r_skew_ps"
-echo "pg1f_skew_ps = $&pg1f_skew_ps"
+echo "pg1r_offset_ps = $&pg1r_offset_ps"
+echo "pg1f_offset_ps = $&pg1f_offset_ps"
+
+* TXP's mean below VDD on both copies, from the idle level the coupling
+* capacitors hold
+meas tran txm_idle avg v(txm) from=50p to=150p
+meas tran txq_idle avg v(txq) from=50p to=150p
+meas tran vdd_idle avg v(vdd) from=50p to=150p
+let txm_drop_mv = 1e3*(vdd_idle-txm_idle)
+let txq_drop_mv = 1e3*(vdd_idle-txq_idle)
+echo "txm_drop_mv = $&txm_drop_mv"
+echo "txq_drop_mv = $&txq_drop_mv"
 .endc
 .end

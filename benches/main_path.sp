@@ -96,5 +96,11 @@ echo "txp_min_mv = $&txp_min_mv"
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
 echo "pair_vds_min_mv = $&pair_vds_min_mv"
 echo "cml_tail_vds_min_mv = $&cml_tail_vds_min_mv"
+
+* TXP's mean below VDD, from the idle level the coupling capacitor holds
+meas tran txp_idle avg v(txp) from=50p to=150p
+meas tran vdd_idle avg v(vdd) from=50p to=150p
+let txp_drop_mv = 1e3*(vdd_idle-txp_idle)
+echo "txp_drop_mv = $&txp_drop_mv"
 .endc
 .end

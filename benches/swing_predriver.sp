@@ -4,9 +4,12 @@ Predriver swing into the main driver, 16 Gb/s pattern
 * swing_predriver.sp  Predriver output swing at 16 Gb/s
 * -----------------------------------------------------------------------------
 
-* supplies and idle control
+* supplies
 Vdd   vdd   0     {vdd}
-Vpd   pd    0     0
+
+* The run starts in idle, so the coupling capacitor takes the charge it holds
+* in the lane, and leaves idle before the first data edge.
+Vpd   pd    0     pwl(0 {vdd} 150p {vdd} 170p 0)
 
 * bias from IREF
 Iref  vdd   iref  50u
@@ -23,23 +26,20 @@ Xshape ip   in    dp    dn    pd    vbn   vdd   0     main_replica
 Xdut   dp   dn    xp    xn    pd    vbn   vdd   0     predriver
 Xload  xp   xn    txp   txn   vbi   vdd   0     main_driver
 
-* far-end stand-in, pad and line to an AC ground, bleed as a bench sink
-Cpadp txp   0     150f
-Rlnp  txp   acp   50
-Vacp  acp   0     {vdd-0.28}
-Ibl   txp   0     {0.28/(50*rscale)-4m}
-Cpadn txn   0     150f
-Rlnn  txn   acn   50
-Vacn  acn   0     {vdd-0.2*rscale}
+* far end and bleed, as in the slice
+.include $ROOT/farend/farend.sp
+Xfar  txp   pmw   rxp   rxn   0     farend
+Xfdm  txn   0     farend_dummy
+Xbl   txp   vbi   vdd   0     bleed
 
 .control
 tran 0.5p 2800p
 let src_diff = v(srcp)-v(srcn)
 let out_diff = v(xp)-v(xn)
 
-* delay from source to output, first edge
-meas tran edge_src when src_diff=0 rise=1
-meas tran edge_out when out_diff=0 rise=1
+* delay from source to output, first data edge after the idle exit
+meas tran edge_src when src_diff=0 rise=1 td=400p
+meas tran edge_out when out_diff=0 rise=1 td=400p
 let shift = edge_out-edge_src
 
 * one bit window at the output, isolated bits and the last settled bit of each run
@@ -82,5 +82,11 @@ if -zero_run < least
 end
 let swing_mv = 1e3*least
 echo "swing_mv = $&swing_mv"
+
+* TXP's mean below VDD, from the idle level the coupling capacitor holds
+meas tran txp_idle avg v(txp) from=50p to=150p
+meas tran vdd_idle avg v(vdd) from=50p to=150p
+let txp_drop_mv = 1e3*(vdd_idle-txp_idle)
+echo "txp_drop_mv = $&txp_drop_mv"
 .endc
 .end

@@ -17,8 +17,9 @@ Cvt    vt     vss    {0.15f*wire}
 
 * Each pair device is drawn as ten 3-fin units. A pair's offset moves the
 * rising and falling crossings apart, and the mismatch run draws one threshold
-* offset a device, so the units average it as an interleaved array would. This
-* takes the duty-cycle error from about 1.2 to 0.4 ps rms at tt.
+* offset a device, so the units average it as an interleaved array would. The
+* worst of the 12 mismatch seeds at tt is 0.65 ps, against 1.46 ps with single
+* devices.
 
 * first stage
 R1p    vdd    m1p    {1280*rscale}

@@ -50,22 +50,34 @@ N5t   t5    vbt   vss   vss   nmos_lvt   l=20n  nfin=40    $ 0.5 mA
 * capacitor follows cscale and the gates do not, and this mix makes the delay
 * track the pulse path from ss to ff. The delay is spread over four stages
 * because fewer, slower ones shrink isolated bits and add pattern jitter.
-C1p   m1p   vss   {3.7f*cscale}                              $ 2.9 ps of main delay per fF on all four, tt
-C1n   m1n   vss   {3.7f*cscale}
-C2p   m2p   vss   {3.7f*cscale}
-C2n   m2n   vss   {3.7f*cscale}
-C3p   m3p   vss   {3.7f*cscale}
-C3n   m3n   vss   {3.7f*cscale}
-C4p   m4p   vss   {3.7f*cscale}
-C4n   m4n   vss   {3.7f*cscale}
-Ng1p  vss   m1p   vss   vss   nmos_lvt   l=20n  nfin=28
-Ng1n  vss   m1n   vss   vss   nmos_lvt   l=20n  nfin=28
-Ng2p  vss   m2p   vss   vss   nmos_lvt   l=20n  nfin=28
-Ng2n  vss   m2n   vss   vss   nmos_lvt   l=20n  nfin=28
-Ng3p  vss   m3p   vss   vss   nmos_lvt   l=20n  nfin=28
-Ng3n  vss   m3n   vss   vss   nmos_lvt   l=20n  nfin=28
-Ng4p  vss   m4p   vss   vss   nmos_lvt   l=20n  nfin=28
-Ng4n  vss   m4n   vss   vss   nmos_lvt   l=20n  nfin=28
+C1p   m1p   vss   {3.67f*cscale}                             $ 3.8 ps of main delay per fF on all four, tt
+C1n   m1n   vss   {3.67f*cscale}
+C2p   m2p   vss   {3.67f*cscale}
+C2n   m2n   vss   {3.67f*cscale}
+C3p   m3p   vss   {3.67f*cscale}
+C3n   m3n   vss   {3.67f*cscale}
+C4p   m4p   vss   {3.67f*cscale}
+C4n   m4n   vss   {3.67f*cscale}
+Ng1p  vss   m1p   vss   vss   nmos_lvt   l=20n  nfin=18
+Ng1n  vss   m1n   vss   vss   nmos_lvt   l=20n  nfin=18
+Ng2p  vss   m2p   vss   vss   nmos_lvt   l=20n  nfin=18
+Ng2n  vss   m2n   vss   vss   nmos_lvt   l=20n  nfin=18
+Ng3p  vss   m3p   vss   vss   nmos_lvt   l=20n  nfin=18
+Ng3n  vss   m3n   vss   vss   nmos_lvt   l=20n  nfin=18
+Ng4p  vss   m4p   vss   vss   nmos_lvt   l=20n  nfin=18
+Ng4n  vss   m4n   vss   vss   nmos_lvt   l=20n  nfin=18
+
+* The PMOS gates sit near their threshold over the CML swing, so their
+* capacitance rises as the threshold falls when hot. This slows the main edge
+* by about 0.4 ps more from 0 to 85 C, as the pulse path slows.
+Nq1p  vdd   m1p   vdd   vdd   pmos_lvt   l=20n  nfin=20
+Nq1n  vdd   m1n   vdd   vdd   pmos_lvt   l=20n  nfin=20
+Nq2p  vdd   m2p   vdd   vdd   pmos_lvt   l=20n  nfin=20
+Nq2n  vdd   m2n   vdd   vdd   pmos_lvt   l=20n  nfin=20
+Nq3p  vdd   m3p   vdd   vdd   pmos_lvt   l=20n  nfin=20
+Nq3n  vdd   m3n   vdd   vdd   pmos_lvt   l=20n  nfin=20
+Nq4p  vdd   m4p   vdd   vdd   pmos_lvt   l=20n  nfin=20
+Nq4n  vdd   m4n   vdd   vdd   pmos_lvt   l=20n  nfin=20
 
 * wire load
 Cw1   pdb   vss   {0.15f*wire}

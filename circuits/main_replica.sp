@@ -69,7 +69,7 @@ Ng4n  vss   m4n   vss   vss   nmos_lvt   l=20n  nfin=18
 
 * The PMOS gates sit near their threshold over the CML swing, so their
 * capacitance rises as the threshold falls when hot. This slows the main edge
-* by about 0.4 ps more from 0 to 85 C, as the pulse path slows.
+* by about 0.5 ps more from 0 to 85 C, as the pulse path slows.
 Nq1p  vdd   m1p   vdd   vdd   pmos_lvt   l=20n  nfin=20
 Nq1n  vdd   m1n   vdd   vdd   pmos_lvt   l=20n  nfin=20
 Nq2p  vdd   m2p   vdd   vdd   pmos_lvt   l=20n  nfin=20

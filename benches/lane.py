@@ -449,14 +449,16 @@ def oma_drift(time, power, bits, figures, window=OMA_WINDOW):
 
 
 def crossing_spread(time, power, bits, figures):
-    """Peak-to-peak spread of the optical mid-level crossings after lock, for
-    rising and falling edges, and the gap between their means, all in ps,
-    against the bit boundaries of the sampling phase."""
+    """Spread of the optical mid-level crossings after lock, in ps, against
+    the bit boundaries of the sampling phase: peak to peak for rising and for
+    falling edges, the gap between their means, and the mean offset of each
+    edge after a run of 1, 2 and 3 or more equal bits."""
     mid = (figures["p1_mw"] + figures["p0_mw"]) / 2
     phase = figures["phase_ps"] * 1e-12
-    first = figures["lock_bit"] + 1
+    first = figures["lock_bit"] + 3
     last = figures["lock_bit"] + figures["bits_checked"] - 1
     offsets = {"rise": [], "fall": []}
+    runs = {"rise": [], "fall": []}
     bits = np.asarray(bits)
     for k in range(first, last + 1):
         if bits[k] == bits[k - 1]:
@@ -469,17 +471,28 @@ def crossing_spread(time, power, bits, figures):
             raise measure.MeasureError(f"no crossing within half a UI of the edge before bit {k}")
         j = changes[np.argmin(np.abs(t[changes] - boundary))]
         crossing = t[j] - p[j] * (t[j + 1] - t[j]) / (p[j + 1] - p[j])
-        offsets["rise" if bits[k] else "fall"].append((crossing - boundary) * 1e12)
+        edge = "rise" if bits[k] else "fall"
+        offsets[edge].append((crossing - boundary) * 1e12)
+        run = 1 + (bits[k - 2] == bits[k - 1]) + (bits[k - 3] == bits[k - 2] == bits[k - 1])
+        runs[edge].append(run)
     if not offsets["rise"] or not offsets["fall"]:
         raise measure.MeasureError("the checked bits hold no rising or no falling edge")
     rise, fall = np.array(offsets["rise"]), np.array(offsets["fall"])
     both = np.concatenate((rise, fall))
-    return {
+    result = {
         "cross_rise_pp_ps": float(np.ptp(rise)),
         "cross_fall_pp_ps": float(np.ptp(fall)),
         "cross_mean_gap_ps": float(rise.mean() - fall.mean()),
         "cross_pp_ps": float(np.ptp(both)),
     }
+    for edge, values in (("rise", rise), ("fall", fall)):
+        lengths = np.array(runs[edge])
+        for run in (1, 2, 3):
+            chosen = values[lengths == run]
+            if chosen.size == 0:
+                raise measure.MeasureError(f"no {edge} edge after a run of {run} in the checked bits")
+            result[f"cross_{edge}_run{run}_ps"] = float(chosen.mean())
+    return result
 
 
 def lane_run(header, netlist, folder, vdd, rscale, codes_path, includes=()):

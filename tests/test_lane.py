@@ -255,3 +255,33 @@ def test_crossing_spread_refuses_a_flat_record(optical):
     time = np.linspace(0, bits.size * UI, 20000)
     with pytest.raises(measure.MeasureError, match="no crossing"):
         lane.crossing_spread(time, np.full(time.size, 1.1), bits, _figures(bits))
+
+
+def _ramps(bits, delay, ramp=10e-12):
+    """Light with a linear ramp at every edge, centred `delay(edge, run)`
+    after the bit boundary, `run` being the equal bits before the edge."""
+    times, levels = [0.0], [0.6 + bits[0]]
+    for k in range(1, bits.size):
+        if bits[k] == bits[k - 1]:
+            continue
+        run = 1 + (bits[k - 2] == bits[k - 1]) + (bits[k - 3] == bits[k - 2] == bits[k - 1]) if k >= 3 else 1
+        centre = k * UI + delay("rise" if bits[k] else "fall", run)
+        times += [centre - ramp / 2, centre + ramp / 2]
+        levels += [0.6 + bits[k - 1], 0.6 + bits[k]]
+    times.append(bits.size * UI)
+    levels.append(0.6 + bits[-1])
+    time = np.linspace(0, bits.size * UI, bits.size * 125)
+    return time, np.interp(time, times, levels)
+
+
+def test_crossing_spread_by_run_length():
+    bits = prbs.prbs7(254)
+    table = {("rise", 1): 3e-12, ("rise", 2): 5e-12, ("rise", 3): 9e-12,
+             ("fall", 1): -4e-12, ("fall", 2): -1e-12, ("fall", 3): 2e-12}
+    time, power = _ramps(bits, lambda edge, run: table[edge, run])
+    spread = lane.crossing_spread(time, power, bits, _figures(bits))
+    for (edge, run), value in table.items():
+        assert spread[f"cross_{edge}_run{run}_ps"] == pytest.approx(value * 1e12, abs=0.1)
+    assert spread["cross_rise_pp_ps"] == pytest.approx(6.0, abs=0.1)
+    assert spread["cross_fall_pp_ps"] == pytest.approx(6.0, abs=0.1)
+    assert spread["cross_pp_ps"] == pytest.approx(13.0, abs=0.1)

@@ -26,7 +26,7 @@ T_RAMP     = 100e-12       # supplies and IREF from zero
 T_LOAD     = CK2_PERIOD    # one CK2 edge loads IDLE into the PD register
 T_RESTART  = 1.75e-9       # clocks held static until here while the bias settles
 T_REQUEST  = 3.75e-9       # idle-exit request at the PD register's input
-T_STOP     = 13.75e-9      # 127 checked bits after a wake of up to 2 ns
+T_STOP     = 14.75e-9      # 159 checked bits after a wake of up to 2 ns
 STEP       = 2e-12       # one recorded 1 ps run moved wake, OMA and eye by under 1 ps and 1 %
 EDGE       = 20e-12
 CK8_EDGE   = 15e-12
@@ -427,21 +427,25 @@ def bias_check(time, vbi, vbn, t_request):
 
 
 def oma_drift(time, power, bits, figures, window=OMA_WINDOW):
-    """OMA of the first and the last `window` checked bits, and their
-    difference as a share of the first."""
+    """OMA of the first `window` checked bits and of the same pattern one
+    PRBS7 period later, at the end of the run, and their difference as a share
+    of the first. Equal patterns carry equal ISI, so only a change of level
+    after wake shows."""
     first = figures["lock_bit"]
-    last = first + figures["bits_checked"] - 1
-    if figures["bits_checked"] < 2 * window:
-        raise measure.MeasureError(f"{figures['bits_checked']} checked bits hold no two windows of {window}")
+    later = first + prbs.PERIOD
+    if figures["bits_checked"] < prbs.PERIOD + window:
+        raise measure.MeasureError(f"{figures['bits_checked']} checked bits hold no window of {window} "
+                                   f"and its repeat {prbs.PERIOD} bits later")
     phase = figures["phase_ps"] * 1e-12
+    bits = np.asarray(bits)
     result = []
-    for start in (first, last - window + 1):
+    for start in (first, later):
         ks = np.arange(start, start + window)
         samples = np.interp((ks + figures["latency_bits"]) * UI + phase, time, power)
-        sent = np.asarray(bits)[ks]
+        sent = bits[ks]
         if not sent.any() or sent.all():
             raise measure.MeasureError("an OMA window holds only one level")
-        result.append(samples[sent == 1].mean() - samples[sent == 0].mean())
+        result.append(float(samples[sent == 1].mean() - samples[sent == 0].mean()))
     early, late = result
     if not early > 0:
         raise measure.MeasureError(f"OMA of the first {window} bits is {early:.4g} mW")

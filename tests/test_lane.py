@@ -218,20 +218,26 @@ def test_oma_drift_known_answer(optical):
     bits = prbs.prbs7(254)
     amplitude = np.where(np.arange(bits.size) < 127, 1.0, 0.9)
     time, power = _light(optical, bits, amplitude)
-    early, late, drift = lane.oma_drift(time, power, bits, _figures(bits))
-    assert early == pytest.approx(1.0, abs=1e-3)
-    assert late == pytest.approx(0.9, abs=1e-3)
+    early, late, drift = lane.oma_drift(time, power, bits, _figures(bits, lock=5))
+    assert early == pytest.approx(1.0, abs=0.02)
+    assert late == pytest.approx(0.9, abs=0.02)
     assert drift == pytest.approx(10.0, abs=0.2)
 
     # a rise over the run reads the same size
     time, power = _light(optical, bits, 0.9 + 0.1 * (np.arange(bits.size) >= 127))
-    assert lane.oma_drift(time, power, bits, _figures(bits))[2] == pytest.approx(100 / 9, abs=0.2)
+    assert lane.oma_drift(time, power, bits, _figures(bits, lock=5))[2] == pytest.approx(100 / 9, abs=0.2)
 
 
-def test_oma_drift_needs_two_windows(optical):
-    bits = prbs.prbs7(80)
+def test_oma_drift_ignores_the_pattern(optical):
+    bits = prbs.prbs7(254)
+    time, power = _light(optical, bits, np.ones(bits.size), fall_delay=30e-12)
+    assert lane.oma_drift(time, power, bits, _figures(bits, lock=5))[2] == pytest.approx(0.0, abs=0.05)
+
+
+def test_oma_drift_needs_the_repeat(optical):
+    bits = prbs.prbs7(150)
     time, power = _light(optical, bits, np.ones(bits.size))
-    with pytest.raises(measure.MeasureError, match="two windows"):
+    with pytest.raises(measure.MeasureError, match="repeat"):
         lane.oma_drift(time, power, bits, _figures(bits))
 
 

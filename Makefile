@@ -45,9 +45,11 @@ corners: setup
 # The tt eye with emphasis off, PG1 only and all four pulses
 eyes: setup
 	for codes in off pg1 tt; do \
-	    echo "codes_$$codes"; \
 	    LANE_CODES=tests/cases/codes_$$codes.toml $(SIGNOFF) sim $(CONFIG) lane --corner tt || exit 1; \
+	    mkdir -p build/eyes/$$codes; \
+	    cp build/signoff/guavel.sim.lane/spec/lane/tt/lane.txt build/signoff/guavel.sim.lane/spec/lane/tt/command.log build/eyes/$$codes/; \
 	done
+	$(PYTHON) benches/plot_eyes.py "emphasis off=build/eyes/off" "PG1 only=build/eyes/pg1" "all four pulses=build/eyes/tt"
 
 # Code search on the behavioural lane, outside sign-off
 sweep: setup

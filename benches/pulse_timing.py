@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,22 +15,54 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pulse_timing_measure as tm  # noqa: E402
 
 EDGE        = 15e-12
-STEP        = 1e-12
+STEP        = 3e-12
 REST        = 60e-12         # quiet window ahead of an edge
 HEIGHT      = 8              # DAC code of every pulse, 1.2 mA
 TOLERANCE   = 1e-12          # pulses closer than this in start and width are alike
 LEAST_SHARE = 0.25           # a pulse under this share of the largest is absent
 MAIN_SETTLE = 50e-12         # end of the main edge window that sets its final level
 
-# Data edges come one window apart, so that no pulse overlaps the main edge
-# of the next one. A PG2 window grows with its code, and a run lasts no
-# longer than its pulses.
+# The main edge and the far-end check run one slot a deck, with data edges one
+# window apart.
 FIRST       = 80e-12
 PG1_WINDOW  = 180e-12
-PG2_BASE    = 150e-12
-PG2_STEP    = 35e-12          # window per offset and per A tap, covers ss_hot
+LAG         = 20e-12         # D's crossing after its source edge, at most
 
+# Stepped decks. D falls a PG1 window after it rose, or a PG2 window that
+# grows with offset and A tap, as in a deck of one code, because a falling
+# edge that follows the rising pulse closely comes up to 2.4 ps late. Only
+# where even the soonest rising PG2 pulse lands after the falling main edge
+# does D fall one UI after it rose.
+UI          = 62.5e-12
+PG2_BASE    = 150e-12
+PG2_STEP    = 35e-12
+CODE_OHMS   = 1000
+CODE_EDGE   = 10e-12
+MAIN_CLEAR  = 15e-12         # least distance from a pulse to another edge's main edge
+GAP         = 5e-12
+
+# A delayer's tail gates take 200 ps to settle on a new tap, and the PG2
+# offset's 250 ps. Each generator takes its next code as its own pulse ends,
+# while the other one fires.
+PG1_SETTLE  = 200e-12
+PG2_SETTLE  = 250e-12
+QUIET       = 40e-12         # from the latest end of a falling pulse to the next rising edge
+
+# Latest pulse end after D, 10 ps or more past ss_hot, and soonest PG2 start
+# after the main edge, 3 ps or more ahead of ff_cold
+PG1_END     = 85e-12
+PG1_TAP     = 14e-12
+PG2_END     = 120e-12
+PG2_OFFSET  = 35e-12
+PG2_TAP     = 14e-12
+PG2_SOONEST = 20e-12
+PG2_SOONEST_OFFSET = 17e-12
+PG2_SOONEST_TAP    = 5e-12
+
+# Pair a0b0 comes again at step 15, where both dividers hold the other state
 PG1_PAIRS = [(a, b) for a in range(4) for b in range(4)]
+PG1_STEPS = [(0, 0)] + PG1_PAIRS[1:15] + [(0, 0)] + PG1_PAIRS[15:]
+REPEAT    = 15
 PG2_CODES = [(offset, 0, 0) for offset in range(8)] + [(7, 3, 0)]
 
 
@@ -43,13 +76,17 @@ class BenchError(Exception):
 
 class Slot:
     """One copy of the lane from D to TXP: D stage, main path, edge detectors,
-    the pulse generators of one code and a TXP load. The far end is costly,
-    so most slots end TXP in the far end's matched dummy (pad and 50 ohm), and
-    the slots that carry the far end check that choice."""
+    the pulse generators and a TXP load. The far end's trace reflects every
+    edge back onto later pulses, so the pulse decks end TXP in the far end's
+    matched dummy (pad and 50 ohm), and the far-end deck checks that choice.
 
-    def __init__(self, tag, pg1=None, pg2=None, height=HEIGHT, farend=False):
+    A generator's code is a fixed (A, B) or (offset, A, B), or, in a stepped
+    slot, comes from the step sources through 1 kohm, as the register block
+    drives it in the lane."""
+
+    def __init__(self, tag, pg1=None, pg2=None, height=HEIGHT, farend=False, stepped=None):
         self.tag, self.pg1, self.pg2 = tag, pg1, pg2
-        self.height, self.farend = height, farend
+        self.height, self.farend, self.stepped = height, farend, stepped
 
     def probes(self):
         names = [f"dp_{self.tag}", f"dn_{self.tag}", f"main_{self.tag}"]
@@ -69,6 +106,13 @@ class Slot:
         high, low = f"{vdd:.4g}", f"{vdd - 0.32:.4g}"
         t = self.tag
         return f".ic v(rep_{t})={high} v(ren_{t})={low} v(fep_{t})={high} v(fen_{t})={low}"
+
+    def code_bits(self, generator, field, value, count, edge=None):
+        """Nets of one code field, MSB first: hi and lo for a fixed code, the
+        step nets for a stepped generator."""
+        if generator is not None and generator == self.stepped:
+            return [f"k{generator}{edge}{field}{bit}_{self.tag}" for bit in reversed(range(count))]
+        return ["hi" if (value >> bit) & 1 else "lo" for bit in reversed(range(count))]
 
     def lines(self):
         t = self.tag
@@ -98,7 +142,7 @@ class Slot:
                 out += self.input_copy(t, f"a1{edge}", f"{source}p_{t}", f"{source}n_{t}", 60, 40, 640)
             if self.pg2 is not None:
                 offset, a, b = self.pg2
-                bits = " ".join("hi" if (offset >> bit) & 1 else "lo" for bit in (2, 1, 0))
+                bits = " ".join(self.code_bits("2", "o", offset, 3, edge))
                 out.append(f"Xo2{edge}_{t} {source}p_{t} {source}n_{t} o2{edge}p_{t} o2{edge}n_{t} {bits} pd vbn vdd 0 pg_offset")
                 out += self.generator(t, edge, "2", f"o2{edge}p_{t}", f"o2{edge}n_{t}", a, b)
             else:
@@ -122,14 +166,15 @@ class Slot:
         ]
 
     def generator(self, t, edge, number, plus, minus, a, b):
-        def bits(value, count):
-            return " ".join("hi" if (value >> bit) & 1 else "lo" for bit in reversed(range(count)))
+        height = " ".join(self.code_bits(None, "h", self.height, 4))
+        tap_a = " ".join(self.code_bits(number, "a", a, 2, edge))
+        tap_b = " ".join(self.code_bits(number, "b", b, 2, edge))
         name = f"{number}{edge}"
         out = [
-            f"Xa{name}_{t} {plus} {minus} a{name}p_{t} a{name}n_{t} {bits(a, 2)} pd vbn vdd 0 delayer",
-            f"Xb{name}_{t} a{name}p_{t} a{name}n_{t} b{name}p_{t} b{name}n_{t} {bits(b, 2)} pd vbn vdd 0 delayer",
+            f"Xa{name}_{t} {plus} {minus} a{name}p_{t} a{name}n_{t} {tap_a} pd vbn vdd 0 delayer",
+            f"Xb{name}_{t} a{name}p_{t} a{name}n_{t} b{name}p_{t} b{name}n_{t} {tap_b} pd vbn vdd 0 delayer",
         ]
-        switch = (f"Xs{name}_{t} a{name}p_{t} a{name}n_{t} b{name}p_{t} b{name}n_{t} {bits(self.height, 4)} "
+        switch = (f"Xs{name}_{t} a{name}p_{t} a{name}n_{t} b{name}p_{t} b{name}n_{t} {height} "
                   f"{{out}} vdd pd vbn vbi vdd 0 pulse_switch")
         if edge == "r":
             out += [switch.format(out=f"q{name}_{t}"), f"Vp{name}_{t} txp_{t} q{name}_{t} 0"]
@@ -138,6 +183,27 @@ class Slot:
                     f"Xm{name}_{t} m{name}_{t} q{name}_{t} vbi vdd 0 pmos_mirror",
                     f"Vp{name}_{t} q{name}_{t} txp_{t} 0"]
         return out
+
+
+def code_sources(slot, plan):
+    """Step sources of a stepped slot's code bits, each through 1 kohm. The
+    rising and falling generators each take a step's code as their pulse of
+    the step before ends, over CODE_EDGE."""
+    fields = {"1": (("a", 0, 2), ("b", 1, 2)), "2": (("o", 0, 3), ("a", 1, 2), ("b", 2, 2))}[slot.stepped]
+    lines = []
+    for edge in "rf":
+        for field, place, count in fields:
+            for bit in reversed(range(count)):
+                net = f"k{slot.stepped}{edge}{field}{bit}_{slot.tag}"
+                levels = [(step.code[place] >> bit) & 1 for step in plan]
+                points = [(0.0, levels[0])]
+                for step, before, after in zip(plan[1:], levels, levels[1:]):
+                    if after != before:
+                        change = step.change[edge]
+                        points += [(change, before), (change + CODE_EDGE, after)]
+                wave = " ".join(f"{time * 1e12:.3f}p {'{vdd}' if level else '0'}" for time, level in points)
+                lines += [f"V{net} {net}_src 0 pwl({wave})", f"R{net} {net}_src {net} {CODE_OHMS}"]
+    return lines
 
 
 def cml_pwl(edges, inverted):
@@ -151,8 +217,7 @@ def cml_pwl(edges, inverted):
     return "pwl(" + " ".join(f"{time * 1e12:.3f}p {value}" for time, value in points) + ")"
 
 
-def deck(title, header, netlist, vdd, slots, edges, window, capture):
-    stop = edges[-1] + window + 60e-12   # past the last crossing of D, which lags its source
+def deck(title, header, netlist, vdd, slots, edges, stop, capture, codes=()):
     lines = [
         title,
         f".include {header}",
@@ -172,6 +237,8 @@ def deck(title, header, netlist, vdd, slots, edges, window, capture):
         f"Vsn sn 0 {cml_pwl(edges, True)}",
         "",
     ]
+    if codes:
+        lines += ["* stepped codes", *codes, ""]
     for slot in slots:
         lines += slot.lines()
     vectors = [vector for slot in slots for vector in slot.vectors()]
@@ -183,10 +250,13 @@ def deck(title, header, netlist, vdd, slots, edges, window, capture):
         "",
         "* Leakage-set nodes in the selectors and decoders stop the operating",
         "* point without a shunt on every node. 1 Gohm at 0.7 V is 0.7 nA.",
-        ".option rshunt=1e9",
+        "* KLU finds it in a third of SPARSE's iterations.",
+        ".option rshunt=1e9 klu",
         "",
-        "* Gear, because the trapezoidal rule rings on the far end's bond wire.",
-        ".options method=gear",
+        "* Trapezoidal at 3 ps moves delays by 0.35 ps or less against Gear at",
+        "* 1 ps at ss_hot, on the far end and on its dummy, at a third of the",
+        "* iterations. Neither shows ringing on the bond wire at that step.",
+        ".options method=trap",
         f".tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}",
         ".control",
         "run",
@@ -209,6 +279,60 @@ def simulate(folder, name, text):
              if line.startswith(("Error", "ERROR")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {fatal[:2]}; see {log}")
+
+
+# -----------------------------------------------------------------------------
+# Step plans
+# -----------------------------------------------------------------------------
+
+class Step:
+    """One code of a stepped deck. D rises at `rise` and falls at `fall`.
+    change and end map "r" and "f" to the times at which that generator
+    takes the step's code and at which its pulse must be over."""
+
+    def __init__(self, code, change, rise, fall, end):
+        self.code, self.change, self.rise, self.fall, self.end = code, change, rise, fall, end
+
+
+def pg1_end(code):
+    a, b = code
+    return PG1_END + PG1_TAP * (a + b)
+
+
+def pg1_fall(code):
+    return PG1_WINDOW
+
+
+def pg2_end(code):
+    offset, a, b = code
+    return PG2_END + PG2_OFFSET * offset + PG2_TAP * (a + b)
+
+
+def pg2_fall(code):
+    offset, a, _ = code
+    soonest = PG2_SOONEST + PG2_SOONEST_OFFSET * offset + PG2_SOONEST_TAP * a
+    if UI + MAIN_CLEAR + GAP <= soonest:
+        return UI
+    return PG2_BASE + PG2_STEP * (offset + a)
+
+
+def plan(codes, latest, fall, settle):
+    """Steps for the codes in order. Each generator takes the next code as
+    its own pulse ends. D rises QUIET after the falling pulse's latest end,
+    and no sooner than `settle` after either code change, and falls `fall`
+    after that."""
+    steps, change, over = [], {"r": -settle, "f": -settle}, 0.0
+    for code in codes:
+        rise = max(FIRST, over + QUIET, change["r"] + settle, change["f"] + settle - fall(code))
+        down = rise + fall(code)
+        end = {"r": rise + latest(code), "f": down + latest(code)}
+        steps.append(Step(code, change, rise, down, end))
+        change, over = end, end["f"]
+    return steps
+
+
+def plan_edges(steps):
+    return tuple(time for step in steps for time in (step.rise, step.fall))
 
 
 # -----------------------------------------------------------------------------
@@ -263,48 +387,81 @@ def pg2_reach(figures):
     return tm.earliest({edge: figures.get(f"pg2{edge}_start_ps_o7a3b0") for edge in "rf"})
 
 
+def edge_pulse(time, current, crossing, window, rest=REST):
+    """(delay from D, width, peak) of the first pulse after a crossing, with
+    delay and width None for a pulse under MIN_PULSE."""
+    base = tm.mean_over(time, current, crossing - rest, crossing)
+    inside = (time >= crossing) & (time <= crossing + window)
+    peak = float(current[inside].max() - base)
+    if peak < tm.MIN_PULSE:
+        return None, None, peak
+    start, width, peak = tm.pulse(time, current, crossing, rest, window)
+    return start - crossing, width, peak
+
+
 def slot_pulses(data, slot, edges, window):
     """[{name: (delay from D, width, peak)}] for each data edge, with delay
     and width None for a pulse under MIN_PULSE. Rising edges of D carry the
     sinking pulses and falling edges the sourced ones."""
     crossings = d_crossings(data, slot.tag, edges)
-    time = data["time"]
     out = []
     for index, crossing in enumerate(crossings):
         edge = "r" if index % 2 == 0 else "f"
         found = {}
         for generator, code in (("1", slot.pg1), ("2", slot.pg2)):
-            if code is None:
-                continue
-            current = data[f"p{generator}{edge}_{slot.tag}"]
-            base = tm.mean_over(time, current, crossing - REST, crossing)
-            inside = (time >= crossing) & (time <= crossing + window)
-            peak = float(current[inside].max() - base)
-            if peak < tm.MIN_PULSE:
-                found[f"pg{generator}{edge}"] = (None, None, peak)
-                continue
-            start, width, peak = tm.pulse(time, current, crossing, REST, window)
-            found[f"pg{generator}{edge}"] = (start - crossing, width, peak)
+            if code is not None:
+                current = data[f"p{generator}{edge}_{slot.tag}"]
+                found[f"pg{generator}{edge}"] = edge_pulse(data["time"], current, crossing, window)
         out.append(found)
     return out
 
 
-def run_slot(folder, header, netlist, vdd, slot, edges, window):
+def stepped_pulses(data, slot, steps):
+    """[{name: (delay from D, width, peak)}] for each step of a stepped slot,
+    each pulse looked for from its D crossing to the step's end, and the D
+    crossings in time order."""
+    crossings = d_crossings(data, slot.tag, plan_edges(steps))
+    generator = slot.stepped
+    out = []
+    for index, step in enumerate(steps):
+        found = {}
+        for sign, crossing in zip("rf", crossings[2 * index:2 * index + 2]):
+            current = data[f"p{generator}{sign}_{slot.tag}"]
+            rest = min(REST, crossing - step.change[sign])
+            found[f"pg{generator}{sign}"] = edge_pulse(data["time"], current, crossing, step.end[sign] - crossing, rest)
+        out.append(found)
+    return out, crossings
+
+
+def check_clear(found, crossings, main, generator):
+    """Fail when a pulse of a stepped slot meets another edge's main edge or
+    another pulse, as it never does in a slot of its own."""
+    pulses, instants = [], []
+    for index, crossing in enumerate(crossings):
+        sign = "r" if index % 2 == 0 else "f"
+        delay, width, _ = found[index // 2][f"pg{generator}{sign}"]
+        instants.append((index, crossing + main[sign]))
+        if delay is not None:
+            pulses.append((index, crossing + delay, crossing + delay + width))
+    tm.check_clear(pulses, instants, MAIN_CLEAR, GAP)
+
+
+def run_slot(folder, header, netlist, vdd, slot, edges, stop, steps=()):
     """Simulate one slot on its own. Slots share nothing, and the operating
     point of several in one deck costs far more than that of each alone."""
     capture = folder / f"{slot.tag}.txt"
-    text = deck(f"Pulse timing, slot {slot.tag}", header, netlist, vdd, [slot], edges, window, capture)
+    codes = code_sources(slot, steps) if steps else ()
+    text = deck(f"Pulse timing, slot {slot.tag}", header, netlist, vdd, [slot], edges, stop, capture, codes)
     simulate(folder, slot.tag, text)
     return tm.read_columns(capture, slot.probes())
 
 
-def pg2_window(code):
-    offset, a, _ = code
-    return PG2_BASE + PG2_STEP * (offset + a)
-
-
 def edge_times(count, window):
     return tuple(FIRST + index * window for index in range(count))
+
+
+def slot_stop(edges, window):
+    return edges[-1] + LAG + window
 
 
 def main():
@@ -317,36 +474,41 @@ def main():
         sys.exit(f"pulse_timing.py runs under signoff, which sets {missing}")
 
     figures = {}
+    points = 0
     try:
         # main edge alone, at height 0, on the far end
-        main_slot = Slot("main", pg1=(0, 0), height=0, farend=True)
-        data = run_slot(folder, header, netlist, vdd, main_slot, edge_times(2, PG1_WINDOW), PG1_WINDOW)
-        main, found = main_edges(data, "main", edge_times(2, PG1_WINDOW), PG1_WINDOW)
+        edges = edge_times(2, PG1_WINDOW)
+        slot = Slot("main", pg1=(0, 0), height=0, farend=True)
+        data = run_slot(folder, header, netlist, vdd, slot, edges, slot_stop(edges, PG1_WINDOW))
+        points += data["time"].size
+        main, found = main_edges(data, "main", edges, PG1_WINDOW)
         figures |= found
 
-        # PG1: every pair, and pair a0b0 again on the far end and over two
-        # edges of each sign, which take the dividers through both states
-        slots = [Slot(f"a{a}b{b}", pg1=(a, b)) for a, b in PG1_PAIRS] + [Slot("far", pg1=(0, 0), farend=True)]
-        pulses = {}
-        for slot in slots:
-            edges = edge_times(2, PG1_WINDOW)
-            data = run_slot(folder, header, netlist, vdd, slot, edges, PG1_WINDOW)
-            first, second = slot_pulses(data, slot, edges, PG1_WINDOW)
-            pulses[slot.tag] = first | second
-        slot = Slot("twice", pg1=(0, 0))
-        edges = edge_times(4, PG1_WINDOW)
-        data = run_slot(folder, header, netlist, vdd, slot, edges, PG1_WINDOW)
-        twice = slot_pulses(data, slot, edges, PG1_WINDOW)
+        # pair a0b0 on the far end
+        slot = Slot("far", pg1=(0, 0), farend=True)
+        data = run_slot(folder, header, netlist, vdd, slot, edges, slot_stop(edges, PG1_WINDOW))
+        points += data["time"].size
+        first, second = slot_pulses(data, slot, edges, PG1_WINDOW)
+        far = first | second
+
+        # PG1: every pair in one deck, stepped
+        steps = plan(PG1_STEPS, pg1_end, pg1_fall, PG1_SETTLE)
+        slot = Slot("pg1", pg1=(0, 0), stepped="1")
+        data = run_slot(folder, header, netlist, vdd, slot, plan_edges(steps), steps[-1].end["f"] + GAP, steps)
+        points += data["time"].size
+        found, crossings = stepped_pulses(data, slot, steps)
+        check_clear(found, crossings, main, "1")
         figures["toggle_skew_ps"] = 1e12 * max(
-            tm.pulse_difference(twice[index][name][:2], twice[index + 2][name][:2])
-            for index, name in ((0, "pg1r"), (1, "pg1f")))
+            tm.pulse_difference(found[0][name][:2], found[REPEAT][name][:2]) for name in ("pg1r", "pg1f"))
         figures["farend_error_ps"] = 1e12 * max(
-            tm.pulse_difference(pulses["a0b0"][name][:2], pulses["far"][name][:2]) for name in ("pg1r", "pg1f"))
+            tm.pulse_difference(found[0][name][:2], far[name][:2]) for name in ("pg1r", "pg1f"))
 
         pg1 = {"r": {}, "f": {}}
-        for a, b in PG1_PAIRS:
-            found, present = pulse_figures("1", f"a{a}b{b}", pulses[f"a{a}b{b}"], main)
-            figures |= found
+        for index, (a, b) in enumerate(PG1_STEPS):
+            if index == REPEAT:
+                continue
+            pulses, present = pulse_figures("1", f"a{a}b{b}", found[index], main)
+            figures |= pulses
             for edge, timing in present.items():
                 pg1[edge][(a, b)] = timing
 
@@ -355,21 +517,24 @@ def main():
         figures["distinct_pairs_pg1f"] = counts["f"]
         figures["distinct_pairs"] = min(counts.values())
 
-        # PG2: every offset at A and B tap 0, and the latest start
-        for code in PG2_CODES:
-            o, a, b = code
-            slot = Slot(f"o{o}a{a}b{b}", pg2=code)
-            edges = edge_times(2, pg2_window(code))
-            data = run_slot(folder, header, netlist, vdd, slot, edges, pg2_window(code))
-            first, second = slot_pulses(data, slot, edges, pg2_window(code))
-            found = first | second
+        # PG2: every offset at A and B tap 0, and the latest start, stepped
+        steps = plan(PG2_CODES, pg2_end, pg2_fall, PG2_SETTLE)
+        slot = Slot("pg2", pg2=(0, 0, 0), stepped="2")
+        data = run_slot(folder, header, netlist, vdd, slot, plan_edges(steps), steps[-1].end["f"] + GAP, steps)
+        points += data["time"].size
+        found, crossings = stepped_pulses(data, slot, steps)
+        check_clear(found, crossings, main, "2")
+        for (o, a, b), pulses in zip(PG2_CODES, found):
             tag = f"o{o}" if (a, b) == (0, 0) else f"o{o}a{a}b{b}"
-            figures |= pulse_figures("2", tag, found, main)[0]
+            figures |= pulse_figures("2", tag, pulses, main)[0]
 
         figures["pg2_start_max_ps"] = pg2_reach(figures)
     except (BenchError, tm.TimingError) as failure:
         sys.exit(f"pulse_timing: {failure}")
 
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["time_points"] = points
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -167,3 +167,23 @@ def distinct(pulses, tolerance, least_share):
         if not alike:
             count += 1
     return count
+
+
+def check_clear(pulses, instants, clearance, gap):
+    """Fail when a pulse meets another edge's instant or another pulse.
+
+    pulses holds (edge, start, end) and instants (edge, time). The instant
+    of a pulse's own edge may fall anywhere; every other must lie at least
+    clearance outside the pulse, and pulses must lie at least gap apart.
+    """
+    for edge, start, end in pulses:
+        if not end > start:
+            raise TimingError(f"pulse of edge {edge} ends at {end:.4g}, not after its start {start:.4g}")
+        for other, instant in instants:
+            if other != edge and start - clearance < instant < end + clearance:
+                raise TimingError(f"edge {other} at {instant:.4g} falls within {clearance:.3g} of the pulse of "
+                                  f"edge {edge}, {start:.4g} to {end:.4g}")
+    ordered = sorted(pulses, key=lambda pulse_: pulse_[1])
+    for (edge, _, end), (later, start, _) in zip(ordered, ordered[1:]):
+        if start < end + gap:
+            raise TimingError(f"pulses of edges {edge} and {later} lie closer than {gap:.3g}")

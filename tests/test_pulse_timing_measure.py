@@ -208,3 +208,37 @@ def test_read_columns_without_a_file_fails(tmp_path):
 def test_read_columns_refuses_a_garbled_first_line():
     with pytest.raises(tm.TimingError, match=":1 is not numeric"):
         tm.read_columns(CASES / "wrdata_garbled_first_line.txt", ["dp", "dn"])
+
+
+# -----------------------------------------------------------------------------
+# Clearance of stepped pulses
+# -----------------------------------------------------------------------------
+
+def test_clear_pulses_pass_with_their_own_edge_inside():
+    pulses = [(0, 100e-12, 130e-12), (1, 290e-12, 320e-12)]
+    instants = [(0, 110e-12), (1, 300e-12)]
+    tm.check_clear(pulses, instants, 15e-12, 5e-12)
+
+
+@pytest.mark.parametrize("instant", [95e-12, 120e-12, 140e-12])
+def test_another_main_edge_near_a_pulse_fails(instant):
+    pulses = [(0, 100e-12, 130e-12), (1, 290e-12, 320e-12)]
+    with pytest.raises(tm.TimingError):
+        tm.check_clear(pulses, [(0, 110e-12), (1, instant)], 15e-12, 5e-12)
+
+
+def test_main_edge_just_clear_of_a_pulse_passes():
+    pulses = [(0, 100e-12, 130e-12)]
+    tm.check_clear(pulses, [(1, 146e-12), (2, 84e-12)], 15e-12, 5e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overlapping_pulses_fail_in_either_order(order):
+    pulses = [(0, 100e-12, 130e-12), (1, 133e-12, 160e-12)][::order]
+    with pytest.raises(tm.TimingError):
+        tm.check_clear(pulses, [], 15e-12, 5e-12)
+
+
+def test_pulse_ending_before_its_start_fails():
+    with pytest.raises(tm.TimingError):
+        tm.check_clear([(0, 130e-12, 100e-12)], [], 15e-12, 5e-12)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pulse_timing_measure as tm  # noqa: E402
 
 EDGE        = 15e-12
-STEP        = 3e-12
+STEP        = 2e-12
 REST        = 60e-12         # quiet window ahead of an edge
 HEIGHT      = 8              # DAC code of every pulse, 1.2 mA
 TOLERANCE   = 1e-12          # pulses closer than this in start and width are alike
@@ -42,18 +42,18 @@ MAIN_CLEAR  = 15e-12         # least distance from a pulse to another edge's mai
 GAP         = 5e-12
 
 # A delayer's tail gates take 200 ps to settle on a new tap, and the PG2
-# offset's 250 ps. Each generator takes its next code as its own pulse ends,
+# offset's 230 ps. Each generator takes its next code as its own pulse ends,
 # while the other one fires.
 PG1_SETTLE  = 200e-12
-PG2_SETTLE  = 250e-12
+PG2_SETTLE  = 230e-12
 QUIET       = 40e-12         # from the latest end of a falling pulse to the next rising edge
 
 # Latest pulse end after D, 10 ps or more past ss_hot, and soonest PG2 start
 # after the main edge, 3 ps or more ahead of ff_cold
-PG1_END     = 85e-12
+PG1_END     = 82e-12
 PG1_TAP     = 14e-12
-PG2_END     = 120e-12
-PG2_OFFSET  = 35e-12
+PG2_END     = 115e-12
+PG2_OFFSET  = 34.5e-12
 PG2_TAP     = 14e-12
 PG2_SOONEST = 20e-12
 PG2_SOONEST_OFFSET = 17e-12
@@ -253,9 +253,9 @@ def deck(title, header, netlist, vdd, slots, edges, stop, capture, codes=()):
         "* KLU finds it in a third of SPARSE's iterations.",
         ".option rshunt=1e9 klu",
         "",
-        "* Trapezoidal at 3 ps moves delays by 0.35 ps or less against Gear at",
-        "* 1 ps at ss_hot, on the far end and on its dummy, at a third of the",
-        "* iterations. Neither shows ringing on the bond wire at that step.",
+        "* Trapezoidal at 2 ps, against Gear at 1 ps, moves delays and widths",
+        "* by 0.05 ps at ss_hot and under 0.5 ps at ff_cold, at 57 % of the",
+        "* iterations. It shows no ringing on the bond wire at that step.",
         ".options method=trap",
         f".tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}",
         ".control",
@@ -484,11 +484,12 @@ def main():
         main, found = main_edges(data, "main", edges, PG1_WINDOW)
         figures |= found
 
-        # pair a0b0 on the far end
+        # pair a0b0 on the far end, up to the falling pulse's latest end
         slot = Slot("far", pg1=(0, 0), farend=True)
-        data = run_slot(folder, header, netlist, vdd, slot, edges, slot_stop(edges, PG1_WINDOW))
+        window = pg1_end((0, 0))
+        data = run_slot(folder, header, netlist, vdd, slot, edges, slot_stop(edges, window))
         points += data["time"].size
-        first, second = slot_pulses(data, slot, edges, PG1_WINDOW)
+        first, second = slot_pulses(data, slot, edges, window)
         far = first | second
 
         # PG1: every pair in one deck, stepped

@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +20,7 @@ CK2_PERIOD  = 8 * UI
 WORDS       = 9              # 72 bits of PRBS7
 T_STOP      = 5.8e-9
 T_SETTLED   = 1.0e-9         # margins, duty cycle and power from here on
-STEP        = 1e-12
+STEP        = 2e-12          # 1 ps moves latency and margins by under 0.2 ps, at twice the cost
 EDGE        = 20e-12
 CK8_EDGE    = 15e-12
 CMOS_OHMS   = 25
@@ -249,7 +250,11 @@ def main():
     simulate(folder, deck(header, netlist, bits, capture))
     names = list(PROBES) + [f"i_{pin}" for pin in SUPPLIES]
     data = sm.read_columns(capture, names)
-    for name, value in figures(data, bits, vdd).items():
+    results = figures(data, bits, vdd)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["time_points"] = data["time"].size
+    results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 

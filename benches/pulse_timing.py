@@ -30,9 +30,9 @@ LAG         = 20e-12         # D's crossing after its source edge, at most
 
 # Stepped decks. D falls a PG1 window after it rose, or a PG2 window that
 # grows with offset and A tap, as in a deck of one code, because a falling
-# edge that follows the rising pulse closely comes up to 2.4 ps late. Only
-# where even the soonest rising PG2 pulse lands after the falling main edge
-# does D fall one UI after it rose.
+# pulse that follows the rising one closely comes up to 2.4 ps late and 1 ps
+# narrow. Only where even the soonest rising PG2 pulse lands after the
+# falling main edge does D fall one UI after it rose.
 UI          = 62.5e-12
 PG2_BASE    = 150e-12
 PG2_STEP    = 35e-12
@@ -46,7 +46,7 @@ GAP         = 5e-12
 # while the other one fires.
 PG1_SETTLE  = 200e-12
 PG2_SETTLE  = 230e-12
-QUIET       = 40e-12         # from the latest end of a falling pulse to the next rising edge
+QUIET       = 30e-12         # from the latest end of a falling pulse to the next rising edge
 
 # Latest pulse end after D, 10 ps or more past ss_hot, and soonest PG2 start
 # after the main edge, 3 ps or more ahead of ff_cold
@@ -254,8 +254,9 @@ def deck(title, header, netlist, vdd, slots, edges, stop, capture, codes=()):
         ".option rshunt=1e9 klu",
         "",
         "* Trapezoidal at 2 ps, against Gear at 1 ps, moves delays and widths",
-        "* by 0.05 ps at ss_hot and under 0.5 ps at ff_cold, at 57 % of the",
-        "* iterations. It shows no ringing on the bond wire at that step.",
+        "* by 0.1 ps or less at ss_hot and ff_cold, at 57 % of the iterations.",
+        "* On the far end it gives Gear's main edge within 0.05 ps, and the",
+        "* bond wire does not ring at this step.",
         ".options method=trap",
         f".tran {STEP:.3g} {stop:.5g} 0 {STEP:.3g}",
         ".control",

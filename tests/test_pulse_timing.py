@@ -196,13 +196,15 @@ def test_plan_keeps_codes_steady_ahead_of_each_edge():
         assert step.change["r"] == before.end["r"] and step.change["f"] == before.end["f"]
         assert step.rise - before.end["f"] >= pt.QUIET - 1e-15
     for step in steps:
-        assert step.fall - step.rise == pytest.approx(pt.PG1_WINDOW)
+        assert step.fall - step.rise == pytest.approx(pt.pg1_fall(step.code))
         assert step.end["r"] - step.rise == pytest.approx(pt.pg1_end(step.code))
+        assert step.fall - step.rise == pytest.approx(pt.PG1_WINDOW)
 
 
 def test_pg2_falls_one_ui_after_a_late_rising_pulse_only():
     assert pt.pg2_fall((7, 3, 0)) == pytest.approx(pt.UI)
     assert pt.pg2_fall((0, 0, 0)) == pytest.approx(pt.PG2_BASE)
+    assert pt.pg2_fall((3, 0, 0)) == pytest.approx(pt.PG2_BASE + 3 * pt.PG2_STEP)
 
 
 def test_code_sources_step_each_bit_at_its_generator_change():
@@ -238,9 +240,9 @@ def test_rising_pulse_on_the_falling_main_edge_fails():
     steps = pt.plan(PAIRS, pt.pg1_end, pt.pg1_fall, pt.PG1_SETTLE)
     data = stepped_data(steps, pg1_rise, pg1_fall_pulse)
     found, crossings = pt.stepped_pulses(data, pt.Slot("pg1", pg1=(0, 0), stepped="1"), steps)
-    # a falling main edge 120 ps ahead of its D crossing lands on the rising pulse
+    # a falling main edge 90 ps ahead of its D crossing lands on the rising pulse of a3b3
     with pytest.raises(tm.TimingError):
-        pt.check_clear(found, crossings, {"r": 40e-12, "f": -120e-12}, "1")
+        pt.check_clear(found, crossings, {"r": 40e-12, "f": -90e-12}, "1")
 
 
 def test_rising_pulse_that_outlasts_its_window_fails():

@@ -15,14 +15,12 @@ Xbias iref  vbn   vbi   vdd   0     bias
 * Codes and pattern
 * -----------------------------------------------------------------------------
 
-* The code steps through all 16 values in Gray order, as the register block
-* would set it, through 1 kohm. Selecting a leg charges its gate from vbi and
-* pulls vbi down by up to 6 mV, which takes about 8 ns to settle within
-* 0.2 mV, so each step waits by the size of the leg that it turns on: 8, 5,
-* 3 and 2.5 ns for bits 3 to 0, and 1.5 ns when legs only turn off. Then D
-* is a one for 400 ps and a zero for 400 ps, and each half carries a sunk
-* pulse at 150 ps and a sourced pulse at 270 ps, 30 ps wide. At 52.6 ns,
-* still at code 8, a and b of the sinking switch move together.
+* The code takes all 16 values in Gray order through 1 kohm. Selecting a leg
+* pulls vbi down by up to 6 mV for about 8 ns, so each step waits 8, 5, 3 or
+* 2.5 ns after turning on bit 3, 2, 1 or 0, and 1.5 ns after turning legs off.
+* D is then a one for 400 ps and a zero for 400 ps, each half with a 30 ps
+* sunk pulse at 150 ps and a sourced one at 270 ps. At 52.6 ns a and b of
+* the sinking switch move together.
 
 * code bits 3 to 0
 Vc3   cs3   0     pwl(0p 0 24200p 0 24220p {vdd})

@@ -18,9 +18,9 @@ A 1 Gohm leak now spans the coupling capacitor, and the laser model carries a
 
 With 40 sections and 1 to 10 ps edges the ladder's pulse peaked 4 to 7 ps
 before the inverse FFT of S21. Lumped sections add group delay near their
-cut-off, and a flat-topped pulse has a poorly defined peak. The ladder now has
-60 sections (cut-off near 250 GHz) and the test pulse is 62.5 ps with 20 ps
-edges. The peak agrees within 1.0 ps and 0.7 %.
+cut-off, and a flat-topped pulse has a poorly defined peak. The test pulse is
+62.5 ps with 20 ps edges, and the ladder has 55 sections, the fewest that
+keep its peak within 1 ps and 1 % of the line model (0.98 ps and 0.55 %).
 
 1.3 Ladder tail decayed faster than the model's
 -----------------------------------------------
@@ -32,9 +32,10 @@ constants.
 1.4 Ladder too slow for the lane
 --------------------------------
 
-Two full traces with 18 branches a section took 52 s for 20 ns. The branches
-are now 1.5 a decade up to 300 GHz, and TXN sees a plain matched load instead
-of a second trace. The far end now takes about 10 s for 20 ns.
+Two full traces with 18 branches a section took 52 s for 20 ns. The skin and
+dielectric branches are now 3 a decade, spread over the arms and shunts with
+at most three in each, and TXN sees a plain matched load instead of a second
+trace. The far end alone takes about 4.5 CPU-s for 20 ns.
 
 1.5 Laser took 44 % of the driver's current
 -------------------------------------------
@@ -50,6 +51,54 @@ like 63 ohm and took 44 % of the switched current. The series resistance is
 ngspice exits 0 on a missing vector, and ``.control`` vectors do not carry
 from one analysis to the next. The far-end runner treats "not available" as a
 failure, and the bench passes OMA on with ``set oma_value = $&oma_mw``.
+
+
+1.7 Trace 54.7 ohm at 8 GHz
+---------------------------
+
+The skin term's internal inductance was added on top of the inductance taken
+from 50 ohm, so the trace was 54.7 - 3.4j ohm at 8 GHz and 61.5 ohm at 1 GHz.
+The external inductance is now solved so that abs(Z0) is 50 ohm at 8 GHz with
+the resistance and internal inductance counted, and the skin resistance went
+from 2980 to 2782 ohm/m to keep 3.00 dB at 8 GHz.
+
+1.8 Peak time snapped to the simulator's samples
+------------------------------------------------
+
+The pulse test interpolated the ngspice pulse onto the model's 0.1 ps grid
+before fitting the parabola, so the estimate locked to ngspice's 0.25 ps
+samples and moved in steps with the section count. Each peak is now taken on
+its own samples.
+
+1.9 Peak time not monotonic in the section count
+------------------------------------------------
+
+Ringing at the ladder's cut-off moves the peak of the flat top, so 59 and 60
+sections miss 1 ps while 55 to 58 hold. The ladder has 55 sections, and a test
+checks that 54 miss.
+
+1.10 Sparse branches
+--------------------
+
+At 1.5 skin branches a decade the pulse's tail sum was 1.04 % high, and at one
+dielectric branch a decade S21 was 0.1 dB high at 30 GHz. Three a decade of
+each, spread over the arms and shunts, fix both. One branch to each arm or
+shunt instead made abs(Z0) 50.35 ohm and moved it by 0.6 ohm with the order of
+the spread.
+
+1.11 Floating arm
+-----------------
+
+The generator left an arm with no skin branch floating, which gave a singular
+matrix in the bench's known-line test. The arm now starts at the section
+node.
+
+1.12 Ideal line as the known line
+---------------------------------
+
+With an ideal transmission line as the known line the bench's transient
+stopped with a time step too small at the receiver's photodiode source. The
+known-line test uses a 75 ohm LC ladder instead.
 
 2 Measurement
 =============
@@ -74,6 +123,18 @@ column repeats the time column.
 
 Taking the maximum opening picked the first phase of a flat top. The centre of
 the flat top is taken now, wrapped around the UI.
+
+2.4 OMA drift read from the pattern
+-----------------------------------
+
+The first OMA drift measure compared the mean of the ones less the mean of
+the zeros in the first and the last 32 checked bits. The two windows hold
+different patterns, so their ISI differs, and four code sets at tt read 2.1 to
+3.2 % where the same bits one PRBS7 period apart moved by about 1 %. A fit of
+each window to the current bit and the three before it swung by 10 % from
+window to window. The lane now compares the first 32 checked bits with the
+same pattern one PRBS7 period later, at the end of the run, which holds equal
+ISI, and the run is 1 ns longer to reach it.
 
 3 Bias, bleed and mirror
 ========================
@@ -127,12 +188,16 @@ ff_cold and ff_hot, under the 0.1 V that the mirrors need, while the tails had
 bench then gave the mirrors at least 110.3 mV and the tails at least 130.3 mV
 at every corner.
 
-3.7 Mirror short by 20 % at 0.12 V
-----------------------------------
+3.7 Mirror over the DAC current in a one
+----------------------------------------
 
 A 1:1 fin ratio lost about 20 % of the current with 0.12 V across the output
-device, from the FinFET's soft saturation. The output has 1.2 times the input
-fins.
+device, from the FinFET's soft saturation, so the output first had 1.2 times
+the input's fins. With TXP at the bleed's mean the mirror then sourced 122 to
+132 % of the DAC current where a pulse landed in a one (up to 3.19 mA),
+because its output had 0.42 V across it against the input's 0.27 V. The
+output now has 0.88 times the input's fins, set at TXP's one level, and
+sources 90 to 98 % of the DAC current in a one and 76 to 86 % in a zero.
 
 3.8 False peak from the bond wire
 ---------------------------------
@@ -140,6 +205,29 @@ fins.
 The trapezoidal rule rang at a 0.5 ps step on the far end's bond wire and put
 an 8 mV false peak on TXP in the headroom bench. That bench integrates with
 gear at 1 ps, which agrees with the trapezoidal rule at 0.25 ps.
+
+3.9 Mirror starved by overlapping pulses
+----------------------------------------
+
+In 1-0-1-0 data PG2 of one falling edge overlaps PG1 of the next, and the
+pulses' net charge moves TXP's mean, which the bleed's replica does not see.
+With one polarity's heights summing to 21 the mirror kept 62.6 mV at
+ss_cold. The register block clamps the sum at HSUM_MAX, which the headroom
+bench sets.
+
+3.10 Headroom bench faults
+--------------------------
+
+The CML data source of the headroom bench always left idle at the low level,
+so a pattern that began with a one drove D inverted and the pulses landed on
+the wrong transition. The source now starts at the first bit's level. A stop
+time on the step grid left a last step of about 1e-21 s that did not
+converge, so the stop falls half a step off the grid. With TXP held by
+``.ic``, source stepping failed at IREF's node at ss_cold, so every node has
+1 Gohm to ground (vbi moves by 0.1 mV) and a retry with gmin stepping
+follows. The coupling capacitor's start, estimated from isolated pulse
+charges, was up to 30 mV off, because overlapping pulses deliver less charge,
+so a settle run now sets it.
 
 4 Edge detector and pulse switch
 ================================
@@ -179,9 +267,37 @@ lower-density slvt mirror and a 2.5 times clock-device ratio give 304 to
 4.5 DAC over 2.5 mA and starved at ss
 -------------------------------------
 
-A 13-fin LSB gave 2.6 to 2.7 mA at code 15, so the LSB is 12 fins. A switch
-pair of 160 lvt fins then dropped its common source to 0.14 V at ss_hot and
-gave only 1.98 mA. The switch pair is 240 slvt fins a side.
+A 13-fin LSB gave 2.6 to 2.7 mA at code 15, and legs of 12, 24, 48 and 96
+fins still peaked at 2.58 mA at ff_cold in a zero. A switch pair of 160 lvt
+fins dropped its common source to 0.14 V at ss_hot and gave only 1.98 mA.
+The switch pair is 240 slvt fins a side and the legs are 11, 23, 46 and 92
+fins, which peak at 2.49 mA at ff_cold.
+
+4.6 DAC legs charged from vbi at wake
+-------------------------------------
+
+The DAC leg gates sat at 0 V in idle, so waking pulled vbi down 21 to 27 mV,
+and the main driver's tail dipped by up to 5.9 % and was still 1.45 % low
+5 ns later. The leg gates now follow only the code and stay at vbi, and the
+switch pair is held off in idle. The switch's common source now rises at
+wake and lifts vbi 6 to 10 mV, which leaves the tail up to 0.55 % high 5 ns
+after wake, and the off switches leak up to 3.1 uA from out at ff_hot.
+
+4.7 Largest leg's gate lagged every pulse
+-----------------------------------------
+
+The switch's common source couples into every leg gate on each pulse. A
+2-fin pass gate from vbi left the 96-fin gate low through a 30 ps pulse, so
+the code 7 to 8 step landing in a one gave 1.1 fC. Pass gates of 3, 6, 12 and
+24 fins give every code step at least 2.6 fC.
+
+4.8 Sunk pulses smaller in a one
+--------------------------------
+
+A sunk pulse landing in a one is 14 to 37 % smaller than in a zero, because
+the switch sits in triode at TXP's low level, and code 0 spills -4 to -13 fC
+into TXP there. PG1r always lands in a one. This is open, and the model must
+take the sunk charge by landing level as it does the sourced.
 
 5 Delayer and coarse offset
 ===========================
@@ -216,6 +332,29 @@ height through the PMOS mirror, so only 15 of 16 tap pairs were distinct.
 The delayer's output capacitor went from 8.2 to 11 fF, which gives that pulse
 0.77 mA and 16 distinct pairs.
 
+5.5 Codes stepped too fast in the pulse timing bench
+----------------------------------------------------
+
+The pulse timing bench took 28 decks and about 7 CPU-minutes a corner, so its
+codes are now stepped through static inputs in two decks. With 60 ps of
+settling after a code change, rising PG1 pulses read up to 3.5 ps early and
+2.7 ps narrow at ss_hot, because a tap change pulls the delayer's buffer-tail
+gate down about 30 mV by charge sharing and it recovers over about 200 ps.
+Each generator now takes its next code as its own pulse ends and holds it
+200 ps (delayer) or 230 ps (PG2 offset) before its next edge. A falling edge
+that followed the rising pulse too closely made the falling pulses up to
+2.4 ps late, so the single-code spacing between rising and falling edges is
+kept. A trapezoidal step of 3 ps moved delays by up to 1 ps at ff_cold, and
+the bench runs at 2 ps. It now takes 109 to 146 CPU-s a corner, over the
+2 CPU-minute budget of a block bench.
+
+5.6 Narrowest pulses short at ff_hot
+------------------------------------
+
+At ff_hot both tap B 0 pulses of PG1 fall short of full height: 0.61 mA
+rising and 0.36 mA falling after the PMOS mirror, 23 % of the largest, so
+only 15 of the 16 falling tap pairs count as distinct. This is open.
+
 6 Serializer
 ============
 
@@ -239,6 +378,17 @@ With lvt pairs and plain diodes the retimer swung 287 mV at tt and 276 to
 365 mV over the corners, because its clock node sat 15 mV below vbn at ss and
 above it at ff. The mirror chain now sits at the replica's drain voltages,
 which gives 305 to 373 mV.
+
+6.4 CK8 duty-cycle error over mismatch
+--------------------------------------
+
+The worst of 12 mismatch seeds gave 1.46 ps of duty-cycle error at tt and up
+to 1.51 ps over the corners. A pair's offset moves the rising and falling
+crossings apart, by 0.05 ps a millivolt in the first stage, which sees the
+input clock's slope, and by 0.028 ps a millivolt in the second. The mismatch
+run draws one 15 mV offset a device, so each 30-fin pair device is now drawn
+as ten 3-fin units, and the worst seed is 0.63 to 0.72 ps over the corners
+with swing, delay and current unchanged.
 
 7 Main path
 ===========
@@ -270,47 +420,91 @@ In the alignment bench the idle operating point failed at ff_cold, and the
 transient collapsed at the idle exit at ss_cold, because nets of the idle
 pulse blocks float. The bench sets ``.options rshunt=1e9 method=gear``.
 
+7.5 Falling pulse late against the main edge
+--------------------------------------------
+
+PG1f starts 3.7 to 5.5 ps after PG1r at TXP, and the pulse path slows 0.5 to
+1.2 ps more than the main path from 0 to 85 C, so PG1f reached 2.96 ps after
+the main edge at ss_hot. Part of each replica delay load is now PMOS gate
+capacitance, which rises when hot, and both pulse starts lie within 2.78 ps of
+the main edge at every corner. The margin is thin, and with doubled wire loads
+PG1f is 3.24 ps late at ss_hot.
+
+7.6 Idle exit taken as the first data edge
+------------------------------------------
+
+Started in idle, the replica and predriver swing benches took the idle exit
+as their first edge and printed -319 mV. The first edge is now sought after
+400 ps.
+
+7.7 Ideal stand-in for the bleed
+--------------------------------
+
+The replica and predriver swing benches held TXP at VDD - 0.28 V through an
+ideal source and sink. They now carry the bleed and the far end and start in
+idle, with TXP 312 to 326 mV below VDD, and the least swing at ss_hot fell
+from 300.7 to 298.1 mV (replica) and from 301.6 to 299.9 mV (predriver).
+
+7.8 Alignment bench over its budget
+-----------------------------------
+
+main_align took 118 to 148 CPU-s a corner at a 0.5 ps step. A 1 ps maximum
+step takes 70 to 88 CPU-s and moved the offsets by under 0.05 ps at ss_cold.
+
 8 Lane
 ======
 
-8.1 No operating point with the kit's flip-flops
-------------------------------------------------
+8.1 Flip-flop with its clock low under the default solver
+---------------------------------------------------------
 
-A single DFFHQNx1_ASAP7_75t_R with its clock low has no DC solution in
-ngspice: gmin stepping, source stepping and the transient start all fail.
-With its clock high it converges, so the lane starts with CK2 high and the
-clocks are phased so that every rising edge still falls on the CK2 grid.
+A single DFFHQNx1_ASAP7_75t_R with its clock low has no operating point with
+ngspice's default solver, but converges under KLU. The lane runs under KLU
+and no longer needs an operating point at all (8.2), so CK2 starts low and
+one rising edge loads IDLE into the PD register.
 
 8.2 No operating point for the whole transistor lane
 ----------------------------------------------------
 
-The whole lane, with every block on transistors and the kit's register and
-buffer cells, still has no operating point. Each block alone converges with
-pd high and with pd low, the slice and far end without the kit's cells
-converge in about 50 s, and the same deck with behavioural blocks and the
-kit's cells converges in 37 s with ``.option klu rshunt=1e9``. With the
-transistor blocks, gmin stepping, source stepping and the transient start
-fail, flagging singular internal nodes of single devices (the gate-capacitor
-devices of main_replica, and devices in the delayers and in the kit's
-buffers). These were tried and failed: the default solver, KLU, 1 Gohm on
-every node, both together, more gmin and source steps, node sets taken from
-the converged slice, an initial condition on every node with ``uic``, and a
-PD register that holds the slice idle through an inverter. Swapping one
-transistor block at a time into the behavioural lane converged for
-main_replica, ck8_buffer, cml_mux2, predriver, main_driver and bias, and
-failed for the others, which may also come from mixing behavioural levels
-with transistor inputs. In the sign-off run of commit df14b07 the operating
-point converged at ss_hot by source stepping and failed at tt, ss_cold and
-ff_cold (ff_hot did not finish its operating point in 15 minutes). This
-failure is open.
+The whole lane never reached an operating point. The BSIM-CMG model has no
+Newton voltage limiting, every device carries internal nodes 1 mohm from its
+pins, and IREF was an ideal current source into a diode stack, so Newton ran
+far off (IREF's node at 1e5 V) and the singular node it named changed from
+run to run. ``.ic`` on the named nodes with ``uic`` left the internal device
+nodes at 0 V and collapsed the step within 200 ps, and ngspice's ``optran``
+ended in a state whose coupling capacitor had lost its charge. The lane now
+needs no operating point. Every node starts at 0 V with ``uic``, the supplies
+and IREF ramp up in 100 ps, and IREF has 1 Mohm of source impedance. The far
+end, whose 100 nF coupling capacitor and bias-tee inductor never reach DC in
+such a start, takes its node voltages, the capacitor's charge and the
+inductor's current from an operating point of the far end alone at the same
+corner, with TXP held at its mission mean for the run's codes.
 
-8.3 Lane run time
+8.3 Extracted buffers collapse the step
+---------------------------------------
+
+The kit's extracted BUFx2 cells, which carried the static codes, collapse the
+time step to femtoseconds within 150 ps of any start. The codes come from
+their sources through 1 kohm instead, as DC levels from the register block,
+and the PD register drives ``pd`` directly.
+
+8.4 Lane run time
 -----------------
 
-One ngspice evaluation of an ASAP7 device takes about 10 us here, and the lane
-holds about 2,100 devices. At the 1 ps step that every lane run must keep,
-13.5 ns of lane takes 13,500 steps or more, so the lane cannot meet its
-6 CPU-minute budget on the default solver. KLU took the serializer bench from
-22 minutes to 2, and the lane deck sets it. At ss_hot, where the lane's
-operating point converged, 15 minutes of transient did not reach the end of
-the run.
+ngspice holds one maximum step for the whole run, so the bias settle costs as
+much as the data. The clocks are held static while the bias settles and
+restart 2 ns before the idle exit. At tt the lane of commit 97110eb took
+988.9 CPU-s at a 1 ps step (15,634 time points, 48,243 iterations) and 626.3
+CPU-s at 2 ps (8,879 points, 30,403 iterations). The 2 ps run moved wake by
+0.5 ps, OMA by 0.36 %, eye height by 0.05 % of OMA and eye width by 0.11 ps,
+so the lane runs at 2 ps. A 5 ps step lags every optical crossing by 1.2 ps
+and a 10 ps step fails at 0.28 ns.
+
+8.5 Bias not settled at the idle exit
+-------------------------------------
+
+In the same runs of commit 97110eb, vbi reached only 0.250 V of its 0.420 V
+and vbn 0.289 V of 0.427 V at the idle-exit request 3.75 ns after power-up.
+The light locked 2.55 ns after the request, the first 32 checked bits had
+half the OMA of the last 32, and only 119 bits were checked. At ss_hot only
+81 bits were checked. The bias block's start-up (3.2) now settles both
+lines within 2 ns.

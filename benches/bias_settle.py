@@ -68,6 +68,7 @@ def state_figures(path):
         times.append(moment)
         figures[f"{line}_mv"] = final * 1e3
     figures["startup_ns"] = max(times) * 1e9
+    figures["time_points"] = data["time"].size
     return figures
 
 
@@ -78,6 +79,7 @@ def main(folder, state):
     print(f"startup_ns = {figures['startup_ns']:.4f}")
     for line in LINES:
         print(f"{line}_mv = {figures[f'{line}_mv']:.3f}")
+    print(f"time_points = {figures['time_points']}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,5 @@ Vpd    pdsrc    0        pwl(0 0 100p {vdd})
 .control
 tran 1p 32n 0 10p uic
 wrdata idle.txt v(vbi) v(vbn)
-rusage cputime
 .endc
 .end

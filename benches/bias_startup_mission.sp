@@ -15,6 +15,5 @@ Vpd    pdsrc    0        0
 .control
 tran 1p 32n 0 10p uic
 wrdata mission.txt v(vbi) v(vbn)
-rusage cputime
 .endc
 .end

@@ -13,8 +13,8 @@ Cref  iref  vss   {20f*cscale}                              $ damps the stiff di
 
 * vbi filter, 2 kohm with its switch, open during start-up
 Rvbi  iref  vf    {1.6k*rscale}
-Nfsn  vf    boff  vbi   vss   nmos_lvt   l=20n  nfin=8      $ about 0.4 kohm on
-Nfsp  vf    bon   vbi   vdd   pmos_lvt   l=20n  nfin=8
+Nfsn  vf    foff  vbi   vss   nmos_lvt   l=20n  nfin=8      $ about 0.4 kohm on
+Nfsp  vf    fon   vbi   vdd   pmos_lvt   l=20n  nfin=8
 Cvbi  vbi   vss   {500f*cscale}
 
 * replica half-circuit, 4 fins with 6.4 kohm, tapped at 0.75 of its drop
@@ -46,9 +46,11 @@ Nopd  vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=6      $ 75 uA
 Cvbn  vbn   vss   {3p*cscale}
 
 * vbn start-up, pulls vbn up until it passes the inverter's threshold
-Nkip  kick  vbn   vdd   vdd   pmos_lvt   l=20n  nfin=1
-Nkin  kick  vbn   vss   vss   nmos_lvt   l=20n  nfin=2
-Nsu   vdd   kick  vbn   vss   nmos_lvt   l=20n  nfin=24     $ 3 pF past 0.3 V in about 1 ns
+Nkip  kick  vbn   vdd   vdd   pmos_lvt   l=20n  nfin=3      $ threshold 0.37 to 0.41 V, under every final vbn
+Nkin  kick  vbn   vss   vss   nmos_lvt   l=20n  nfin=1
+Nkbp  kickb kick  vdd   vdd   pmos_lvt   l=20n  nfin=2
+Nkbn  kickb kick  vss   vss   nmos_lvt   l=20n  nfin=2
+Nsup  vbn   kickb vdd   vdd   pmos_lvt   l=20n  nfin=48     $ 3 pF to 0.37 V in 1 ns at ss_cold
 
 * -----------------------------------------------------------------------------
 * vbi start-up
@@ -62,25 +64,43 @@ Nt0n  tx1   tm    vss   vss   nmos_lvt   l=20n  nfin=1
 Nt0p  tx1   tm    vdd   vdd   pmos_lvt   l=20n  nfin=1
 Nt9n  tx2   tx1   vss   vss   nmos_lvt   l=20n  nfin=1
 Nt9p  tx2   tx1   vdd   vdd   pmos_lvt   l=20n  nfin=1
-Nt1n  su    tx2   vss   vss   nmos_lvt   l=20n  nfin=8      $ drives the 192-fin switch
-Nt1p  su    tx2   vdd   vdd   pmos_lvt   l=20n  nfin=8
-Nt2n  sub   su    vss   vss   nmos_lvt   l=20n  nfin=8
-Nt2p  sub   su    vdd   vdd   pmos_lvt   l=20n  nfin=8
+Nt1n  sus   tx2   vss   vss   nmos_lvt   l=20n  nfin=2
+Nt1p  sus   tx2   vdd   vdd   pmos_lvt   l=20n  nfin=2
+Nt2n  subs  sus   vss   vss   nmos_lvt   l=20n  nfin=2
+Nt2p  subs  sus   vdd   vdd   pmos_lvt   l=20n  nfin=2
 
-* The boost and the filter switch follow two gates later, so the boost is cut
-* from vbi before its own devices turn off and give no step on vbi.
-Nt3n  sd1   sub   vss   vss   nmos_lvt   l=20n  nfin=1
-Nt3p  sd1   sub   vdd   vdd   pmos_lvt   l=20n  nfin=1
+* The switch onto vbi opens over about 1 ns, so its gate charge returns to the
+* boost while the switch still conducts. A sharp edge left 3 to 4 mV on vbi,
+* which the 2 kohm filter then takes 4 ns to remove.
+Rsu   sus   su    {50k*rscale}
+Rsb   subs  sub   {50k*rscale}
+
+* The boost turns off 2.5 ns later, once vbi is cut from it.
+Nt3n  sd1   subs  vss   vss   nmos_lvt   l=20n  nfin=1
+Nt3p  sd1   subs  vdd   vdd   pmos_lvt   l=20n  nfin=1
 Nt4n  sd2   sd1   vss   vss   nmos_lvt   l=20n  nfin=1
 Nt4p  sd2   sd1   vdd   vdd   pmos_lvt   l=20n  nfin=1
-Nt5n  bon   sd2   vss   vss   nmos_lvt   l=20n  nfin=4
-Nt5p  bon   sd2   vdd   vdd   pmos_lvt   l=20n  nfin=4
+Rdl   sd2   sd3   {50k*rscale}
+Cdl   sd3   vss   {50f*cscale}
+Nt5n  bon   sd3   vss   vss   nmos_lvt   l=20n  nfin=4
+Nt5p  bon   sd3   vdd   vdd   pmos_lvt   l=20n  nfin=4
 Nt6n  boff  bon   vss   vss   nmos_lvt   l=20n  nfin=4
 Nt6p  boff  bon   vdd   vdd   pmos_lvt   l=20n  nfin=4
 
+* The filter switch closes 0.5 ns after the amplifier turns off, once the kick
+* that its turn-off gives the IREF node has died away.
+Rfd   boff  fd    {50k*rscale}
+Cfd   fd    vss   {10f*cscale}
+Nt7n  fon   fd    vss   vss   nmos_lvt   l=20n  nfin=1
+Nt7p  fon   fd    vdd   vdd   pmos_lvt   l=20n  nfin=1
+Nt8n  foff  fon   vss   vss   nmos_lvt   l=20n  nfin=1
+Nt8p  foff  fon   vdd   vdd   pmos_lvt   l=20n  nfin=1
+
 * The amplifier sets the PMOS gate so that a copy of the IREF diode at 1x sits
-* at the diode's own voltage. The 48x copy then sits there too, because both
-* PMOS devices see the same gate and nearly the same drain.
+* at the diode's own voltage. The 72x copy then sits there too, because both
+* PMOS devices see the same gate and nearly the same drain. The 72x copy
+* carries 3.6 mA while it runs. The main driver's own 2 kohm gate filter still
+* draws about 20 uA from vbi at 2 ns at the slow corners, which sets the margin.
 Risl  iref  ir2   {20k*rscale}                              $ keeps switching off the IREF node
 Nla   ad    ad    vdd   vdd   pmos_lvt   l=20n  nfin=8
 Nlb   bpd   ad    vdd   vdd   pmos_lvt   l=20n  nfin=8
@@ -91,17 +111,18 @@ Nots  ots   bon   vss   vss   nmos_lvt   l=20n  nfin=8
 Ngpu  bpd   bon   vdd   vdd   pmos_lvt   l=20n  nfin=2
 
 * 1x copy, 50 uA
-Npbd  rep   bpd   vdd   vdd   pmos_lvt   l=20n  nfin=20     $ gate near ad at 50 uA, so the amplifier is balanced
+Npbd  rep   bpd   vdd   vdd   pmos_lvt   l=20n  nfin=24     $ gate near ad at 50 uA, so the amplifier is balanced
 Nrc   rep   rep   rd2   vss   nmos_slvt  l=20n  nfin=24
 Nrr   rd2   rep   vss   vss   nmos_lvt   l=20n  nfin=4
 
-* 48x copy, 2.4 mA while it runs, switched onto vbi
-Npbo  bdt   bpd   vdd   vdd   pmos_lvt   l=20n  nfin=960
-Nbdc  bdt   bdt   bdd   vss   nmos_slvt  l=20n  nfin=1152
-Nbdr  bdd   bdt   vss   vss   nmos_lvt   l=20n  nfin=192
+* 72x copy, switched onto vbi
+Npbo  bdt   bpd   vdd   vdd   pmos_lvt   l=20n  nfin=1728
+Nbdc  bdt   bdt   bdd   vss   nmos_slvt  l=20n  nfin=1728
+Nbdr  bdd   bdt   vss   vss   nmos_lvt   l=20n  nfin=288
 Nbdz  bdt   boff  vss   vss   nmos_lvt   l=20n  nfin=2
-Nbtn  bdt   su    vbi   vss   nmos_lvt   l=20n  nfin=192    $ about 0.1 kohm, vbi follows within 1 mV
-Nbtp  bdt   sub   vbi   vdd   pmos_lvt   l=20n  nfin=192
+Nbtn  bdt   su    btm   vss   nmos_lvt   l=20n  nfin=288
+Nbtr  btm   su    vbi   vss   nmos_rvt   l=20n  nfin=288    $ in series, an lvt alone leaked 1.3 mV off vbi at ff_hot
+Nbtp  bdt   sub   vbi   vdd   pmos_lvt   l=20n  nfin=288
 
 * wire load
 Cw1   iref  vss   {0.15f*wire}
@@ -119,6 +140,14 @@ Cw12  kick  vss   {0.15f*wire}
 Cw13  vf    vss   {0.15f*wire}
 Cw14  tm    vss   {0.15f*wire}
 Cw15  su    vss   {0.15f*wire}
+Cw32  sus   vss   {0.15f*wire}
+Cw33  subs  vss   {0.15f*wire}
+Cw34  sd3   vss   {0.15f*wire}
+Cw35  kickb vss   {0.15f*wire}
+Cw36  fd    vss   {0.15f*wire}
+Cw37  fon   vss   {0.15f*wire}
+Cw38  foff  vss   {0.15f*wire}
+Cw39  btm   vss   {0.15f*wire}
 Cw16  sub   vss   {0.15f*wire}
 Cw17  bon   vss   {0.15f*wire}
 Cw18  boff  vss   {0.15f*wire}

@@ -114,6 +114,7 @@ def test_a_state_prints_its_figures(tmp_path, capsys):
     assert float(lines["startup_ns"]) == pytest.approx(entry(0.3e-9, 1e-9) * 1e9, abs=0.02)
     assert float(lines["vbi_mv"]) == pytest.approx(FINAL * 1e3, rel=1e-4)
     assert float(lines["vbn_mv"]) == pytest.approx(427.0, rel=1e-4)
+    assert int(lines["time_points"]) == time.size
 
 
 def test_an_unknown_state_fails(tmp_path):

@@ -11,9 +11,10 @@ Nref  rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=4      $ 50 uA at 12.5 uA/f
 Ncas  iref  iref  rdrn  vss   nmos_slvt  l=20n  nfin=24     $ about 2 uA/fin
 Cref  iref  vss   {20f*cscale}                              $ damps the stiff diode node under a current source
 
-* vbi filter, 2 kohm with its switch, open during start-up
+* vbi filter, open during start-up. The switch adds 1.2 kohm at tt and 1.8 kohm
+* at ss_cold to the 1.6 kohm, which lowers the filter's corner.
 Rvbi  iref  vf    {1.6k*rscale}
-Nfsn  vf    foff  vbi   vss   nmos_lvt   l=20n  nfin=8      $ about 0.4 kohm on
+Nfsn  vf    foff  vbi   vss   nmos_lvt   l=20n  nfin=8
 Nfsp  vf    fon   vbi   vdd   pmos_lvt   l=20n  nfin=8
 Cvbi  vbi   vss   {500f*cscale}
 

@@ -24,7 +24,7 @@ CODE_OHMS   = 1000
 TERMINATION = 50             # back-termination at rscale 1
 START       = 20e-12         # idle until here, the DC point holds TXP's mean
 STEP        = 1e-12
-WIDTH       = 30e-12         # every pulse
+TAP_B       = 3              # widest pulse, every generator
 SKEW        = 0.0            # pulse a-edge after the D edge at the sources
 REST        = 160e-12        # rest window ahead of a pattern
 PULSE_SPAN  = 150e-12        # pulse window after its edge
@@ -39,7 +39,8 @@ HSUM_MAX    = 11
 # -----------------------------------------------------------------------------
 # Every pulse at one code, PG2 90 ps after PG1, coupling capacitor at the
 # idle operating point. Each run carries PG1 plus PG2 of twice its code, so
-# it counts towards the rows only where that sum is within the clamp.
+# it counts towards the rows only where that sum is within the clamp, and
+# only those runs are made. Code 0 always runs and gives the idle mean.
 
 CODES       = (0, 8, 15)
 CODE_PG2    = 90e-12
@@ -50,27 +51,38 @@ CODE_BITS   = [0] * 4 + [1] + [0] * 4
 # -----------------------------------------------------------------------------
 # One polarity carries PG1 plus PG2 at the clamp, PG2 at the larger code,
 # and the other polarity is at code 0, which gives the largest move of TXP's
-# mean towards the stressed side. In 1-0-1-0 data the same-polarity edges
-# come every 2 UI, so PG2's landing repeats with its start taken modulo 2 UI.
-# The reachable starts (offset 0 to 7, tap A 0 to 3) span more than 2 UI at
-# every corner, 24 to 170 ps at ff_cold, so the phases below cover every
-# reachable code in this data: PG2 starting 10 ps ahead of the next
-# same-polarity PG1 to 30 ps after it, 115 to 155 ps after its own edge.
-# The least headroom must fall inside the sweep, not at either end, or the
-# run fails. PG2 steps to the next phase every edge pair, in rising order,
-# so that no two PG2 pulses meet. The lead pairs let TXP settle from the
-# idle start and are not counted, and two closing pairs take the last phase's
-# PG2 and hold the pattern to the end of its window.
+# mean towards the stressed side. Up to a sum of 15 PG1 is at code 0, so the
+# whole sum flows for the whole of PG2 wherever it lands. In 1-0-1-0 data
+# the same-polarity edges come every 2 UI, so PG2's landing repeats with its
+# start taken modulo 2 UI. The reachable starts (offset 0 to 7, tap A 0 to 3)
+# span more than 2 UI at every corner, 24 to 170 ps at ff_cold, and every
+# landing is reachable. The phases below step PG2 through the landings on
+# and around the stressed bit, from 20 ps ahead of the next same-polarity
+# PG1 to 20 ps after it (105 to 145 ps after its own edge). The least
+# headroom must fall inside the sweep, not at either end, or the run fails.
+# PG2 steps to the next phase every edge pair, in rising order. Every pulse
+# is as wide as tap B 3 makes it at the corner (56 ps at ss_cold), because
+# at one height a wider pulse holds TXP at its peak longer and moves its
+# mean further. At ss_cold a sum of 11 left the mirror 125.4 mV with 30 ps
+# pulses and 115.5 mV with these. The lead pairs let TXP settle from the
+# start and are not counted, and a closing pair and one more bit take the
+# last phase's PG2 and hold the pattern to the end of its window.
 
-PHASES      = tuple(phase * 1e-12 for phase in range(-10, 31, 10))
+PHASES      = tuple(phase * 1e-12 for phase in range(-20, 21, 10))
 LEAD_PAIRS  = 2
 
-# Overlapping pulses deliver less charge than the code runs give them, so the
-# mean from those charges lies as much as 30 mV off at ss_cold. A short settle run at the
-# middle phase therefore comes first, and the sweep starts the coupling
-# capacitor at the steady state that the settle run's coupling current
-# implies, MEAN_MARGIN further towards the stressed side.
-SETTLE      = (PHASES[len(PHASES) // 2],) * 2
+# Two short settle runs at the middle phase come first. The first starts the
+# coupling capacitor at the idle mean and the second at the steady state
+# that the first run's current into the far end gives through the
+# back-termination. The chip's output conductance makes TXP's source 40 to
+# 43 ohm at ss_cold, not 57.5, so that estimate lands 6 mV past the steady
+# state, and the two runs' means and currents are taken to the point of no
+# current instead. The sweep starts the capacitor there, MEAN_MARGIN further
+# towards the stressed side. The current is taken where the far end meets
+# TXP, because the bond-wire current misses the trace's 1.6 pF, which
+# charges as TXP's mean settles.
+SETTLE      = (PHASES[len(PHASES) // 2],)
+SETTLE_LEAD = 1
 MEAN_MARGIN = 1e-3
 
 PROBES = {
@@ -87,7 +99,7 @@ PROBES = {
     "i1f": "i(vm1f)",
     "i2f": "i(vm2f)",
     "vdd": "v(vdd)",
-    "couple": "i(l.xfar.lbond)",
+    "farend": "i(vfar)",
 }
 
 GENERATORS = ("1r", "2r", "1f", "2f")
@@ -101,12 +113,12 @@ class Case:
     """One transient: data bits, a height code per generator, PG2's start
     after PG1 for every edge, and the TXP mean that the coupling capacitor
     starts at (None for the idle operating point). A clamp run adds its
-    stressed polarity and its PG2 phases."""
+    stressed polarity, its PG2 phases and its uncounted lead pairs."""
 
-    def __init__(self, name, bits, codes, delays, hsum, cap=None, polarity=None, phases=None):
+    def __init__(self, name, bits, codes, delays, hsum, cap=None, polarity=None, phases=None, lead=None):
         self.name, self.bits, self.codes = name, list(bits), dict(codes)
         self.delays, self.hsum, self.cap = delays, hsum, cap
-        self.polarity, self.phases = polarity, phases
+        self.polarity, self.phases, self.lead = polarity, phases, lead
 
 
 # -----------------------------------------------------------------------------
@@ -158,18 +170,21 @@ def data_toggles(bits):
 
 
 def pulse_toggles(edge_times, delays):
-    """a toggles at every pulse start and b at every pulse end, so a XOR b is
-    the pulse. `delays` holds one start after the edge for each edge."""
+    """Pulse starts, one for each edge, where a toggles. `delays` holds one
+    start after the edge for each edge."""
     if len(delays) != len(edge_times):
         raise BenchError(f"{len(delays)} pulse delays for {len(edge_times)} edges")
-    a = [time + SKEW + delay for time, delay in zip(edge_times, delays)]
-    b = [time + WIDTH for time in a]
-    return a, b
+    return [time + SKEW + delay for time, delay in zip(edge_times, delays)]
 
 
 # -----------------------------------------------------------------------------
 # Cases
 # -----------------------------------------------------------------------------
+
+def counted_codes(hsum):
+    """Codes of the code runs that count at this sum."""
+    return tuple(code for code in CODES if 2 * code <= hsum)
+
 
 def code_case(code):
     rising, falling = edges(CODE_BITS)
@@ -186,25 +201,26 @@ def split(hsum):
     return hsum - second, second
 
 
-def clamp_bits(polarity, phases, closing=2):
-    """1-0-1-0 whose stressed edge leads every pair. Polarity 'f' stresses
+def clamp_bits(polarity, phases, lead=LEAD_PAIRS, closing=1):
+    """1-0-1-0 whose stressed edge leads every pair, and one more bit that
+    holds the pattern to the end of the last window. Polarity 'f' stresses
     the falling edges and 'r' the rising ones."""
     if polarity not in ("f", "r"):
         raise BenchError(f"polarity {polarity!r} is neither 'f' nor 'r'")
-    bits = [1, 0] * (LEAD_PAIRS + len(phases) + closing)
+    bits = [1, 0] * (lead + len(phases) + closing) + [1]
     return bits if polarity == "f" else [1 - bit for bit in bits]
 
 
-def clamp_delays(polarity, bits, phases):
+def clamp_delays(polarity, bits, phases, lead=LEAD_PAIRS):
     """PG2 starts per edge: the lead pairs at the first phase, then one edge
     at each phase, and the closing pairs at the last phase."""
     rising, falling = edges(bits)
     stressed = falling if polarity == "f" else rising
     other = rising if polarity == "f" else falling
-    closing = len(stressed) - LEAD_PAIRS - len(phases)
-    if closing < 1:
-        raise BenchError(f"{len(stressed)} stressed edges leave no closing pair after {len(phases)} phases")
-    starts = ([PERIOD + phases[0]] * LEAD_PAIRS + [PERIOD + phase for phase in phases]
+    closing = len(stressed) - lead - len(phases)
+    if closing < 0:
+        raise BenchError(f"{len(stressed)} stressed edges for {lead} lead pairs and {len(phases)} phases")
+    starts = ([PERIOD + phases[0]] * lead + [PERIOD + phase for phase in phases]
               + [PERIOD + phases[-1]] * closing)
     other_delays = [CODE_PG2] * len(other)
     if polarity == "f":
@@ -221,22 +237,15 @@ def clamp_codes(polarity, hsum):
     return codes
 
 
-def estimated_mean(polarity, hsum, charges, idle_mean, rscale):
-    """TXP's mean in 1-0-1-0 data at the clamp codes, from the code runs'
-    pulse charges: their net returns through the back-termination."""
-    codes = clamp_codes(polarity, hsum)
-    sunk = hm.at_code(charges["1r"], codes["1r"]) + hm.at_code(charges["2r"], codes["2r"])
-    sourced = hm.at_code(charges["1f"], codes["1f"]) + hm.at_code(charges["2f"], codes["2f"])
-    return idle_mean + hm.mean_shift(sunk, sourced, PERIOD, TERMINATION * rscale)
-
-
 def clamp_case(polarity, hsum, cap, phases=PHASES, name=None):
     """Clamp run of one polarity with the coupling capacitor started at TXP
-    mean `cap`. The settle run needs no closing pair beyond its mean."""
-    bits = clamp_bits(polarity, phases, 2 if name is None else 1)
+    mean `cap`. A named run is a settle run, which ends with its mean and
+    needs no closing pair for a window."""
+    lead = LEAD_PAIRS if name is None else SETTLE_LEAD
+    bits = clamp_bits(polarity, phases, lead, closing=int(name is None))
     name = name or f"hsum_{'fall' if polarity == 'f' else 'rise'}"
-    return Case(name, bits, clamp_codes(polarity, hsum), clamp_delays(polarity, bits, phases), hsum,
-                cap=cap, polarity=polarity, phases=phases)
+    return Case(name, bits, clamp_codes(polarity, hsum), clamp_delays(polarity, bits, phases, lead), hsum,
+                cap=cap, polarity=polarity, phases=phases, lead=lead)
 
 
 # -----------------------------------------------------------------------------
@@ -266,7 +275,9 @@ def deck(header, netlist, case, capture, gmin_stepping=False):
         "Iref vdd iref 50u",
         "Xbias iref vbn vbi vdd 0 bias",
         "",
-        "* height codes through 1 kohm",
+        "* height codes and delayer B taps through 1 kohm",
+        f"Rtap1 tap1 {'vdd' if TAP_B >> 1 & 1 else '0'} {CODE_OHMS}",
+        f"Rtap0 tap0 {'vdd' if TAP_B & 1 else '0'} {CODE_OHMS}",
     ]
     for name in GENERATORS:
         code = case.codes[name]
@@ -284,24 +295,26 @@ def deck(header, netlist, case, capture, gmin_stepping=False):
         "Xdrv xp xn txp txn vbi vdd 0 main_driver",
         "Xbld txp vbi vdd 0 bleed",
         "",
+        "* Each pulse generator's b input is a delayer at tap B 3 on its own a",
+        "* input, so every pulse is as wide as the widest that tap B gives at",
+        "* this corner. The pulse starts where a toggles.",
+        "",
         "* rising-edge pulses sink at TXP",
     ]
     for name in ("1r", "2r"):
-        a, b = pulse_toggles(rising, case.delays[name])
         codes = " ".join(f"c{name}{bit}" for bit in (3, 2, 1, 0))
-        lines += differential(f"a{name}", f"a{name}p", f"a{name}n", a)
-        lines += differential(f"b{name}", f"b{name}p", f"b{name}n", b)
+        lines += differential(f"a{name}", f"a{name}p", f"a{name}n", pulse_toggles(rising, case.delays[name]))
         lines += [
+            f"Xb{name} a{name}p a{name}n b{name}p b{name}n tap1 tap0 pd vbn vdd 0 delayer",
             f"Xpg{name} a{name}p a{name}n b{name}p b{name}n {codes} o{name} vdd pd vbn vbi vdd 0 pulse_switch",
             f"Vs{name} txp o{name} 0",
         ]
     lines += ["", "* falling-edge pulses source into TXP through the mirrors"]
     for index, name in enumerate(("1f", "2f"), start=1):
-        a, b = pulse_toggles(falling, case.delays[name])
         codes = " ".join(f"c{name}{bit}" for bit in (3, 2, 1, 0))
-        lines += differential(f"a{name}", f"a{name}p", f"a{name}n", a)
-        lines += differential(f"b{name}", f"b{name}p", f"b{name}n", b)
+        lines += differential(f"a{name}", f"a{name}p", f"a{name}n", pulse_toggles(falling, case.delays[name]))
         lines += [
+            f"Xb{name} a{name}p a{name}n b{name}p b{name}n tap1 tap0 pd vbn vdd 0 delayer",
             f"Xpg{name} a{name}p a{name}n b{name}p b{name}n {codes} m{index}in vdd pd vbn vbi vdd 0 pulse_switch",
             f"Xm{name} m{index}in m{index}out vbi vdd 0 pmos_mirror",
             f"Vm{name} m{index}out txp 0",
@@ -309,7 +322,8 @@ def deck(header, netlist, case, capture, gmin_stepping=False):
     lines += [
         "",
         "* far end on TXP, matched load on TXN",
-        "Xfar txp pmw rxp rxn 0 farend",
+        "Vfar txp txpf 0",
+        "Xfar txpf pmw rxp rxn 0 farend",
         "Xdum txn 0 farend_dummy",
     ]
     if case.cap is not None:
@@ -418,42 +432,67 @@ def code_figures(data, code):
             start = hm.first_crossing(time, pulse, peak / 2, edge, edge + PULSE_SPAN, rising=True)
             main = hm.first_crossing(time, data["txp"], mean, edge, edge + PULSE_SPAN, rising=txp_rising)
             out[name] = 1e12 * (start - main)
+
+    # pulse widths at half height, the currents at TXP
+    if code:
+        for name, current, edge, rest, delay in (("pg1_fall_width_ps", "i1f", fall, fall_rest, 0.0),
+                                                 ("pg2_fall_width_ps", "i2f", fall, fall_rest, CODE_PG2),
+                                                 ("pg1_rise_width_ps", "i1r", rise, rise_rest, 0.0),
+                                                 ("pg2_rise_width_ps", "i2r", rise, rise_rest, CODE_PG2)):
+            level = hm.mean(time, data[current], rest - REST, rest - 20e-12)
+            begin = edge + delay
+            out[name] = 1e12 * hm.half_height_width(time, data[current], level, begin, begin + PULSE_SPAN)
     return out
 
 
 def clamp_windows(case):
     """{PG2 start in ps: (start, stop)} over the counted edges. A stressed
-    edge's PG2 lands on the next stressed edge, so its window runs over the
-    2 UI that begin just before that edge."""
+    edge's PG2 lands on the next stressed edge, so its window is the 2 UI
+    centred on the bit that follows that edge, where TXP is at its stressed
+    level."""
     rising, falling = edges(case.bits)
     stressed = falling if case.polarity == "f" else rising
     delays = case.delays[f"2{case.polarity}"]
     windows = {}
-    for index in range(LEAD_PAIRS, LEAD_PAIRS + len(case.phases)):
-        start = stressed[index + 1] + min(case.phases) - 10e-12
+    for index in range(case.lead, case.lead + len(case.phases)):
+        start = stressed[index + 1] - UI / 2
         windows[round(delays[index] * 1e12, 3)] = (start, start + PERIOD)
     return windows
 
 
-def mean_figures(data, case, rscale):
-    """TXP's mean over whole periods after the lead pairs, and the steady
-    state that the mean coupling current implies, since that current would
-    move the capacitor over microseconds."""
+def pg2_width(data, case):
+    """Width at half height of the stressed polarity's PG2 at TXP, from the
+    first counted edge. The window runs from 20 ps ahead of the pulse's a
+    toggle for 2 UI, where no other pulse of that generator lands."""
+    rising, falling = edges(case.bits)
+    stressed = falling if case.polarity == "f" else rising
+    current = data[f"i2{case.polarity}"]
+    begin = stressed[case.lead] + SKEW + case.delays[f"2{case.polarity}"][case.lead] - 20e-12
+    rest = hm.least(data["time"], current, begin, begin + PERIOD)
+    return hm.half_height_width(data["time"], current, rest, begin, begin + PERIOD)
+
+
+def mean_figures(data, case, ohms):
+    """TXP's mean over whole periods after the lead pairs, the mean current
+    into the far end, and the steady state that this current implies through
+    `ohms` at TXP, since the current would move the capacitor over
+    microseconds."""
     time = data["time"]
     rising, falling = edges(case.bits)
     stressed = falling if case.polarity == "f" else rising
-    begin, end = stressed[LEAD_PAIRS], stressed[LEAD_PAIRS + len(case.phases)]
+    begin = stressed[case.lead]
+    end = begin + len(case.phases) * PERIOD
     run_mean = hm.mean(time, data["txp"], begin, end)
-    couple = hm.mean(time, data["couple"], begin, end)
+    farend = hm.mean(time, data["farend"], begin, end)
     return {
         "txp_mean_start_mv": 1e3 * case.cap,
         "txp_mean_run_mv": 1e3 * run_mean,
-        "couple_mean_ua": 1e6 * couple,
-        "txp_mean_steady_mv": 1e3 * (run_mean + TERMINATION * rscale * couple),
+        "farend_mean_ua": 1e6 * farend,
+        "txp_mean_steady_mv": 1e3 * (run_mean + ohms * farend),
     }
 
 
-def clamp_figures(data, case, rscale):
+def clamp_figures(data, case, ohms):
     """Headroom of a clamp run from its first counted edge on and at each
     PG2 start, with TXP's mean."""
     time = data["time"]
@@ -472,16 +511,28 @@ def clamp_figures(data, case, rscale):
         raise BenchError(f"{case.name}: least headroom at the sweep's end, PG2 at {worst_delay:g} ps")
     out[f"{kind}_worst_pg2_ps"] = worst_delay
     out[f"{kind}_worst_mv"] = worst_value
-    out.update(mean_figures(data, case, rscale))
+    out["pg2_width_ps"] = 1e12 * pg2_width(data, case)
+    out.update(mean_figures(data, case, ohms))
     return out
 
 
-def sweep_start(polarity, settle):
-    """TXP mean to start the sweep from: the settle run's steady state, moved
-    MEAN_MARGIN towards the stressed side (up for the mirror, down for the
-    tails)."""
+def sweep_start(polarity, steady):
+    """TXP mean to start the sweep from: the steady state, moved MEAN_MARGIN
+    towards the stressed side (up for the mirror, down for the tails)."""
     toward = 1 if polarity == "f" else -1
-    return 1e-3 * settle["txp_mean_steady_mv"] + toward * MEAN_MARGIN
+    return steady + toward * MEAN_MARGIN
+
+
+def settle(polarity, hsum, idle_mean, ohms, run):
+    """Steady TXP mean and the chip's resistance at TXP from two settle runs,
+    the first from the idle mean and the second from the first's estimate
+    through `ohms`. `run` simulates a case and returns its data."""
+    first = clamp_case(polarity, hsum, idle_mean, SETTLE, f"settle_{polarity}")
+    found = mean_figures(run(first), first, ohms)
+    second = clamp_case(polarity, hsum, 1e-3 * found["txp_mean_steady_mv"], SETTLE, f"settle2_{polarity}")
+    again = mean_figures(run(second), second, ohms)
+    return hm.steady_mean(*((1e-3 * figures["txp_mean_run_mv"], 1e-6 * figures["farend_mean_ua"])
+                            for figures in (found, again)))
 
 
 def pick(runs, hsum):
@@ -500,7 +551,7 @@ def report(results, runs, hsum, idle_mean, retries):
     """Print every figure, then the rows' least headroom, which a run at a
     sum other than HSUM_MAX gives under other names so that no row reads it."""
     (_, mirror), (_, tail) = pick(runs, hsum)
-    for code in CODES:
+    for code in counted_codes(hsum):
         for name, value in results[f"code{code}"].items():
             stem, unit = name.rsplit("_", 1)
             print(f"{stem}_code{code}_{unit} = {value:.6g}")
@@ -544,30 +595,25 @@ def main():
     try:
         hsum = hsum_setting()
 
-        # code runs
-        charges = {name: {} for name in GENERATORS}
-        for code in CODES:
+        # code runs that count
+        for code in counted_codes(hsum):
             case = code_case(code)
             data = run_case(header, netlist, folder, case, retries)
-            figures = code_figures(data, code)
-            results[case.name] = figures
-            runs[case.name] = (case.hsum, figures)
-            for name, key in (("1f", "charge_fc"), ("2f", "charge_pg2_fc"),
-                              ("1r", "charge_rise_fc"), ("2r", "charge_pg2_rise_fc")):
-                charges[name][code] = 1e-15 * figures[key]
+            results[case.name] = code_figures(data, code)
+            runs[case.name] = (case.hsum, results[case.name])
             if code == 0:
                 idle_mean = float(data["txp"][0])
 
-        # clamp runs, each after its settle run
+        # clamp runs, each after its settle runs
+        def run(case):
+            return run_case(header, netlist, folder, case, retries)
+
         for polarity in ("f", "r"):
-            estimate = estimated_mean(polarity, hsum, charges, idle_mean, rscale)
-            settle = clamp_case(polarity, hsum, estimate, SETTLE, f"settle_{polarity}")
-            data = run_case(header, netlist, folder, settle, retries)
-            settled = mean_figures(data, settle, rscale)
-            case = clamp_case(polarity, hsum, sweep_start(polarity, settled))
-            figures = clamp_figures(run_case(header, netlist, folder, case, retries), case, rscale)
-            figures["txp_mean_estimate_mv"] = 1e3 * estimate
-            figures["txp_mean_settle_mv"] = settled["txp_mean_steady_mv"]
+            steady, ohms = settle(polarity, hsum, idle_mean, TERMINATION * rscale, run)
+            case = clamp_case(polarity, hsum, sweep_start(polarity, steady))
+            figures = clamp_figures(run(case), case, ohms)
+            figures["txp_mean_settle_mv"] = 1e3 * steady
+            figures["txp_source_ohms"] = ohms
             results[case.name] = figures
             runs[case.name] = (case.hsum, figures)
 

@@ -68,8 +68,21 @@ def first_crossing(time, values, level, start, stop, rising):
     return float(grid[index] + fraction * (grid[index + 1] - grid[index]))
 
 
+def half_height_width(time, values, rest, start, stop):
+    """Width at half height of the first pulse above `rest` in [start, stop],
+    from its rising to its falling crossing."""
+    _, window = _window(time, values, start, stop)
+    peak = float(window.max()) - rest
+    if not peak > 0:
+        raise HeadroomError(f"no pulse above {rest:g} between {start:g} and {stop:g}")
+    level = rest + peak / 2
+    rise = first_crossing(time, values, level, start, stop, rising=True)
+    fall = first_crossing(time, values, level, rise, stop, rising=False)
+    return fall - rise
+
+
 # -----------------------------------------------------------------------------
-# Worst case and coupling steady state
+# Worst case
 # -----------------------------------------------------------------------------
 
 def _finite(value, what):
@@ -89,26 +102,22 @@ def worst(figures):
     return label, values[label]
 
 
-def at_code(table, code):
-    """Value at `code` from {code: value}, linear between the codes given."""
-    if len(table) < 2:
-        raise HeadroomError(f"need two codes or more to interpolate, got {sorted(table)}")
-    codes = sorted(table)
-    code = _finite(code, "code")
-    if not codes[0] <= code <= codes[-1]:
-        raise HeadroomError(f"code {code:g} lies outside the codes run, {codes[0]} to {codes[-1]}")
-    values = [_finite(table[known], f"value at code {known}") for known in codes]
-    return float(np.interp(code, codes, values))
+# -----------------------------------------------------------------------------
+# Steady state of the coupling capacitor
+# -----------------------------------------------------------------------------
 
-
-def mean_shift(sunk, sourced, period, resistance):
-    """Move of TXP's mean when `sunk` and `sourced` charge pass TXP every
-    `period`. The coupling capacitor blocks DC, so the net current returns
-    through `resistance` (the back-termination), and more sinking lowers TXP."""
-    sunk = _finite(sunk, "sunk charge")
-    sourced = _finite(sourced, "sourced charge")
-    period = _finite(period, "period")
-    resistance = _finite(resistance, "resistance")
-    if period <= 0 or resistance <= 0:
-        raise HeadroomError(f"period {period:g} and resistance {resistance:g} must be positive")
-    return -resistance * (sunk - sourced) / period
+def steady_mean(first, second):
+    """TXP mean at which no mean current flows into the far end, and the
+    chip's resistance at TXP, from two runs of one pattern and codes started
+    at different capacitor levels. Each run is (TXP mean, mean current into
+    the far end), and TXP = steady - resistance * current."""
+    (first_mean, first_current), (second_mean, second_current) = first, second
+    values = [_finite(value, what) for value, what in ((first_mean, "first mean"), (first_current, "first current"),
+                                                      (second_mean, "second mean"), (second_current, "second current"))]
+    first_mean, first_current, second_mean, second_current = values
+    if first_current == second_current:
+        raise HeadroomError(f"both runs carry {first_current:g} A into the far end, no slope")
+    resistance = -(second_mean - first_mean) / (second_current - first_current)
+    if not resistance > 0:
+        raise HeadroomError(f"TXP rises with the current it sends out, {resistance:g} ohm")
+    return first_mean + resistance * first_current, resistance

@@ -14,7 +14,7 @@ def flat_run(bits, txp=0.37):
     time = uneven_time(bench.stop_time(bits))
     flat = np.zeros_like(time)
     data = {name: flat + 0.30 for name in bench.PROBES}
-    data.update({"time": time, "vdd": flat + 0.7, "txp": flat + txp, "couple": flat})
+    data.update({"time": time, "vdd": flat + 0.7, "txp": flat + txp, "farend": flat})
     return data
 
 
@@ -82,7 +82,7 @@ def test_sweep_steps_pg2_once_per_phase_in_rising_order(polarity):
     case = bench.clamp_case(polarity, 21, 0.37)
     delays = case.delays[f"2{polarity}"]
     assert delays == sorted(delays)
-    assert delays[bench.LEAD_PAIRS:-2] == [bench.PERIOD + phase for phase in bench.PHASES]
+    assert delays[bench.LEAD_PAIRS:-1] == [bench.PERIOD + phase for phase in bench.PHASES]
     assert sorted(bench.clamp_windows(case)) == [round((bench.PERIOD + phase) * 1e12, 3) for phase in bench.PHASES]
 
 
@@ -107,28 +107,49 @@ def test_data_source_starts_at_the_first_bit(tmp_path):
         assert after_idle == ("{vdd}" if high else "{vdd-0.32}")
 
 
-def linear_charges(per_code):
-    return {name: {code: per_code * code for code in bench.CODES} for name in bench.GENERATORS}
-
-
-def test_estimate_moves_the_mean_by_the_net_charge():
-    # 21 codes of 5 fC sourced every 125 ps through 57.5 ohm is +48.3 mV
-    assert bench.estimated_mean("f", 21, linear_charges(5e-15), 0.37, 1.15) == pytest.approx(0.37 + 0.0483, abs=1e-6)
-    assert bench.estimated_mean("r", 21, linear_charges(5e-15), 0.37, 1.15) == pytest.approx(0.37 - 0.0483, abs=1e-6)
-
-
-def test_estimate_counts_the_quiet_polarity_offset():
-    charges = linear_charges(5e-15)
-    for name in ("1r", "2r"):
-        charges[name] = {0: -4e-15, 8: 36e-15, 15: 71e-15}
-    # both quiet rising pulses return -4 fC each: -8 fC more sourced
-    assert bench.estimated_mean("f", 21, charges, 0.37, 1.0) == pytest.approx(
-        0.37 + 50 * (105e-15 + 8e-15) / 125e-12, abs=1e-6)
+@pytest.mark.parametrize("hsum, codes", [(0, (0,)), (15, (0,)), (16, (0, 8)), (29, (0, 8)), (30, (0, 8, 15))])
+def test_only_the_code_runs_that_count_are_made(hsum, codes):
+    assert bench.counted_codes(hsum) == codes
 
 
 @pytest.mark.parametrize("polarity, start", [("f", 0.391), ("r", 0.389)])
 def test_sweep_starts_past_the_settled_state_on_the_stressed_side(polarity, start):
-    assert bench.sweep_start(polarity, {"txp_mean_steady_mv": 390.0}) == pytest.approx(start)
+    assert bench.sweep_start(polarity, 0.390) == pytest.approx(start)
+
+
+def source_runs(steady, ohms, follow=0.6):
+    """A run function whose TXP mean moves `follow` of the way from `steady`
+    to the capacitor start, with the current that a source of `steady`
+    behind `ohms` then sends into the far end. It records every start."""
+    starts = []
+
+    def run(case):
+        starts.append((case.name, case.cap))
+        data = flat_run(case.bits)
+        mean = steady + follow * (case.cap - steady)
+        data["txp"] = data["txp"] * 0 + mean
+        data["farend"] = data["farend"] * 0 + (steady - mean) / ohms
+        return data
+    return run, starts
+
+
+@pytest.mark.parametrize("polarity, steady", [("f", 0.406), ("r", 0.333)])
+def test_settle_runs_find_the_steady_state_of_a_stiffer_source(polarity, steady):
+    run, starts = source_runs(steady, 42.0)
+    found, ohms = bench.settle(polarity, 15, 0.374, 57.5, run)
+    assert found == pytest.approx(steady, abs=1e-6)
+    assert ohms == pytest.approx(42.0, rel=1e-6)
+    # the second run starts where the first one's current through 57.5 ohm points
+    first_mean = steady + 0.6 * (0.374 - steady)
+    assert starts[0] == (f"settle_{polarity}", 0.374)
+    assert starts[1][0] == f"settle2_{polarity}"
+    assert starts[1][1] == pytest.approx(first_mean + 57.5 * (steady - first_mean) / 42.0)
+
+
+def test_settle_run_that_does_not_move_fails():
+    run, _ = source_runs(0.406, 42.0, follow=0.0)
+    with pytest.raises(hm.HeadroomError):
+        bench.settle("f", 15, 0.374, 57.5, run)
 
 
 def test_settle_run_holds_the_middle_phase():
@@ -149,15 +170,21 @@ def test_code_runs_count_twice_their_code():
 MIDDLE = bench.LEAD_PAIRS + len(bench.PHASES) // 2
 
 
-def clamp_run(polarity, dips, floor=0.001):
+def clamp_run(polarity, dips, floor=0.001, width=45e-12, other_width=25e-12):
     """A flat run with TXP lifted (polarity f) or the driver tail lowered (r)
     by dips[index] volts 20 ps after stressed edge index + 1, where PG2 of
     edge index lands. A dip of `floor` at the middle phase keeps the least
-    inside the sweep."""
+    inside the sweep. Each PG2 current pulse of the stressed polarity is
+    `width` wide, 10 ps after its a toggle, and the other polarity's are
+    `other_width` wide."""
     case = bench.clamp_case(polarity, 21, 0.37)
     data = flat_run(case.bits)
     rising, falling = bench.edges(case.bits)
     stressed = falling if polarity == "f" else rising
+    for name, edge_times, pulse_width in (("2f", falling, width if polarity == "f" else other_width),
+                                          ("2r", rising, width if polarity == "r" else other_width)):
+        data[f"i{name}"] = 50e-6 + sum(trapezoid_pulse(data["time"], time + delay + 10e-12, pulse_width, 1.5e-3, 2e-12)
+                                       for time, delay in zip(edge_times, case.delays[name]))
     for index, depth in ({MIDDLE: floor} | dips).items():
         bump = trapezoid_pulse(data["time"], stressed[index + 1] + 20e-12, 10e-12, depth, 5e-12)
         if polarity == "f":
@@ -178,6 +205,19 @@ def test_each_phase_reads_its_own_window(polarity, kind):
         others = [value for name, value in figures.items()
                   if name.startswith(f"{kind}_pg2_") and name != f"{kind}_pg2_{delay:g}ps_mv"]
         assert max(others) - figures[f"{kind}_pg2_{delay:g}ps_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("polarity", ["f", "r"])
+def test_window_is_centred_on_the_bit_after_the_landing_edge(polarity):
+    case = bench.clamp_case(polarity, 21, 0.37)
+    rising, falling = bench.edges(case.bits)
+    stressed = falling if polarity == "f" else rising
+    windows = bench.clamp_windows(case)
+    for number, phase in enumerate(bench.PHASES):
+        start, stop = windows[round((bench.PERIOD + phase) * 1e12, 3)]
+        landing = stressed[bench.LEAD_PAIRS + number + 1]
+        assert start == pytest.approx(landing - 31.25e-12)
+        assert stop == pytest.approx(landing + 93.75e-12)
 
 
 @pytest.mark.parametrize("number", [0, len(bench.PHASES) - 1])
@@ -216,6 +256,14 @@ def test_swapped_polarity_misses_the_dip():
     assert bench.clamp_figures(data, swapped, 1.0)["tail_vds_worst_mv"] == pytest.approx(298.0, abs=0.1)
 
 
+@pytest.mark.parametrize("polarity", ["f", "r"])
+@pytest.mark.parametrize("width, other_width", [(57e-12, 33e-12), (33e-12, 57e-12)])
+def test_sweep_reads_the_width_of_its_own_pg2(polarity, width, other_width):
+    case, data = clamp_run(polarity, {}, width=width, other_width=other_width)
+    # linear 2 ps edges cross half height 1 ps outside the flat top
+    assert bench.clamp_figures(data, case, 1.0)["pg2_width_ps"] == pytest.approx(1e12 * width + 2.0, abs=0.2)
+
+
 def test_mean_and_steady_state_over_the_sweep():
     case, data = clamp_run("f", {}, floor=0.0)
     rising, falling = bench.edges(case.bits)
@@ -223,11 +271,11 @@ def test_mean_and_steady_state_over_the_sweep():
     inside = (data["time"] > begin) & (data["time"] < end)
     data["txp"] = np.where(inside, 0.40, 0.20) + trapezoid_pulse(data["time"], falling[MIDDLE + 1] + 20e-12,
                                                                  10e-12, 0.001, 5e-12)
-    data["couple"] = np.where(data["time"] < begin - 50e-12, 5e-3, -100e-6)
-    figures = bench.clamp_figures(data, case, 1.15)
+    data["farend"] = np.where(data["time"] < begin - 50e-12, 5e-3, -100e-6)
+    figures = bench.clamp_figures(data, case, 57.5)
     assert figures["txp_mean_run_mv"] == pytest.approx(400.0, abs=0.5)
     assert figures["txp_mean_start_mv"] == pytest.approx(370.0)
-    assert figures["couple_mean_ua"] == pytest.approx(-100.0, abs=1.0)
+    assert figures["farend_mean_ua"] == pytest.approx(-100.0, abs=1.0)
     # 100 uA flowing back into TXP holds it 5.75 mV over its steady state
     assert figures["txp_mean_steady_mv"] == pytest.approx(400.0 - 5.75, abs=0.2)
 
@@ -236,7 +284,7 @@ def test_mean_and_steady_state_over_the_sweep():
 # Code runs on a synthetic waveform
 # -----------------------------------------------------------------------------
 
-def code_run(fall_amps, rise_amps):
+def code_run(fall_amps, rise_amps, fall_width=30e-12, rise_width=30e-12):
     bits = bench.CODE_BITS
     rising, falling = bench.edges(bits)
     data = flat_run(bits)
@@ -250,10 +298,10 @@ def code_run(fall_amps, rise_amps):
     data["tail"] = 0.25 - trapezoid_pulse(time, rise + 5e-12, 30e-12, 0.08, 10e-12)
     data.update({"dac1r": time * 0 + 0.30, "dac2r": time * 0 + 0.31, "dac1f": time * 0 + 0.29,
                  "dac2f": time * 0 + 0.32, "in1f": time * 0 + 0.45, "in2f": time * 0 + 0.46})
-    data["i1f"] = 60e-6 + trapezoid_pulse(time, fall + 10e-12, 30e-12, fall_amps, 1e-12)
-    data["i2f"] = 60e-6 + trapezoid_pulse(time, fall + 100e-12, 30e-12, fall_amps / 2, 1e-12)
-    data["i1r"] = trapezoid_pulse(time, rise + 10e-12, 30e-12, rise_amps, 1e-12)
-    data["i2r"] = trapezoid_pulse(time, rise + 100e-12, 30e-12, rise_amps / 2, 1e-12)
+    data["i1f"] = 60e-6 + trapezoid_pulse(time, fall + 10e-12, fall_width, fall_amps, 1e-12)
+    data["i2f"] = 60e-6 + trapezoid_pulse(time, fall + 100e-12, fall_width, fall_amps / 2, 1e-12)
+    data["i1r"] = trapezoid_pulse(time, rise + 10e-12, rise_width, rise_amps, 1e-12)
+    data["i2r"] = trapezoid_pulse(time, rise + 100e-12, rise_width, rise_amps / 2, 1e-12)
     return data
 
 
@@ -277,6 +325,19 @@ def test_code_figures_follow_swapped_pulse_heights():
     assert figures["charge_rise_fc"] == pytest.approx(77.5, rel=1e-2)
 
 
+@pytest.mark.parametrize("fall_width, rise_width", [(52e-12, 41e-12), (41e-12, 52e-12)])
+def test_code_figures_give_each_pulse_its_own_width(fall_width, rise_width):
+    figures = bench.code_figures(code_run(2.5e-3, 1.0e-3, fall_width, rise_width), 15)
+    assert figures["pg1_fall_width_ps"] == pytest.approx(1e12 * fall_width + 1.0, abs=0.2)
+    assert figures["pg2_fall_width_ps"] == pytest.approx(1e12 * fall_width + 1.0, abs=0.2)
+    assert figures["pg1_rise_width_ps"] == pytest.approx(1e12 * rise_width + 1.0, abs=0.2)
+    assert figures["pg2_rise_width_ps"] == pytest.approx(1e12 * rise_width + 1.0, abs=0.2)
+
+
+def test_code_zero_gives_no_width():
+    assert not any("width" in name for name in bench.code_figures(code_run(0.0, 0.0), 0))
+
+
 # -----------------------------------------------------------------------------
 # Settings and deck
 # -----------------------------------------------------------------------------
@@ -294,9 +355,11 @@ def test_sum_setting_defaults_to_the_clamp(monkeypatch):
 
 
 def test_deck_holds_the_capacitor_start_and_each_code(tmp_path):
-    case = bench.clamp_case("f", 21, bench.estimated_mean("f", 21, linear_charges(5e-15), 0.37, 1.0))
+    case = bench.clamp_case("f", 21, 0.412)
     text = bench.deck(tmp_path / "header.spice", tmp_path / "cells.spice", case, tmp_path / "out.txt")
     assert ".ic v(txp)=0.412 v(xfar.line)=0.412" in text
+    assert "Vfar txp txpf 0" in text and "Xfar txpf pmw rxp rxn 0 farend" in text
+    assert bench.PROBES["farend"] == "i(vfar)"
     assert "Rc2f3 c2f3 vdd 1000" in text and "Rc2f0 c2f0 vdd 1000" in text
     assert "Rc1f1 c1f1 vdd 1000" in text and "Rc1f0 c1f0 0 1000" in text
     assert "Rc1r3 c1r3 0 1000" in text
@@ -304,13 +367,28 @@ def test_deck_holds_the_capacitor_start_and_each_code(tmp_path):
     assert not any(line.startswith(".ic") for line in code_deck.splitlines())
 
 
+def test_every_pulse_is_as_wide_as_tap_b_3(tmp_path):
+    text = bench.deck(tmp_path / "h", tmp_path / "c", bench.clamp_case("f", 21, 0.37), tmp_path / "o")
+    lines = text.splitlines()
+    assert bench.TAP_B == 3
+    assert "Rtap1 tap1 vdd 1000" in lines and "Rtap0 tap0 vdd 1000" in lines
+    for name in bench.GENERATORS:
+        assert f"Xb{name} a{name}p a{name}n b{name}p b{name}n tap1 tap0 pd vbn vdd 0 delayer" in lines
+        assert not any(line.startswith(f"Vb{name}") for line in lines)
+        assert any(line.startswith(f"Xpg{name} a{name}p a{name}n b{name}p b{name}n ") for line in lines)
+
+
+def test_pulse_starts_follow_their_edges():
+    assert bench.pulse_toggles([1e-9, 2e-9], [10e-12, 135e-12]) == pytest.approx([1.01e-9, 2.135e-9])
+
+
 def test_pulse_delays_must_match_the_edges():
     with pytest.raises(bench.BenchError):
         bench.pulse_toggles([1e-9, 2e-9], [0.0])
 
 
-def test_sweep_without_a_closing_pair_fails():
-    bits = [1, 0] * (bench.LEAD_PAIRS + len(bench.PHASES))
+def test_sweep_with_too_few_edges_fails():
+    bits = [1, 0] * (bench.LEAD_PAIRS + len(bench.PHASES) - 1)
     with pytest.raises(bench.BenchError):
         bench.clamp_delays("f", bits, bench.PHASES)
 

@@ -90,6 +90,38 @@ def test_missing_crossing_fails():
 
 
 # -----------------------------------------------------------------------------
+# Width at half height
+# -----------------------------------------------------------------------------
+
+def test_width_at_half_height_of_a_known_pulse():
+    time = uneven_time(1000e-12)
+    values = 60e-6 + trapezoid_pulse(time, 400e-12, 45e-12, 2.0e-3, 10e-12)
+    # the linear edges cross half height 5 ps outside the flat top
+    assert hm.half_height_width(time, values, 60e-6, 300e-12, 600e-12) == pytest.approx(55e-12, abs=0.1e-12)
+
+
+def test_width_doubles_and_keeps_to_the_first_pulse():
+    time = uneven_time(1200e-12)
+    short = trapezoid_pulse(time, 300e-12, 25e-12, 1e-3, 5e-12)
+    long = trapezoid_pulse(time, 300e-12, 55e-12, 1e-3, 5e-12)
+    assert hm.half_height_width(time, long, 0.0, 200e-12, 500e-12) / hm.half_height_width(
+        time, short, 0.0, 200e-12, 500e-12) == pytest.approx(2.0, rel=1e-2)
+    both = short + trapezoid_pulse(time, 700e-12, 55e-12, 1e-3, 5e-12)
+    assert hm.half_height_width(time, both, 0.0, 200e-12, 1100e-12) == pytest.approx(30e-12, abs=0.1e-12)
+    swapped = long + trapezoid_pulse(time, 700e-12, 25e-12, 1e-3, 5e-12)
+    assert hm.half_height_width(time, swapped, 0.0, 200e-12, 1100e-12) == pytest.approx(60e-12, abs=0.1e-12)
+
+
+def test_width_of_a_flat_or_unfinished_pulse_fails():
+    time = uneven_time(1000e-12)
+    with pytest.raises(hm.HeadroomError):
+        hm.half_height_width(time, np.full_like(time, 1e-3), 1e-3, 100e-12, 900e-12)
+    cut = trapezoid_pulse(time, 800e-12, 100e-12, 1e-3, 5e-12)
+    with pytest.raises(hm.HeadroomError):
+        hm.half_height_width(time, cut, 0.0, 700e-12, 880e-12)
+
+
+# -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
 
@@ -135,41 +167,25 @@ def test_worst_refuses_bad_figures(figures):
 
 
 # -----------------------------------------------------------------------------
-# Charge at a code
+# Steady state from two runs
 # -----------------------------------------------------------------------------
 
-def test_charge_between_codes_is_linear():
-    table = {0: -4e-15, 8: 40e-15, 15: 75e-15}
-    assert hm.at_code(table, 8) == pytest.approx(40e-15)
-    assert hm.at_code(table, 4) == pytest.approx(18e-15)
-    assert hm.at_code(table, 12) == pytest.approx(60e-15)
+@pytest.mark.parametrize("swap", [False, True])
+def test_steady_mean_of_a_known_source(swap):
+    # 406 mV behind 42 ohm: at 390 mV 381 uA flows out to the far end, at 413 mV 167 uA flows back
+    runs = [(0.390, 0.016 / 42), (0.413, -0.007 / 42)]
+    steady, ohms = hm.steady_mean(*(runs[::-1] if swap else runs))
+    assert steady == pytest.approx(0.406, abs=1e-9)
+    assert ohms == pytest.approx(42.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("table, code", [({0: 0.0, 15: 1.0}, 16), ({0: 0.0, 15: 1.0}, -1),
-                                         ({8: 1.0}, 8), ({0: 0.0, 15: float("inf")}, 3)])
-def test_charge_outside_the_table_fails(table, code):
+def test_steady_mean_keeps_the_current_sign():
+    assert hm.steady_mean((0.310, 0.5e-3), (0.320, 0.25e-3)) == pytest.approx((0.330, 40.0))
+    assert hm.steady_mean((0.350, -0.5e-3), (0.340, -0.25e-3)) == pytest.approx((0.330, 40.0))
+
+
+@pytest.mark.parametrize("first, second", [((0.39, 1e-4), (0.41, 1e-4)), ((0.39, 1e-4), (0.41, 2e-4)),
+                                           ((0.39, float("nan")), (0.41, 2e-4)), ((0.39, None), (0.41, 2e-4))])
+def test_steady_mean_refuses_what_has_no_answer(first, second):
     with pytest.raises(hm.HeadroomError):
-        hm.at_code(table, code)
-
-
-# -----------------------------------------------------------------------------
-# Mean shift through the back-termination
-# -----------------------------------------------------------------------------
-
-def test_net_sourced_charge_lifts_the_mean():
-    # 100 fC net sourced every 125 ps is 0.8 mA, 46 mV through 57.5 ohm
-    assert hm.mean_shift(0.0, 100e-15, 125e-12, 57.5) == pytest.approx(0.046)
-
-
-def test_net_sunk_charge_lowers_the_mean_in_proportion():
-    low = hm.mean_shift(150e-15, 50e-15, 125e-12, 50.0)
-    assert low == pytest.approx(-0.040)
-    assert hm.mean_shift(150e-15, 50e-15, 250e-12, 50.0) == pytest.approx(low / 2)
-    assert hm.mean_shift(50e-15, 150e-15, 125e-12, 50.0) == pytest.approx(-low)
-
-
-@pytest.mark.parametrize("args", [(1e-15, 0.0, 0.0, 50.0), (1e-15, 0.0, 125e-12, -50.0),
-                                  (float("nan"), 0.0, 125e-12, 50.0), ("1e-15", 0.0, 125e-12, 50.0)])
-def test_mean_shift_refuses_bad_input(args):
-    with pytest.raises(hm.HeadroomError):
-        hm.mean_shift(*args)
+        hm.steady_mean(first, second)

@@ -523,6 +523,15 @@ def sweep_start(polarity, steady):
     return steady + toward * MEAN_MARGIN
 
 
+def check_start(polarity, figures):
+    """Fail a sweep whose own steady state lies past its capacitor start on
+    the stressed side, since its headroom would then read high."""
+    toward = 1 if polarity == "f" else -1
+    beyond = toward * (figures["txp_mean_steady_mv"] - figures["txp_mean_start_mv"])
+    if not beyond <= 0:
+        raise BenchError(f"sweep of polarity {polarity} settles {beyond:.2f} mV past its start on the stressed side")
+
+
 def settle(polarity, hsum, idle_mean, ohms, run):
     """Steady TXP mean and the chip's resistance at TXP from two settle runs,
     the first from the idle mean and the second from the first's estimate
@@ -612,6 +621,7 @@ def main():
             steady, ohms = settle(polarity, hsum, idle_mean, TERMINATION * rscale, run)
             case = clamp_case(polarity, hsum, sweep_start(polarity, steady))
             figures = clamp_figures(run(case), case, ohms)
+            check_start(polarity, figures)
             figures["txp_mean_settle_mv"] = 1e3 * steady
             figures["txp_source_ohms"] = ohms
             results[case.name] = figures

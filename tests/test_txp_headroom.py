@@ -117,6 +117,18 @@ def test_sweep_starts_past_the_settled_state_on_the_stressed_side(polarity, star
     assert bench.sweep_start(polarity, 0.390) == pytest.approx(start)
 
 
+@pytest.mark.parametrize("polarity, start, steady", [("f", 407.6, 406.4), ("r", 331.4, 332.7)])
+def test_sweep_started_on_the_stressed_side_passes(polarity, start, steady):
+    bench.check_start(polarity, {"txp_mean_start_mv": start, "txp_mean_steady_mv": steady})
+
+
+@pytest.mark.parametrize("polarity, start, steady", [("f", 406.4, 407.6), ("r", 332.7, 331.4),
+                                                     ("f", 406.4, float("nan"))])
+def test_sweep_that_settles_past_its_start_fails(polarity, start, steady):
+    with pytest.raises(bench.BenchError):
+        bench.check_start(polarity, {"txp_mean_start_mv": start, "txp_mean_steady_mv": steady})
+
+
 def source_runs(steady, ohms, follow=0.6):
     """A run function whose TXP mean moves `follow` of the way from `steady`
     to the capacitor start, with the current that a source of `steady`

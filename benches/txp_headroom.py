@@ -31,8 +31,10 @@ PULSE_SPAN  = 150e-12        # pulse window after its edge
 TOP_CODE    = 15
 
 # Largest sum of PG1 and PG2 height codes of one polarity, the register
-# block's clamp. HEADROOM_HSUM runs another sum while choosing it.
-HSUM_MAX    = 11
+# block's clamp, set at ss_cold with every pulse at tap B 3, where sums of 15
+# and 16 leave the mirror 100.7 and 96.9 mV. HEADROOM_HSUM runs another sum
+# while choosing it.
+HSUM_MAX    = 15
 
 # -----------------------------------------------------------------------------
 # Code runs: 0000-1-0000
@@ -78,12 +80,14 @@ LEAD_PAIRS  = 2
 # 43 ohm at ss_cold, not 57.5, so that estimate lands 6 mV past the steady
 # state, and the two runs' means and currents are taken to the point of no
 # current instead. The sweep starts the capacitor there, MEAN_MARGIN further
-# towards the stressed side. The current is taken where the far end meets
-# TXP, because the bond-wire current misses the trace's 1.6 pF, which
-# charges as TXP's mean settles.
+# towards the stressed side, and fails if its own steady state lies further
+# still. The settle runs hold one phase and the sweep five, and with a 1 mV
+# margin the tail sweep at ff_hot settled 0.02 mV past its start. The current
+# is taken where the far end meets TXP, because the bond-wire current misses
+# the trace's 1.6 pF, which charges as TXP's mean settles.
 SETTLE      = (PHASES[len(PHASES) // 2],)
 SETTLE_LEAD = 1
-MEAN_MARGIN = 1e-3
+MEAN_MARGIN = 2e-3
 
 PROBES = {
     "txp": "v(txp)",

@@ -112,7 +112,7 @@ def test_only_the_code_runs_that_count_are_made(hsum, codes):
     assert bench.counted_codes(hsum) == codes
 
 
-@pytest.mark.parametrize("polarity, start", [("f", 0.391), ("r", 0.389)])
+@pytest.mark.parametrize("polarity, start", [("f", 0.392), ("r", 0.388)])
 def test_sweep_starts_past_the_settled_state_on_the_stressed_side(polarity, start):
     assert bench.sweep_start(polarity, 0.390) == pytest.approx(start)
 

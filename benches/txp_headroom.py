@@ -32,7 +32,7 @@ TOP_CODE    = 15
 
 # Largest sum of PG1 and PG2 height codes of one polarity, the register
 # block's clamp, set at ss_cold with every pulse at tap B 3, where sums of 15
-# and 16 leave the mirror 100.7 and 96.9 mV. HEADROOM_HSUM runs another sum
+# and 16 leave the mirror 100.7 and 96.5 mV. HEADROOM_HSUM runs another sum
 # while choosing it.
 HSUM_MAX    = 15
 

@@ -150,10 +150,18 @@ copies of the off half, leaking from its tail.
 3.2 Slow start of vbi and vbn
 -----------------------------
 
-vbi took about 40 ns to settle from power-up, because IREF alone charged 2 pF,
-and vbn about 14 ns, because its amplifier is biased from vbi. vbi now has
-500 fF and the loop has an 8-fin start-up pull-up, giving 5 to 11 ns for vbn
-and 10 to 18 ns for vbi.
+vbi charged its filter and every gate on it through 2 kohm from IREF alone
+(about 3.7 ns a time constant), and vbn's amplifier is biased from vbi, so
+vbi took 10 to 18 ns and vbn 5 to 11 ns to settle. A first 8-fin pull-up on
+vbn brought little. During start-up the filter is now opened, so the IREF
+diode settles alone in about 0.3 ns, and a 72 times copy of the IREF diode,
+whose PMOS gate an amplifier sets so that a 1 times copy sits at the diode's
+own voltage, drives vbi. A timer of 3 to 5.5 ns releases it. vbn has a three
+times larger output stage and a PMOS kick. Both lines now settle within
+0.5 % in 1.3 to 1.8 ns at tt and the fast corners and in 2.22 to 2.30 ns at
+the slow corners, against the 2 ns that the lane's budget needs, because the
+main driver's own 2 kohm and 200 fF tail-gate filter still draws about 23 uA
+from vbi at 2 ns at ss_cold. The slow corners are open.
 
 3.3 IREF diode short of its current density
 -------------------------------------------
@@ -213,7 +221,8 @@ In 1-0-1-0 data PG2 of one falling edge overlaps PG1 of the next, and the
 pulses' net charge moves TXP's mean, which the bleed's replica does not see.
 With one polarity's heights summing to 21 the mirror kept 62.6 mV at
 ss_cold. The register block clamps the sum at HSUM_MAX, which the headroom
-bench sets.
+bench sets with every pulse as wide as tap B 3 gives: 15 on the current
+blocks, where 16 leaves the mirror 96.5 mV at ss_cold.
 
 3.10 Headroom bench faults
 --------------------------
@@ -228,6 +237,46 @@ converge, so the stop falls half a step off the grid. With TXP held by
 follows. The coupling capacitor's start, estimated from isolated pulse
 charges, was up to 30 mV off, because overlapping pulses deliver less charge,
 so a settle run now sets it.
+
+3.11 Open-loop boost off by 2.5 %
+---------------------------------
+
+An open-loop PMOS mirror boost of 8 to 24 times saw 0.1 V more or less drain
+voltage than its diode, depending on the corner, so the boosted vbi missed
+by -2.5 % at ss_cold and +1.3 % at ff_hot, and Newton failed at the release.
+The 1 times copy now shares the gate and drain conditions of the boost, and
+an amplifier holds it at the IREF diode's voltage.
+
+3.12 Release step on vbi
+------------------------
+
+A sharp switch edge at the boost's release left 3 to 4 mV on vbi, which the
+filter needs 4 ns to remove. The switch now opens over about 1 ns through
+50 kohm, which returns its gate charge to the boost.
+
+3.13 Leakage of the boost switch
+--------------------------------
+
+An lvt NMOS switch with no gate drive leaked 1.3 mV off the settled vbi at
+ff_hot, which pushed the settle there to 5.7 ns. An rvt switch alone was too
+weak at ss. An lvt and an rvt device in series cut the leakage to 0.13 mV.
+
+3.14 Newton at IREF's node
+--------------------------
+
+Steps of 20 to 50 ps fail at the IREF node during the supply ramp and at the
+release, so the start-up benches hold a 10 ps step. The mission start-up
+deck at ff_cold still stops with a time step too small at 0.49 ns. This is
+open.
+
+3.15 Swing at the slow supply
+-----------------------------
+
+The replica loop set 0.32 V times VDD/0.7 V, so CML swings were 298.9 to
+305 mV at 0.665 V. The reference is now 0.335 V times VDD/0.7 V, and every
+CML block swings at least 313 mV at ss_hot and ss_cold. A reference from
+IREF through a resistor of the load's kind was not taken, because the swing
+would then follow the resistor spread to about 272 mV at ff.
 
 4 Edge detector and pulse switch
 ================================
@@ -507,4 +556,4 @@ and vbn 0.289 V of 0.427 V at the idle-exit request 3.75 ns after power-up.
 The light locked 2.55 ns after the request, the first 32 checked bits had
 half the OMA of the last 32, and only 119 bits were checked. At ss_hot only
 81 bits were checked. The bias block's start-up (3.2) now settles both
-lines within 2 ns.
+lines within 1.3 to 2.3 ns.

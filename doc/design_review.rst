@@ -6,11 +6,15 @@ Guavel design review
 ==========
 
 The plan of the slice was reviewed before any design work by reading and
-arithmetic, and revised. A second reading of the plan and the specification
-added findings R11 and R12. Each finding below keeps its failing case, its
-severity, the fix taken and the test or run that covers it. Where the part
-that a finding concerns is not built yet, the finding stands in
-``signoff/pending`` under that part, with its rule.
+arithmetic, and revised (R1 to R10). A second round on the first transistor
+blocks, with short block runs, an independent calculation of the far end and
+runs of the lane bench, added R11 to R21, and a third round on the revised
+plan, by arithmetic only, added R22 to R26. Each finding below keeps its
+failing case, its severity, the fix taken and the test or run that covers
+it. Where the part that a finding concerns is not built yet, the finding
+stands in ``signoff/pending`` under that part, with its rule. Figures named
+"sign-off run" come from the whole ``signoff run signoff/guavel.toml`` of the
+commit that the datasheet names.
 
 .. list-table::
    :header-rows: 1
@@ -30,21 +34,20 @@ that a finding concerns is not built yet, the finding stands in
        tt), each edge's pulse current is at most 2.5 mA, and PG1 and PG2
        never overlap on one edge. At VDD - 0.28 V the mirrors kept only 71 to
        112 mV, so the mean was moved down.
-     - Bench ``txp_headroom`` at all five corners, DAC codes 0, 8 and 15,
-       patterns 0000000-1-0 and 1111111-0-1 (rows ``headroom_mirror`` and
-       ``headroom_tail``): at least 110.3 mV and 130.3 mV in the sign-off run of
-       commit df14b07.
+     - Bench ``txp_headroom`` at all five corners, binding rows
+       ``headroom_mirror`` and ``headroom_tail`` (at least 100 mV), with the
+       pulse charge at codes 0, 8 and 15. Bench ``mirror_pulse``, row
+       ``pulse_peak`` (at most 2.5 mA).
    * - R2
      - A tail mirrored from a fixed IREF into a spread resistor gives 0.255 V
        of CML swing at ff, under the 0.3 V that a latch needs.
      - serious
      - The bias block's replica loop holds I times R at 0.32 V at every
        corner. The main driver, bleed and DACs stay on IREF.
-     - The ``swing_*`` benches at every corner (rows ``swing_*``), and the
-       ``serializer`` and ``edge_toggle`` benches at 16 Gb/s at every corner.
-       The lane at ff_cold and ff_hot waits for the lane to run. The replica
-       sets 0.32 V times VDD/0.7 V, so the swing is 304 mV at the slow
-       supply.
+     - The ``swing_*`` benches at every corner (binding rows ``swing_*``, at
+       least 300 mV), the ``serializer`` and ``edge_toggle`` benches at
+       16 Gb/s at every corner, and the lane at every corner in the sign-off
+       run.
    * - R3
      - A self-synchronising PRBS7 checker reads a dead or inverted loopback as
        a perfect eye, and an 8-bit count of 256 errors stores 0.
@@ -66,7 +69,8 @@ that a finding concerns is not built yet, the finding stands in
      - A feeds B, a 10 ps step at design centre, and a PG2 coarse offset in
        eight steps that reaches 150 ps at every corner.
      - Bench ``delayer`` at every corner, and bench ``pulse_timing`` over all
-       16 tap pairs and every offset at ss_hot and ff_cold.
+       16 tap pairs and PG2's reach at every corner (rows ``pulse_pairs`` and
+       ``pulse_pg2_reach``). The model's sweep of PG2 setup is not built yet.
    * - R6
      - Stated noise closes 16 to 20 % of OMA at 1e-12, so 55 % of ISI closure
        leaves the model's eye under 30 %.
@@ -87,23 +91,25 @@ that a finding concerns is not built yet, the finding stands in
      - A bit counts only where it clears the mid-level by 10 % of OMA, the
        checked run opens at 32 correct bits in a row, and wake runs from the
        idle-exit request at the PD register's input.
-     - ``tests/test_measure.py`` on synthetic waveforms. The lane run at tt
-       waits for the lane's operating point.
+     - ``tests/test_measure.py`` on synthetic waveforms, and the lane at every
+       corner in the sign-off run (row ``wake``).
    * - R9
      - The model's pulse timing left out the PG2 offset and the stages after
        the delayers, placing PG2 12 to 28 ps late on transistors.
      - serious
      - The main path's replica matches the main edge at TXP to PG1's start,
        and every pulse's delay from D to TXP is measured on one bench.
-     - Bench ``pulse_timing`` at ss_hot and ff_cold (delay of the main edge
-       and of every pulse start). The model's side is not built yet.
+     - Bench ``main_align`` at every corner (rows ``align_pg1r_ps`` and
+       ``align_pg1f_ps``, within 3 ps) and bench ``pulse_timing`` at every
+       corner (delay of the main edge and of every pulse start). The model's
+       side is not built yet.
    * - R10
      - The power table left out the XOR gates, level shifters, the retimer's
        latches and the PG2 offsets.
      - minor
      - The corrected table gives 74 mA, 3.2 pJ/bit.
      - The lane bench prints energy per bit and the current of each supply
-       pin. It waits for the lane's operating point.
+       pin (row ``energy`` at tt).
    * - R11
      - Sampler decisions change at CKS plus clock-to-q, and CKS moves with
        PHASE against CK2. With the eye centre 460 ps after a CK2 edge and
@@ -125,7 +131,119 @@ that a finding concerns is not built yet, the finding stands in
      - The bleed has no pd port and stays on in idle, and the main driver's
        tail stays on and splits equally, so TXP and the laser keep their
        mission bias in idle.
-     - The ``bleed_mean`` bench shows TXP's mean 333 mV below VDD in idle and
-       327 mV in mission at tt. The lane starts from the idle operating
-       point. The repeat of the tt eye with the coupling capacitor at its
-       mission value waits for the lane to run.
+     - The ``bleed_mean`` bench in idle and mission. The lane starts the
+       coupling capacitor at its mission value and prints TXP's mean against
+       it (``txp_shift_mv``).
+   * - R13
+     - The PMOS mirror's output had 1.2 times the input's fins, so falling
+       pulses at code 15 reached 2.71 to 3.26 mA against 1.99 to 2.41 mA
+       sunk.
+     - serious
+     - The mirror's ratio is 0.88, set at TXP's one level, and the DAC's
+       legs give at most 2.49 mA.
+     - Bench ``mirror_pulse`` at every corner, row ``pulse_peak`` (largest
+       sourced and sunk current at code 15, in a zero and in a one, at most
+       2.5 mA) and row ``mirror_gain``.
+   * - R14
+     - PG2 of one edge overlaps PG1 of the next in 1-0-1-0 data, which left
+       the mirror 87.6 mV at ss_cold.
+     - serious
+     - The register block clamps one polarity's PG1 plus PG2 height at
+       HSUM_MAX, set by the headroom bench.
+     - Bench ``txp_headroom`` with PG2 across its reach and 1-0-1-0 data at
+       HSUM_MAX, rows ``headroom_mirror`` and ``headroom_tail``. The logic's
+       clamp is not built yet.
+   * - R15
+     - The DAC gates sat at 0 V in idle, so waking pulled vbi down 19 to
+       27 mV and the main tail was still 2.4 % low 5 ns later.
+     - moderate
+     - The DAC gates stay at vbi in idle and the switch pair is held off.
+     - Bench ``pulse_switch_wake`` at every corner, and the lane's row
+       ``lane_oma_drift`` (OMA of the first 32 checked bits against the same
+       pattern one PRBS7 period later, at most 2 %).
+   * - R16
+     - The trace was 54.7 - 3.4j ohm at 8 GHz, because the skin term's
+       internal inductance was added to the inductance taken from 50 ohm.
+     - moderate
+     - The external inductance leaves 50 ohm at 8 GHz with the internal term,
+       still 3 dB at 8 GHz, with 55 sections.
+     - Bench ``farend``, rows ``trace_z0_8ghz`` and ``trace_loss_8ghz``, and
+       ``tests/test_farend.py`` (pulse within 1 ps and 1 % of the line model).
+   * - R17
+     - Tracking an edge at most 3 steps from its last position can score a
+       worse code set above a better one.
+     - serious
+     - Tracking goes on until the edge is bracketed before a code set is
+       scored.
+     - Not covered yet: the logic is not built.
+   * - R18
+     - Heights searched first can switch PG2 off for good from a wrong
+       offset.
+     - serious
+     - PG2's coarse offset is searched first at a fixed non-zero height.
+     - Not covered yet: the logic is not built.
+   * - R19
+     - No state ran the margin map or retraining.
+     - serious
+     - SCAN from MISSION and RETRAIN from IDLE.
+     - Not covered yet: the logic is not built.
+   * - R20
+     - The whole transistor lane had no operating point, ``.ic`` with
+       ``uic`` left internal device nodes at 0 V, and one Newton iteration
+       cost 23 to 31 ms.
+     - serious
+     - The lane starts from zero with supplies and IREF ramped, IREF behind
+       1 Mohm, the far end at its DC state, the codes through 1 kohm and the
+       clocks held while the bias settles. It runs at 2 ps, which a recorded
+       1 ps run showed to move wake, OMA and eye by under 1 ps and 1 %.
+     - The lane at every corner in the sign-off run, printing its time
+       points, iterations and CPU time (row ``lane_cpu_report``).
+   * - R21
+     - The lane bench could run behavioural blocks, which ngspice takes
+       before the transistor netlist with only a warning.
+     - serious
+     - The lane takes every leaf from the signed netlist and refuses any
+       other subcircuit or any behavioural element. The behavioural lane and
+       the code search are a separate script outside sign-off.
+     - Row ``lane_transistor_blocks`` (13), and ``tests/test_lane.py``, which
+       shows a deck with one behavioural block refused.
+   * - R22
+     - A 1 ps lane that settles its bias for 24 ns costs 48 CPU-minutes.
+     - serious
+     - The bias block settles vbi and vbn within 0.5 % in 2 ns by a start-up
+       circuit of its own, and the clocks restart 2 ns before the idle exit.
+     - Bench ``bias_startup`` at every corner (row ``bias_startup_ns``, at
+       most 2 ns), and the lane's row ``lane_bias_settled`` (vbi and vbn
+       within 0.5 % at the idle-exit request).
+   * - R23
+     - The pulses' net charge moves TXP's mean by up to 40 mV, which the
+       bleed's replica does not see.
+     - serious
+     - The headroom bench starts the coupling capacitor at the steady state
+       of its codes and pattern, and the lane starts it at its codes' mission
+       mean.
+     - Bench ``txp_headroom`` (start, mean in the run and steady state
+       printed) and the lane's ``txp_shift_mv``.
+   * - R24
+     - A clamped trainer step changes nothing, so the search cannot move
+       along the HSUM_MAX clamp.
+     - serious
+     - After a clamped step the trainer moves one code from the other pulse
+       of that polarity.
+     - Not covered yet: the logic is not built.
+   * - R25
+     - The model's per-code block runs would take 35 CPU-minutes a corner.
+     - serious
+     - Offset, tap A, tap B and height are measured separately in one deck,
+       with a sample of full codes checked to sum within 2 ps.
+     - Not covered yet: the model is not built. The pulse timing bench now
+       steps its codes through static inputs in one deck.
+   * - R26
+     - The mirror's current follows TXP, so PG2f is 22 % larger in a one than
+       in a zero.
+     - moderate
+     - The mirror's ratio is set at TXP's one level, and the block runs
+       measure each pulse landing in a zero and in a one.
+     - Bench ``mirror_pulse`` (row ``pulse_peak`` in both cases) and bench
+       ``pulse_switch_charge`` (charge per code in a zero and in a one, row
+       ``charge_nonrising_steps``). The model's side is not built yet.

@@ -557,3 +557,48 @@ The light locked 2.55 ns after the request, the first 32 checked bits had
 half the OMA of the last 32, and only 119 bits were checked. At ss_hot only
 81 bits were checked. The bias block's start-up (3.2) now settles both
 lines within 1.3 to 2.3 ns.
+
+9 Eye width
+===========
+
+9.1 Width lost at the laser
+---------------------------
+
+The first run of the whole transistor lane at tt, made during the design
+review on the blocks of commit 1440789 with the codes of the behavioural
+search, gave an eye 0.474 UI wide. D's crossings spread
+only 0.14 ps, while the optical crossings spread 31.6 ps (rising 23.6 ps,
+falling 15.5 ps, their means 8.7 ps apart), so the width was lost at the
+laser. The lane of commit 97110eb, with the same codes and vbi still 40 %
+short at the idle exit, gave 0.458 UI and a 33.9 ps spread. The lane now
+prints the spread of the optical crossings after lock by edge and by the run
+of equal bits before each edge.
+
+9.2 First attempt: a settled bias
+---------------------------------
+
+With the bias block's start-up, the DAC biased in idle and the mirror set at
+TXP's one level (the blocks of commit c257919), the same codes gave 0.610 UI
+and a spread of 24.4 ps (rising 15.1 ps, falling 14.3 ps, means 7.3 ps
+apart). Those codes sum to 26 and 24 height codes on one polarity, over
+HSUM_MAX.
+
+9.3 Second attempt: codes on transistors
+----------------------------------------
+
+Twenty code sets within the clamp, in five rounds (``tests/cases/codes_tt.toml``),
+took the width to 0.712 UI and the spread to 18.0 ps (rising 9.0 ps,
+falling 12.8 ps, means 6.0 ps apart) in the kept run v19 of commit a1f39d2.
+Weaker falling emphasis narrowed the gap between the rising and falling
+means, and moving height from PG1r to PG2r shortened the falling spread.
+
+9.4 Largest cause left: ringing after a rise
+--------------------------------------------
+
+In run v19 a falling edge after two ones crosses 8.5 ps before its boundary
+and one after a single one 2.5 ps after it, and a rising edge after a single
+zero crosses 5.9 ps late against 0.7 ps after three. The laser's relaxation
+ringing after a rise pulls the second bit of a pair of ones down, so its
+falling edge comes early. More PG2r height cuts it (v18: -6.6 ps with PG2r
+at 7), at some cost in eye height. The remaining spread is for the model's
+code search to close, with the crossings by pattern as its target.

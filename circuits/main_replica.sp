@@ -50,14 +50,14 @@ N5t   t5    vbt   vss   vss   nmos_lvt   l=20n  nfin=40    $ 0.5 mA
 * capacitor follows cscale and the gates do not, and this mix makes the delay
 * track the pulse path from ss to ff. The delay is spread over four stages
 * because fewer, slower ones shrink isolated bits and add pattern jitter.
-C1p   m1p   vss   {3.67f*cscale}                             $ 3.8 ps of main delay per fF on all four, tt
-C1n   m1n   vss   {3.67f*cscale}
-C2p   m2p   vss   {3.67f*cscale}
-C2n   m2n   vss   {3.67f*cscale}
-C3p   m3p   vss   {3.67f*cscale}
-C3n   m3n   vss   {3.67f*cscale}
-C4p   m4p   vss   {3.67f*cscale}
-C4n   m4n   vss   {3.67f*cscale}
+C1p   m1p   vss   {3.48f*cscale}                             $ 3.8 ps of main delay per fF on all four, tt
+C1n   m1n   vss   {3.48f*cscale}
+C2p   m2p   vss   {3.48f*cscale}
+C2n   m2n   vss   {3.48f*cscale}
+C3p   m3p   vss   {3.48f*cscale}
+C3n   m3n   vss   {3.48f*cscale}
+C4p   m4p   vss   {3.48f*cscale}
+C4n   m4n   vss   {3.48f*cscale}
 Ng1p  vss   m1p   vss   vss   nmos_lvt   l=20n  nfin=18
 Ng1n  vss   m1n   vss   vss   nmos_lvt   l=20n  nfin=18
 Ng2p  vss   m2p   vss   vss   nmos_lvt   l=20n  nfin=18

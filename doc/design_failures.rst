@@ -462,12 +462,24 @@ carries part ideal capacitor and part MOS gate capacitance.
 Two slow replica stages left 2.5 ps of pattern jitter and shrank an isolated
 bit to 277 mV at ss_hot. Four smaller stages bring the jitter under 0.2 ps.
 
-7.4 Floating nets in the alignment bench
-----------------------------------------
+7.4 No operating point for the alignment bench
+----------------------------------------------
 
-In the alignment bench the idle operating point failed at ff_cold, and the
+The alignment bench's idle operating point failed at ff_cold, and the
 transient collapsed at the idle exit at ss_cold, because nets of the idle
-pulse blocks float. The bench sets ``.options rshunt=1e9 method=gear``.
+pulse blocks float. Shunts of 1 Gohm on every node and gear integration
+carried it until the DAC of 4.6 moved it again: gmin stepping then failed on
+singular internal device nodes at ff_cold even with every source at zero. The
+bench now starts from zero with supplies and IREF ramped and ``uic``, stays
+idle until 6 ns, past the bias start-up, and takes its far ends' DC state
+from a first run at a 10 ps step in which the coupling capacitors are cut
+off, so TXN's dummy load does not pull the shared driver tail. A first
+settle run that left TXN's capacitor uncharged put TXP at 0.336 V instead of
+0.410 V at ff_cold. ngspice holds one maximum step for a run, and a 2 ps step
+moved PG1r's offset by 0.18 ps, so two 100 GHz sines in quadrature on
+isolated capacitors, which start just before the idle exit, hold the step
+under 1 ps through the data while the settle runs at 10 ps. A 1 ps step over
+the whole run moved the offsets by under 0.03 ps at ss_cold and cost 159 s.
 
 7.5 Falling pulse late against the main edge
 --------------------------------------------
@@ -478,6 +490,12 @@ the main edge at ss_hot. Part of each replica delay load is now PMOS gate
 capacitance, which rises when hot, and both pulse starts lie within 2.78 ps of
 the main edge at every corner. The margin is thin, and with doubled wire loads
 PG1f is 3.24 ps late at ss_hot.
+
+With the faster mirror of 3.7 and the new alignment bench, PG1r sat
+2.998 ps before the main edge at ss_cold, 0.002 ps inside the window. The
+replica's eight delay capacitors went from 3.67 to 3.48 fF, which puts PG1r
+1.27 to 2.03 ps before and PG1f 1.09 to 2.54 ps after the main edge over the
+corners.
 
 7.6 Idle exit taken as the first data edge
 ------------------------------------------

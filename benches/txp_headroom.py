@@ -66,7 +66,7 @@ CODE_BITS   = [0] * 4 + [1] + [0] * 4
 # is as wide as tap B 3 makes it at the corner (56 ps at ss_cold), because
 # at one height a wider pulse holds TXP at its peak longer and moves its
 # mean further. At ss_cold a sum of 11 left the mirror 125.4 mV with 30 ps
-# pulses and 115.5 mV with these. The lead pairs let TXP settle from the
+# pulses and 115.5 mV with these. The leading pairs let TXP settle from the
 # start and are not counted, and a closing pair and one more bit take the
 # last phase's PG2 and hold the pattern to the end of its window.
 
@@ -216,7 +216,7 @@ def clamp_bits(polarity, phases, lead=LEAD_PAIRS, closing=1):
 
 
 def clamp_delays(polarity, bits, phases, lead=LEAD_PAIRS):
-    """PG2 starts per edge: the lead pairs at the first phase, then one edge
+    """PG2 starts per edge: the leading pairs at the first phase, then one edge
     at each phase, and the closing pairs at the last phase."""
     rising, falling = edges(bits)
     stressed = falling if polarity == "f" else rising
@@ -477,7 +477,7 @@ def pg2_width(data, case):
 
 
 def mean_figures(data, case, ohms):
-    """TXP's mean over whole periods after the lead pairs, the mean current
+    """TXP's mean over whole periods after the leading pairs, the mean current
     into the far end, and the steady state that this current implies through
     `ohms` at TXP, since the current would move the capacitor over
     microseconds."""

@@ -16,7 +16,8 @@ through PMOS mirrors.
 
 The design is pre-layout, on the kit's predictive BSIM-CMG models. Resistors
 and capacitors are ideal elements with a 15 % spread over corners, and every
-net that a block drives carries 0.15 fF of wire load.
+net that a block drives carries 0.15 fF of wire load. Every figure below is
+from the transistor schematic unless it says model.
 
 2 Blocks
 ========
@@ -29,17 +30,17 @@ Block               Function
 ==================  ====================================================================
 ``ser8to2``         CMOS 8:2 tree of latches and muxes on CK2 and CK4
 ``cml_mux2``        CML retimer and half-rate 2:1 mux on CK8, tail-less latches
-``ck8_buffer``      two-stage CML clock buffer
-``main_replica``    three CML stages that align the main edge with PG1's start at TXP
+``ck8_buffer``      two-stage CML clock buffer, pairs drawn as ten 3-fin units
+``main_replica``    four CML delay stages and an output stage that align the main edge with PG1 at TXP
 ``predriver``       two tapered CML stages
 ``main_driver``     8 mA differential pair, 50 ohm back-termination on each side
 ``bleed``           servoed DC sink that holds TXP's mean, on in idle
-``bias``            IREF mirror (vbi) and constant-swing replica loop (vbn)
+``bias``            IREF mirror (vbi), constant-swing replica loop (vbn) and their start-up
 ``edge_detector``   CML divide-by-two clocked by the data (RED on D, FED on D swapped)
 ``delayer``         three CML buffers and a 4:1 CML selector with disable
 ``pg_offset``       PG2's coarse offset, a lead buffer, seven steps and an 8:1 selector
 ``pulse_switch``    CML XOR, switch driver and a current switch on a 4-bit DAC
-``pmos_mirror``     PMOS mirror for the falling-edge pulses, 50 uA standing current
+``pmos_mirror``     PMOS mirror for the falling-edge pulses, 0.88 times, 50 uA standing current
 ==================  ====================================================================
 
 3 Clocks, levels and bias
@@ -47,104 +48,193 @@ Block               Function
 
 The bench supplies CK2 (2 GHz), CK4 (4 GHz, true and complement) and CK8
 (8 GHz, CML, 0.3 V single-ended) through real source impedances, with their
-rising edges on one grid. CML levels are VDD high and about 0.32 V below.
+rising edges on one grid. CML levels are VDD high and about 0.335 V below.
 CML tails take ``vbn`` from the replica loop, which sets a swing of
-0.32 V times VDD/0.7 V (304 mV at 0.665 V, 336 mV at 0.735 V) whatever the
-resistor spread. The main driver, the bleed and the DACs take ``vbi`` from
-IREF (50 uA), so OMA does not follow the resistor spread. In idle (``pd``
-high) every CML tail is switched off at its gate, while the main driver's
-tail, the bleed and both bias lines stay on. The bleed holds TXP's mean at
-0.476 times VDD below VDD (333 mV at tt), lower than the planned 0.28 V,
-because the mirrors lost their 0.1 V of headroom at 0.28 V.
+0.335 V times VDD/0.7 V whatever the resistor spread, so every block swings
+at least 300 mV at the slow supply. The main driver, the bleed and the DACs
+take ``vbi`` from IREF (50 uA), so OMA does not follow the resistor spread.
+
+At power-up the bias block opens the vbi filter and drives vbi from a
+72 times copy of the IREF diode, whose gate an amplifier sets from a 1 times
+copy, until a timer of 3 to 5.5 ns releases it. vbn has a PMOS kick. In idle
+(``pd`` high) every CML tail is switched off at its gate, the DAC legs stay
+at vbi with the switch pair held off, and the main driver's tail, the bleed
+and both bias lines stay on. The bleed holds TXP's mean at 0.476 times VDD
+below VDD (333 mV at tt).
 
 4 Block characteristics
 =======================
 
-The figures below are from the whole sign-off run, ``make test`` in a fresh
-clone of commit df14b07, on the transistor schematic. Rows marked (stretch)
-in ``signoff/guavel.toml`` report them; the delayer rows are locked.
+The figures below are from the whole sign-off run of commit d9bebe1
+(``.ci/run`` in a fresh clone, which runs ``signoff run signoff/guavel.toml``)
+on the transistor schematic. The delayer rows are the specification's; every
+other row with a limit is a binding row of the project's own.
 
-==============================================  ==============  =======  =======  =======  =======  =======
-Figure                                          Bench           tt       ss_hot   ss_cold  ff_cold  ff_hot
-==============================================  ==============  =======  =======  =======  =======  =======
-Delayer step, largest of three (ps)             delayer         10.10    13.43    13.10    7.70     7.83
-Delayer span (ps)                               delayer         29.97    39.63    38.64    22.31    22.65
-CML swing, bias test stage (mV)                 swing_bias      319.4    303.7    303.0    335.3    331.4
-CML swing, CK8 buffer (mV)                      swing_ck8       326.7    305.1    308.4    347.1    340.7
-CML swing, retimer and mux (mV)                 swing_mux       336.7    312.6    305.3    363.4    373.1
-CML swing, main replica (mV)                    swing_replica   319.3    300.7    302.7    335.9    335.4
-CML swing, predriver (mV)                       swing_pre       319.3    301.6    302.7    335.8    335.4
-CML swing, edge detector (mV)                   swing_edge      338.4    303.9    319.1    362.5    332.0
-CML swing, delayer (mV)                         swing_delayer   321.3    301.9    304.3    339.2    335.5
-CML swing, PG2 offset (mV)                      swing_offset    318.6    298.9    302.3    335.5    331.6
-CML swing, pulse switch XOR (mV)                swing_switch    347.8    302.0    332.1    363.8    316.9
-Least mirror headroom, codes 0 to 15 (mV)       txp_headroom    137.1    119.1    110.3    166.8    176.4
-Least tail headroom, codes 0 to 15 (mV)         txp_headroom    154.2    137.5    130.3    179.6    185.7
-Falling pulse charge, code 8 (fC)               txp_headroom    41.5     39.7     39.0     43.8     45.5
-Falling pulse charge, code 15 (fC)              txp_headroom    76.2     69.3     70.1     81.4     83.2
-Rising pulse charge, code 8 (fC)                txp_headroom    28.7     29.8     32.0     26.3     23.1
-Rising pulse charge, code 15 (fC)               txp_headroom    56.6     54.6     58.8     55.9     50.5
-Serializer bit errors over 72 bits              serializer      0        0        0        0        0
-Edge detector toggle errors                     edge_toggle     0        0        0        0        0
-==============================================  ==============  =======  =======  =======  =======  =======
+==============================================  =========  =======  =======  =======  =======  =======
+Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
+==============================================  =========  =======  =======  =======  =======  =======
+Delayer step, largest of three (ps)             <= 16      10.03    13.30    13.02    7.65     7.74
+Delayer span (ps)                               >= 12      29.73    39.25    38.37    22.12    22.39
+Bias start-up, idle (ns)                        <= 2       1.80     2.24     2.30     1.42     1.33
+Bias start-up, mission (ns)                     <= 2       1.80     2.25     2.31     1.42     1.33
+CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
+CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.3    363.7    355.5
+CML swing, retimer and mux (mV)                 >= 300     348.7    323.0    316.6    376.3    385.0
+CML swing, main replica (mV)                    >= 300     333.7    314.5    316.6    351.1    350.5
+CML swing, predriver (mV)                       >= 300     333.7    314.9    316.5    351.3    350.5
+CML swing, edge detector (mV)                   >= 300     357.9    318.5    335.5    385.0    352.7
+CML swing, delayer (mV)                         >= 300     336.0    315.6    318.3    354.8    350.2
+CML swing, PG2 offset (mV)                      >= 300     333.3    313.0    316.2    350.8    347.1
+CML swing, pulse switch XOR (mV)                >= 300     362.7    313.4    346.3    379.9    330.8
+CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     0.65     0.71     0.67     0.62     0.66
+Least mirror headroom at HSUM_MAX (mV)          >= 100     134.2    108.4    100.7    172.4    181.2
+Least tail headroom at HSUM_MAX (mV)            >= 100     145.5    128.0    119.5    173.0    180.1
+Largest pulse current at code 15 (mA)           <= 2.5     2.361    2.202    2.265    2.490    2.414
+Mirror gain in a one (%)                        <= 100     93.4     92.1     90.4     95.7     98.2
+Non-rising charge steps, codes 0 to 15          0          0        0        0        0        0
+PG1r start less main edge at TXP (ps)           +/- 3      -1.75    -2.01    -2.03    -1.77    -1.27
+PG1f start less main edge at TXP (ps)           +/- 3      1.72     2.54     2.14     1.09     1.90
+Main edge delay, D to TXP (ps)                             40.21    46.78    45.60    35.07    35.58
+Distinct PG1 tap pairs                          >= 16      16       16       16       16       16
+PG2 start at offset 7, tap A 3 (ps)             >= 150     228.2    300.8    294.5    169.4    171.4
+Serializer bit errors over 72 bits              0          0        0        0        0        0
+Edge detector toggle errors                     0          0        0        0        0        0
+==============================================  =========  =======  =======  =======  =======  =======
 
-The bench names above are shortened from ``swing_ck8_buffer``,
-``swing_cml_mux2``, ``swing_main_replica``, ``swing_predriver``,
-``swing_edge_detector``, ``swing_pg_offset`` and ``swing_pulse_switch``. The
-swing of the PG2 offset falls 1.1 mV under 300 mV at ss_hot. The code-0
-pulse charge is -4 to -11 fC, from the mirror gate kick and charge sharing in
-the switch, and the charge rises with code at every corner.
+The headroom rows hold with one polarity's PG1 plus PG2 height at
+HSUM_MAX = 15, every pulse as wide as tap B 3 gives at the corner, 1-0-1-0
+data, PG2 starting 105 to 145 ps after its edge and the coupling capacitor
+at the steady state of that pattern. A trial of the same bench at a sum of
+16, on the blocks before the replica's last change, left the mirror 96.5 mV
+at ss_cold. PG2's start is measured from the main edge of the same
+sign at TXP. The alignment rows give each PG1's start less the main edge's
+time at TXP.
 
-The pulse timing bench ran in the same sign-off run at ss_hot and ff_cold. It
-gave 16 distinct PG1 pulses of the 16 tap pairs at both corners, PG2 starts
-of 303.1 and 169.9 ps after the data edge at offset 7 and tap A 3, and main
-edge delays of 46.9 and 35.8 ps from D to TXP.
+5 Emphasis and codes
+====================
 
-5 Far end
+Each pulse generator takes a tap A code (setup), a tap B code (width), a
+4-bit height and, for PG2, a 3-bit coarse offset. The register block clamps
+the sum of the PG1 and PG2 heights of one polarity at HSUM_MAX = 15. The tt
+codes below were confirmed on the transistor lane in twenty runs, listed with
+their scores in ``tests/cases/codes_tt.toml``.
+
+=========  ======  =====  =====  ======
+Generator  Offset  Tap A  Tap B  Height
+=========  ======  =====  =====  ======
+PG1r       -       0      3      6
+PG2r       3       0      2      5
+PG1f       -       0      2      6
+PG2f       3       1      2      4
+=========  ======  =====  =====  ======
+
+The table below gives the pulse charge at codes 0, 8 and 15 from the
+``pulse_switch_charge`` bench at tt, for a pulse landing in a zero and in a
+one. The charge rises with every code step at every corner.
+
+==================  ===========  ===========  ===========
+Pulse, landing      Code 0 (fC)  Code 8 (fC)  Code 15 (fC)
+==================  ===========  ===========  ===========
+Sunk, in a zero     -1.5         38.9         70.0
+Sunk, in a one      -6.7         29.9         54.8
+Sourced, in a zero  -0.1         33.1         57.8
+Sourced, in a one   -0.2         37.5         65.5
+==================  ===========  ===========  ===========
+
+6 Far end
 =========
 
 The far end is the project's own model in ``farend/``. It does not follow the
 chip's corner, except the pad's capacitance. The figures below are from the
-``farend`` bench at every corner, on the model alone.
+``farend`` bench of the same sign-off run, on the model alone.
 
 ==========================================  ================
 Figure                                      Value
 ==========================================  ================
 Pad capacitance                             150 fF
-Trace loss at 8 GHz (ladder, line model)    3.015, 2.999 dB
+Trace loss at 8 GHz (ladder)                2.996 dB
+Trace abs(Z0) at 1 and 8 GHz (ladder)       57.5, 50.0 ohm
 Coupling capacitor, bond wire               100 nF, 0.5 nH
 VCSEL threshold, slope                      0.500 mA, 0.40 W/A
 VCSEL 3 dB bandwidth at 4 mA                8.997 GHz
 VCSEL series resistance, parasitic          37 ohm, 1 pF
-Overshoot after a 2 to 6 mA step            +42.3 % of OMA
-Undershoot after it                         -7.3 % at 148 ps
+Overshoot after a 2 to 6 mA step            42.3 % of OMA
+Undershoot after it                         7.3 % of OMA
 TIA output at 1.6 mW OMA                    399.6 mVppd
 ==========================================  ================
 
-The series resistance is 37 ohm, not the planned 50 ohm, so that the laser
-and its junction look like 50 ohm at 4 mA and take half of the switched
-current.
+The trace is 12 mm, a ladder of 55 sections with skin and dielectric
+branches, the fewest that keep its pulse within 1 ps and 1 % of the line
+model. Its external inductance leaves 50 ohm at 8 GHz with the skin term's
+internal inductance. The series resistance of the laser is 37 ohm, not the
+planned 50 ohm, so that the laser and its junction look like 50 ohm at 4 mA
+and take half of the switched current.
 
-6 Lane
+7 Lane
 ======
 
 The lane bench (``benches/lane.py``) runs the 32:8 stage's output registers
-and the PD register (the kit's DFFHQNx1 cells), the kit's buffers for the
-static codes, the slice of ``circuits/top/guavel_tx.sp`` and the far end in
-one ngspice deck, starting in idle. With every block on transistors, ngspice
-finds no operating point for this deck at tt, ss_cold and ff_cold, so the
-lane's figures (bit errors, eye, OMA, wake and energy per bit) are not
-measured yet. In the sign-off run of commit df14b07 the operating point
-converged at ss_hot by source stepping, and the transient there had not
-finished after its 15 minutes. The same deck with behavioural blocks
-converges and carries PRBS7. The attempts are kept in
-``doc/design_failures.rst``.
+and the PD register (the kit's DFFHQNx1 cells), the slice of
+``circuits/top/guavel_tx.sp`` with every leaf from the signed transistor
+netlist, and the far end in one ngspice deck. Every node starts at 0 V, the
+supplies and IREF (behind 1 Mohm) ramp up in 100 ps, one CK2 edge loads IDLE,
+and the clocks stay static while the bias settles. The far end starts at its
+DC state from an operating point of the far end alone with TXP at its
+mission mean for the codes. The static codes come through 1 kohm. The clocks
+restart at 1.75 ns, the idle exit is requested at 3.75 ns, and PRBS7 runs to
+14.75 ns at a 2 ps step. The figures below are from the same sign-off run,
+with the codes of section 5.
 
-7 Verification status
+==============================================  =========  =======  =======  =======  =======  =======
+Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
+==============================================  =========  =======  =======  =======  =======  =======
+Bit errors                                      0          0        0        0        0        0
+Bits checked                                    >= 127     160      160      162      163      163
+Eye height (% of OMA)                           >= 45      67.0     66.7     51.1     58.0     58.0
+Eye width (UI)                                  >= 0.55    0.711    0.656    0.673    0.651    0.636
+OMA (uW)                                                   1214     1132     1225     1189     1138
+Wake (ns)                                       <= 3       0.98     0.99     0.86     0.79     0.79
+Energy less laser bias (pJ/bit)                 <= 5 tt    1.76     1.46     1.44     2.20     2.24
+OMA drift after wake (%)                        <= 2       0.71     1.93     4.62     0.15     0.51
+vbi and vbn error at the request (%)            <= 0.5     0.065    0.042    0.058    0.077    0.316
+TXP's mean less its start (mV)                             4.3      11.6     8.0      -1.6     -2.2
+Optical crossing spread (ps)                               18.1     21.5     20.4     21.8     22.8
+Rising less falling crossing mean (ps)                     6.0      5.0      5.4      5.8      6.1
+Transistor leaves                               13         13       13       13       13       13
+Time points                                                9517     9509     9510     9576     9544
+Newton iterations                                          33300    32221    32895    33779    33282
+CPU time (s)                                               654      628      637      650      641
+==============================================  =========  =======  =======  =======  =======  =======
+
+A bit counts as correct only where it clears the mid-level by 10 % of OMA.
+Wake runs from the idle-exit request at the PD register's input to the centre
+of the first bit of an error-free run to the end. The eye limits are the
+specification's at the slow corners. The OMA drift compares the first 32
+checked bits with the same pattern one PRBS7 period later. The crossing
+spread is the peak-to-peak spread of the optical mid-level crossings of the
+checked bits against the bit boundaries. A short run proves no low error
+rate, and ngspice's devices are silent in transient.
+
+The three eyes below are from lane runs at tt with emphasis off, PG1 only and
+all four pulses (``tests/cases/codes_off.toml``, ``codes_pg1.toml`` and
+``codes_tt.toml``), each ``signoff sim signoff/guavel.toml lane --corner tt``
+at commit d9bebe1, as ``make eyes`` runs them.
+
+===================  ==========  ==========  ==========  ==========
+Codes                Errors      Height (%)  Width (UI)  OMA (uW)
+===================  ==========  ==========  ==========  ==========
+Emphasis off         0 of 160    60.1        0.645       1194
+PG1 only             0 of 160    63.0        0.620       1222
+All four pulses      0 of 160    67.0        0.711       1214
+===================  ==========  ==========  ==========  ==========
+
+.. image:: plots/eyes_tt.png
+
+8 Verification status
 =====================
 
-``signoff run signoff/guavel.toml`` holds the locked rows. The delayer rows
-are met at every corner. Every other locked row is listed in
-``signoff/pending`` with its reason, together with the parts that are not
-built: the sampler, the logic, the model, the flow, the wire-load study and
-the four faults.
+``signoff run signoff/guavel.toml`` holds the locked rows and the project's
+own. In the sign-off run of commit d9bebe1 the lane met every locked row that it feeds at every corner it holds (bit errors, bits checked, the slow-corner eye, wake and energy), and the eye also met the 0.65 UI goal at both slow corners. The project's own rows missed in that run are the bias start-up at the slow corners (2.24 to 2.31 ns against 2 ns) and the lane's OMA drift at ss_cold (4.62 % against 2 %), and the last line was SIGNOFF FAIL because the drift row was not yet on the pending list, where it now stands. Every row that is not met, and every part that is not built
+(the sampler, the logic, the model, the flow, the wire-load study and the four
+faults), is listed in ``signoff/pending`` with its reason. Only a run whose
+last line is SIGNOFF PASS is signed off.

@@ -13,41 +13,60 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path is a transistor subcircuit under `circuits/`, each checked on its own bench at all five corners. The whole transistor lane does not run yet: with every block on transistors and the kit's register and buffer cells, ngspice finds no operating point, so none of the lane's figures exist and `prbs_tt` and `prbs_bits_tt` are not met. The same lane deck with behavioural blocks converges and carries PRBS7. `signoff/pending` lists every row that is not met and every part not built, with its reason.
+Every block of the data path is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners, and the whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner. The lane starts from a consistent state: every node at 0 V, supplies and IREF ramped up, the far end at its DC state, the clocks held while the bias settles. The sampler, the logic, the Python model, the OpenROAD flow, the wire-load study and the four faults are not built yet. In the sign-off run of commit d9bebe1 the lane carried PRBS7 with no error at every corner, and the slow-corner eye was 51.1 % of OMA and 0.656 UI at its worst. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift misses its 2 % at ss_cold (4.62 %), because the first checked bits there still carry the laser's wake transient. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
 ## Results at tt
 
-The figures below are from the whole sign-off run (`make test` in a fresh clone of commit df14b07) on the transistor schematic, except the far end's, which come from its own model (`signoff sim signoff/guavel.toml farend --corner tt`). Lane figures are absent because the transistor lane has no operating point yet.
+The figures below are from the whole sign-off run of commit d9bebe1 (`.ci/run` in a fresh clone), on the transistor schematic, except the far end's, which come from its own model. The lane ran at tt with the codes in `tests/cases/codes_tt.toml`.
 
 | Figure | Value | Bench | Source |
 |---|---|---|---|
-| Delayer steps, tap 1 to 3 | 10.10, 9.92, 9.96 ps | `delayer` | schematic |
-| Delayer span | 29.97 ps | `delayer` | schematic |
-| Least CML swing of the nine swing benches | 318.6 mV | `swing_*` | schematic |
-| Least PMOS mirror headroom, codes 0 to 15 | 137.1 mV | `txp_headroom` | schematic |
-| Least NMOS tail headroom, codes 0 to 15 | 154.2 mV | `txp_headroom` | schematic |
-| Falling and rising pulse charge at code 15 | 76.2, 56.6 fC | `txp_headroom` | schematic |
-| Serializer bit errors over 72 bits at D | 0 | `serializer` | schematic |
-| Edge detector missed or extra toggles | 0 | `edge_toggle` | schematic |
-| Distinct PG1 tap pairs (ss_hot, ff_cold) | 16, 16 | `pulse_timing` | schematic |
-| PG2 start at offset 7 and tap A 3 (ss_hot, ff_cold) | 303.1, 169.9 ps | `pulse_timing` | schematic |
-| Trace loss at 8 GHz | 3.015 dB | `farend` | model |
+| PRBS7 bit errors, bits checked | 0 of 160 | `lane` | schematic |
+| Eye height | 67.0 % of OMA | `lane` | schematic |
+| Eye width | 0.711 UI | `lane` | schematic |
+| OMA | 1,214 uW | `lane` | schematic |
+| Wake, idle exit to first correct bit | 0.98 ns | `lane` | schematic |
+| Energy less laser bias | 1.76 pJ/bit | `lane` | schematic |
+| OMA drift after wake | 0.71 % | `lane` | schematic |
+| Lane cost: time points, Newton iterations, CPU | 9,517, 33,300, 654 s | `lane` | schematic |
+| Bias start-up to 0.5 %, idle | 1.80 ns | `bias_startup` | schematic |
+| Delayer steps, tap 1 to 3 | 10.03, 9.82, 9.88 ps | `delayer` | schematic |
+| Delayer span | 29.73 ps | `delayer` | schematic |
+| Least CML swing of the nine swing benches | 333.1 mV | `swing_*` | schematic |
+| Least mirror and tail headroom at HSUM_MAX = 15 | 134.2, 145.5 mV | `txp_headroom` | schematic |
+| Largest pulse current at code 15 | 2.361 mA | `mirror_pulse` | schematic |
+| PG1r and PG1f start less main edge at TXP | -1.75, +1.72 ps | `main_align` | schematic |
+| PG2 start from the main edge at offset 7, tap A 3 | 228.2 ps | `pulse_timing` | schematic |
+| CK8 duty-cycle error, worst of 12 seeds | 0.65 ps | `ck8_mismatch` | schematic |
+| Trace loss and abs(Z0) at 8 GHz | 2.996 dB, 50.0 ohm | `farend` | model |
 | VCSEL bandwidth at 4 mA | 8.997 GHz | `farend` | model |
 
-The pulse codes in `tests/cases/codes_tt.toml` were found by `benches/sweep_codes.py` on the behavioural lane at tt, whose blocks are behavioural models in `benches/behavioural/`, with stand-ins for the kit's register and buffer cells. Its header states the search, the score and the eye it gave. They have not been checked on the transistor lane, which does not run yet.
+The eyes below are from three lane runs at tt of commit d9bebe1, each `signoff sim signoff/guavel.toml lane --corner tt` with `LANE_CODES` set to `tests/cases/codes_off.toml` (emphasis off), `codes_pg1.toml` (PG1 only) and `codes_tt.toml` (all four pulses), as `make eyes` runs them, on the transistor schematic.
+
+| Codes | Bit errors | Eye height | Eye width | OMA |
+|---|---|---|---|---|
+| Emphasis off | 0 of 160 | 60.1 % | 0.645 UI | 1,194 uW |
+| PG1 only | 0 of 160 | 63.0 % | 0.620 UI | 1,222 uW |
+| All four pulses | 0 of 160 | 67.0 % | 0.711 UI | 1,214 uW |
+
+![Optical eyes at tt](doc/plots/eyes_tt.png)
+
+The tt codes were confirmed on the transistor lane in twenty runs, starting from the codes of the behavioural search, whose heights exceeded the register block's clamp (HSUM_MAX = 15). `tests/cases/codes_tt.toml` lists every run and its score. The datasheet (`doc/datasheet.rst`) gives every figure at every corner.
 
 ## Set-up and use
 
-`signoff` is a tool that the project needs: it runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+`signoff` is a tool that the project needs: it runs the project's benches at every corner and holds each figure to the specification and to the project's own rows. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine of the project's kind (ngspice, OpenVAF, the ASAP7 kit and `signoff` on PATH), each of these two commands does all of its own set-up (Python packages from `requirements.txt`, the VCSEL model compiled from source):
+On a fresh machine of the project's kind (ngspice, OpenVAF, the ASAP7 kit and `signoff` on PATH), each of these commands does all of its own set-up (Python packages from `requirements.txt`, the VCSEL model compiled from source):
 
 ```
-make lane    # the lane at tt, printing its figures
+make lane    # the lane at tt, printing its figures and its cost
 make test    # unit tests, then signoff run signoff/guavel.toml, which prints the pending list
 ```
 
-`.ci/run` installs the system packages it uses and runs `make test`. Other targets: `make eyes` (the tt eye with emphasis off, PG1 only and all four pulses, from transistor lane runs, which wait for the lane's operating point), `make plots` (channel loss), `make tables` (gm/ID and CML delay tables from ngspice sweeps), `make trace` (the trace ladder from its RLGC constants).
+`.ci/run` installs the system packages it uses and runs `make test`. Other targets: `make eyes` (the tt eye with emphasis off, PG1 only and all four pulses, and `doc/plots/eyes_tt.png`), `make corners` (the lane at ss_hot and ff_cold), `make sweep` (the code search on the behavioural lane, outside sign-off), `make plots` (channel loss), `make tables` (gm/ID and CML delay tables from ngspice sweeps), `make trace` (the trace ladder from its RLGC constants).
+
+The behavioural lane (`benches/behavioural/lane_behavioural.py`) builds the signed lane's deck with every block replaced by a behavioural model and the kit's register by a stand-in. It serves code searches only; the signed lane refuses any subcircuit that is not from the transistor netlist.
 
 ## Layout of the repository
 
@@ -55,7 +74,7 @@ make test    # unit tests, then signoff run signoff/guavel.toml, which prints th
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `top/guavel_tx.sp`, the slice that joins them |
 | `farend/` | pad, RLGC trace, coupling, bond wire, rate-equation VCSEL in Verilog-A, photodiode and TIA |
-| `benches/` | block decks, bench scripts, lane bench, measurement code, behavioural blocks, sizing tables |
+| `benches/` | block decks, bench scripts, lane bench, measurement code, sizing tables; `behavioural/` holds the behavioural lane and the code search |
 | `model/` | the trace's S21 and pulse response from its RLGC constants |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, cases the project wrote (`cases/`) |

@@ -576,6 +576,17 @@ half the OMA of the last 32, and only 119 bits were checked. At ss_hot only
 81 bits were checked. The bias block's start-up (3.2) now settles both
 lines within 1.3 to 2.3 ns.
 
+8.6 OMA drift at ss_cold
+------------------------
+
+In the sign-off run of commit d9bebe1 the OMA of the first 32 checked bits at
+ss_cold was 4.62 % under that of the same pattern one PRBS7 period later,
+against 2 %, with vbi and vbn within 0.06 % at the request. The first five
+checked bits differ from their repeats by up to 0.28 mW and the rest by under
+0.01 mW, so the lock, 0.86 ns after the request, comes while the light still
+carries its wake transient. The other corners gave 0.15 to 1.93 %. This is
+open.
+
 9 Eye width
 ===========
 

@@ -583,9 +583,11 @@ In the sign-off run of commit d9bebe1 the OMA of the first 32 checked bits at
 ss_cold was 4.62 % under that of the same pattern one PRBS7 period later,
 against 2 %, with vbi and vbn within 0.06 % at the request. The first five
 checked bits differ from their repeats by up to 0.28 mW and the rest by under
-0.01 mW, so the lock, 0.86 ns after the request, comes while the light still
-carries its wake transient. The other corners gave 0.15 to 1.93 %. This is
-open.
+0.01 mW. Against the same waveforms one period later, D differs by up to
+0.31 V until 0.9 ns after the request and TXP by up to 31 mV until 1.15 ns,
+while the light locks 0.86 ns after the request, so the first checked bits
+still carry the wake of the CML path and the driver, not a change of bias.
+The other corners gave 0.15 to 1.93 %. This is open.
 
 9 Eye width
 ===========

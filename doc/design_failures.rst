@@ -587,7 +587,14 @@ checked bits differ from their repeats by up to 0.28 mW and the rest by under
 0.31 V until 0.9 ns after the request and TXP by up to 31 mV until 1.15 ns,
 while the light locks 0.86 ns after the request, so the first checked bits
 still carry the wake of the CML path and the driver, not a change of bias.
-The other corners gave 0.15 to 1.93 %. This is open.
+The other corners gave 0.15 to 1.93 %. A first attempt, not kept, released
+the predriver from idle through two 1-fin inverters loaded by 40 fF, so that
+the light would wait for D and the pulses. Its slow edge turned the
+predriver's tails on over more than a nanosecond: wake at ss_cold went to
+2.61 ns, the first checked bits still differed from their repeats by up to
+0.26 mW, only 134 bits were checked, and the alignment bench, whose data
+follows the idle exit by 0.4 ns, put PG1r 24.4 ps off the main edge at
+ss_hot. This is open.
 
 9 Eye width
 ===========

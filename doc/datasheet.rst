@@ -116,7 +116,7 @@ time at TXP.
 Each pulse generator takes a tap A code (setup), a tap B code (width), a
 4-bit height and, for PG2, a 3-bit coarse offset. The register block clamps
 the sum of the PG1 and PG2 heights of one polarity at HSUM_MAX = 15. The tt
-codes below were confirmed on the transistor lane in twenty runs, listed with
+codes below were confirmed on the transistor lane in twenty-one runs, listed with
 their scores in ``tests/cases/codes_tt.toml``.
 
 =========  ======  =====  =====  ======

@@ -51,7 +51,7 @@ The eyes below are from three lane runs at tt of commit d9bebe1, each `signoff s
 
 ![Optical eyes at tt](doc/plots/eyes_tt.png)
 
-The tt codes were confirmed on the transistor lane in twenty runs, starting from the codes of the behavioural search, whose heights exceeded the register block's clamp (HSUM_MAX = 15). `tests/cases/codes_tt.toml` lists every run and its score. The datasheet (`doc/datasheet.rst`) gives every figure at every corner.
+The tt codes were confirmed on the transistor lane in twenty-one runs: the codes of the behavioural search, whose heights exceed the register block's clamp (HSUM_MAX = 15), and twenty code sets within it. `tests/cases/codes_tt.toml` lists every run and its score. The datasheet (`doc/datasheet.rst`) gives every figure at every corner.
 
 ## Set-up and use
 

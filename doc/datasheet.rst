@@ -234,7 +234,15 @@ All four pulses      0 of 160    67.0        0.711       1214
 =====================
 
 ``signoff run signoff/guavel.toml`` holds the locked rows and the project's
-own. In the sign-off run of commit d9bebe1 the lane met every locked row that it feeds at every corner it holds (bit errors, bits checked, the slow-corner eye, wake and energy), and the eye also met the 0.65 UI goal at both slow corners. The project's own rows missed in that run are the bias start-up at the slow corners (2.24 to 2.31 ns against 2 ns) and the lane's OMA drift at ss_cold (4.62 % against 2 %), and the last line was SIGNOFF FAIL because the drift row was not yet on the pending list, where it now stands. Every row that is not met, and every part that is not built
-(the sampler, the logic, the model, the flow, the wire-load study and the four
-faults), is listed in ``signoff/pending`` with its reason. Only a run whose
-last line is SIGNOFF PASS is signed off.
+own. In the sign-off run of commit d9bebe1 the lane met every locked row that
+it measures at every corner that the row holds (bit errors, bits checked, the
+slow-corner eye, wake and energy), and the eye also met the 0.65 UI goal at
+both slow corners. The model agreement rows wait for the model. The
+project's own rows missed in that run are the bias start-up at the slow
+corners (2.24 to 2.31 ns against 2 ns) and the lane's OMA drift at ss_cold
+(4.62 % against 2 %). The run ended SIGNOFF FAIL because the drift row was
+not yet on the pending list, where it now stands. Every row that is not met,
+and every part that is not built (the sampler, the logic, the model, the
+flow, the wire-load study and the four faults), is listed in
+``signoff/pending`` with its reason. Only a run whose last line is SIGNOFF
+PASS is signed off.

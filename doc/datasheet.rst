@@ -241,7 +241,10 @@ both slow corners. The model agreement rows wait for the model. The
 project's own rows missed in that run are the bias start-up at the slow
 corners (2.24 to 2.31 ns against 2 ns) and the lane's OMA drift at ss_cold
 (4.62 % against 2 %). The run ended SIGNOFF FAIL because the drift row was
-not yet on the pending list, where it now stands. Every row that is not met,
+not yet on the pending list, where it now stands. A second whole sign-off run
+(``.ci/run`` in a fresh clone) of commit 18f83c0, which changed only documents
+and the pending list, gave the same figures, with the lane's CPU time 11 to
+17 % higher under a heavier machine load, and ended SIGNOFF OPEN. Every row that is not met,
 and every part that is not built (the sampler, the logic, the model, the
 flow, the wire-load study and the four faults), is listed in
 ``signoff/pending`` with its reason. Only a run whose last line is SIGNOFF

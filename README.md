@@ -13,7 +13,7 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners, and the whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner. The lane starts from a consistent state: every node at 0 V, supplies and IREF ramped up, the far end at its DC state, the clocks held while the bias settles. The sampler, the logic, the Python model, the OpenROAD flow, the wire-load study and the four faults are not built yet. In the sign-off run of commit d9bebe1 the lane carried PRBS7 with no error at every corner, and the slow-corner eye was 51.1 % of OMA and 0.656 UI at its worst. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift misses its 2 % at ss_cold (4.62 %), because the first checked bits there still carry the wake of the CML path and the driver. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
+Every block of the data path is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners, and the whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner. The lane starts from a consistent state: every node at 0 V, supplies and IREF ramped up, the far end at its DC state, the clocks held while the bias settles. The sampler, the logic, the Python model, the OpenROAD flow, the wire-load study and the four faults are not built yet. In the sign-off run of commit d9bebe1 the lane carried PRBS7 with no error at every corner, and the slow-corner eye was 51.1 % of OMA and 0.656 UI at its worst. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift misses its 2 % at ss_cold (4.62 %), because the first checked bits there still carry the wake of the CML path and the driver. A second sign-off run, of commit 18f83c0, which changed only documents and the pending list, gave the same figures and ended SIGNOFF OPEN. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
 ## Results at tt
 

@@ -296,8 +296,13 @@ def held_clock(period, edge, high, low, true=True, load=None):
     return points
 
 
+def sent_bits():
+    """The PRBS7 bits that the registers' sources carry, in serial order."""
+    return prbs.prbs7(8 * (int(T_STOP / CK2_PERIOD) + 2), PRBS_SEED)
+
+
 def deck(header, netlist, codes, capture, farend, includes=()):
-    bits = prbs.prbs7(8 * (int(T_STOP / CK2_PERIOD) + 2), PRBS_SEED)
+    bits = sent_bits()
     nodes, settings = farend
     lines = [
         "Guavel lane, idle exit then PRBS7",
@@ -534,6 +539,11 @@ def lane_figures(folder, bits, vdd, txp_start):
     return result
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -553,8 +563,7 @@ def main():
     for name, entry in read_codes(codes_path).items():
         for key, value in entry.items():
             print(f"code_{name}_{key} = {value}")
-    for name, value in (figures | cost).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures | cost)
 
 
 if __name__ == "__main__":

@@ -14,13 +14,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 import measure  # noqa: E402
-import prbs  # noqa: E402
 
 
 def folded(folder):
     """Time within two UI and power of every checked bit of a finished lane
     run, centred on its eye, with the run's figures."""
-    bits = prbs.prbs7(8 * (int(lane.T_STOP / lane.CK2_PERIOD) + 2), lane.PRBS_SEED)
+    bits = lane.sent_bits()
     data = measure.read_wrdata(Path(folder) / "lane.txt", [*lane.PROBES, *lane.SUPPLIES, "iref"])
     time, power = data["time"], data["pmw"]
     supplies = {pin: (1.0, data[pin]) for pin in [*lane.SUPPLIES, "iref"]}

@@ -33,8 +33,7 @@ def main():
     figures = lane.lane_figures(folder, bits, vdd, txp_start)
 
     print(f"behavioural_blocks = {len(BLOCKS)}")
-    for name, value in (figures | cost).items():
-        print(f"{name} = {value:.6g}")
+    lane.print_figures(figures | cost)
 
 
 if __name__ == "__main__":

@@ -91,7 +91,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # Failures of the eye measurement that mean the eye is closed at a point,
 # as opposed to a simulation or set-up fault, which stops the sweep.
 CLOSED = ("no latency matches", "ambiguous alignment", "correct bits in a row", "is not above P0",
-          "bits checked", "light locks at", "lock point does not settle", "no settled ones")
+          "bits checked", "light locks at", "lock point does not settle", "no settled ones",
+          "no crossing within half a UI", "holds no window of")
 
 # A point that the lane cannot finish or measure for one of these reasons is
 # left out and counted, up to a share of the runs. The first is ngspice's time

@@ -5,14 +5,19 @@
 .subckt ck8_buffer inp inn outp outn pd vbn vdd vss
 
 * idle control
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
 Npdn   pdb    pd     vss    vss    nmos_lvt   l=20n   nfin=2
 Npdp   pdb    pd     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nlpn   pdl    pdb    vss    vss    nmos_lvt   l=20n   nfin=1     $ local pd, 4 fins of idle switches
+Nlpp   pdl    pdb    vdd    vdd    pmos_lvt   l=20n   nfin=1
+Cpdl   pdl    vss    {0.15f*wire}
 Cpdb   pdb    vss    {0.15f*wire}
 
 * tail gate
 Ntgn   vt     pdb    vbn    vss    nmos_lvt   l=20n   nfin=2     $ static gate, no current
-Ntgp   vt     pd     vbn    vdd    pmos_lvt   l=20n   nfin=2
-Noff   vt     pd     vss    vss    nmos_lvt   l=20n   nfin=2
+Ntgp   vt     pdl    vbn    vdd    pmos_lvt   l=20n   nfin=2
+Noff   vt     pdl    vss    vss    nmos_lvt   l=20n   nfin=2
 Cvt    vt     vss    {0.15f*wire}
 
 * Each pair device is drawn as ten 3-fin units. A pair's offset moves the

@@ -27,14 +27,19 @@ Csh    sh     vss    {0.15f*wire}
 .subckt cml_mux2 ap an bp bn ck8p ck8n dp dn pd vbn vdd vss
 
 * idle control
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
 Npdn   pdb    pd     vss    vss    nmos_lvt   l=20n   nfin=2
 Npdp   pdb    pd     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nlpn   pdl    pdb    vss    vss    nmos_lvt   l=20n   nfin=2     $ local pd, 8 fins of idle switches
+Nlpp   pdl    pdb    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Cpdl   pdl    vss    {0.15f*wire}
 Cpdb   pdb    vss    {0.15f*wire}
 
 * tail gate
 Ntgn   vt     pdb    vbn    vss    nmos_lvt   l=20n   nfin=2     $ static gate, no current
-Ntgp   vt     pd     vbn    vdd    pmos_lvt   l=20n   nfin=2
-Noff   vt     pd     vss    vss    nmos_lvt   l=20n   nfin=2
+Ntgp   vt     pdl    vbn    vdd    pmos_lvt   l=20n   nfin=2
+Noff   vt     pdl    vss    vss    nmos_lvt   l=20n   nfin=2
 Cvt    vt     vss    {0.15f*wire}
 
 * The latches and the select have no tail, because tail, clock pair and data
@@ -55,8 +60,8 @@ Nda    xa     cp     vss    vss    nmos_lvt   l=20n   nfin=31    $ 31 for 32 put
 Nca    cp     vdd    xa     vss    nmos_slvt  l=20n   nfin=48    $ a pair device at VDD sets xa
 Ndb    xb     cn     vss    vss    nmos_lvt   l=20n   nfin=31
 Ncb    cn     vdd    xb     vss    nmos_slvt  l=20n   nfin=48
-Nza    cp     pd     vss    vss    nmos_lvt   l=20n   nfin=2     $ idle pull-down
-Nzb    cn     pd     vss    vss    nmos_lvt   l=20n   nfin=2
+Nza    cp     pdl    vss    vss    nmos_lvt   l=20n   nfin=2     $ idle pull-down
+Nzb    cn     pdl    vss    vss    nmos_lvt   l=20n   nfin=2
 Csk    sk     vss    {0.15f*wire}
 Cka    ka     vss    {0.15f*wire}
 Ckb    kb     vss    {0.15f*wire}

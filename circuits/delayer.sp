@@ -78,9 +78,18 @@ Ni1p   sel1b  sel1   vdd    vdd    pmos_lvt   l=20n  nfin=1
 Ni0n   sel0b  sel0   vss    vss    nmos_lvt   l=20n  nfin=1
 Ni0p   sel0b  sel0   vdd    vdd    pmos_lvt   l=20n  nfin=1
 
+* idle control
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
+Npdn   pdb    pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Npdp   pdb    pd     vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nlpn   pdl    pdb    vss    vss    nmos_lvt   l=20n  nfin=2       $ local pd, 9 fins of idle switches
+Nlpp   pdl    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=2
+Cpdl   pdl    vss    {0.15f*wire}
+
 * buffer tails, on unless idle
-Nrp    gbuf   pd     vbn    vdd    pmos_lvt   l=20n  nfin=4       $ 4 fins for a 200 ps wake at ss_cold
-Nrd    gbuf   pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nrp    gbuf   pdl    vbn    vdd    pmos_lvt   l=20n  nfin=4       $ 4 fins for a 200 ps wake at ss_cold
+Nrd    gbuf   pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 
 * sel1 level
 Nsw0   r0     sel1   gbuf   vdd    pmos_lvt   l=20n  nfin=4
@@ -93,16 +102,16 @@ Nsw10  g2     sel0   r1     vdd    pmos_lvt   l=20n  nfin=4
 Nsw11  g3     sel0b  r1     vdd    pmos_lvt   l=20n  nfin=4
 
 * off tails held at vss
-Nd0p   g0     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd0p   g0     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd0a   g0     sel1   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd0b   g0     sel0   vss    vss    nmos_lvt   l=20n  nfin=1
-Nd1p   g1     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd1p   g1     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd1a   g1     sel1   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd1b   g1     sel0b  vss    vss    nmos_lvt   l=20n  nfin=1
-Nd2p   g2     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd2p   g2     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd2a   g2     sel1b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd2b   g2     sel0   vss    vss    nmos_lvt   l=20n  nfin=1
-Nd3p   g3     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd3p   g3     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd3a   g3     sel1b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd3b   g3     sel0b  vss    vss    nmos_lvt   l=20n  nfin=1
 

@@ -8,13 +8,18 @@
 * Idle control
 * -----------------------------------------------------------------------------
 
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
 Npdn   pdb    pd     vss    vss    nmos_lvt   l=20n  nfin=2
 Npdp   pdb    pd     vdd    vdd    pmos_lvt   l=20n  nfin=2
+Nlpn   pdl    pdb    vss    vss    nmos_lvt   l=20n  nfin=2      $ local pd, 8 fins of idle switches
+Nlpp   pdl    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=2
+Cpdl   pdl    vss    {0.15f*wire}
 
 * tail gate
 Ntgn   vbt    pdb    vbn    vss    nmos_lvt   l=20n  nfin=2
-Ntgp   vbt    pd     vbn    vdd    pmos_lvt   l=20n  nfin=2
-Noff   vbt    pd     vss    vss    nmos_lvt   l=20n  nfin=2
+Ntgp   vbt    pdl    vbn    vdd    pmos_lvt   l=20n  nfin=2
+Noff   vbt    pdl    vss    vss    nmos_lvt   l=20n  nfin=2
 
 * -----------------------------------------------------------------------------
 * Data level shifter
@@ -36,8 +41,8 @@ Nsrp   gp     pb     vdd    vdd    pmos_slvt  l=20n  nfin=30     $ x5 mirror, 12
 Nsrn   gn     pb     vdd    vdd    pmos_slvt  l=20n  nfin=30
 Ndp    gp     gp     vss    vss    nmos_lvt   l=20n  nfin=8      $ 20 clock fins run 2.5x, margin for the mirror's loss at ss
 Ndn    gn     gn     vss    vss    nmos_lvt   l=20n  nfin=8
-Nzp    gp     pd     vss    vss    nmos_lvt   l=20n  nfin=1
-Nzn    gn     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nzp    gp     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
+Nzn    gn     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 
 * steering pair
 Nsgp   gn     inp    sg     vss    nmos_lvt   l=20n  nfin=16
@@ -80,8 +85,8 @@ Nshc   ssh    gn     vss    vss    nmos_lvt   l=20n  nfin=20
 
 * A symmetric divider sits balanced in idle and can wake into a runt. A weak
 * pull on qn in idle tilts it, so the first state after idle is known.
-Nqz1   qn     pd     qz     vss    nmos_rvt   l=20n  nfin=1
-Nqz2   qz     pd     vss    vss    nmos_rvt   l=20n  nfin=1
+Nqz1   qn     pdl    qz     vss    nmos_rvt   l=20n  nfin=1
+Nqz2   qz     pdl    vss    vss    nmos_rvt   l=20n  nfin=1
 
 * -----------------------------------------------------------------------------
 * Wire load

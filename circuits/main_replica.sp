@@ -5,11 +5,16 @@
 .subckt main_replica inp inn outp outn pd vbn vdd vss
 
 * idle control
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
 Npdn  pdb   pd    vss   vss   nmos_lvt   l=20n  nfin=2
 Npdp  pdb   pd    vdd   vdd   pmos_lvt   l=20n  nfin=2
+Nlpn  pdl   pdb   vss   vss   nmos_lvt   l=20n  nfin=1    $ local pd, 4 fins of idle switches
+Nlpp  pdl   pdb   vdd   vdd   pmos_lvt   l=20n  nfin=1
+Cpdl  pdl   vss   {0.15f*wire}
 Ntgn  vbt   pdb   vbn   vss   nmos_lvt   l=20n  nfin=2
-Ntgp  vbt   pd    vbn   vdd   pmos_lvt   l=20n  nfin=2
-Noff  vbt   pd    vss   vss   nmos_lvt   l=20n  nfin=2
+Ntgp  vbt   pdl   vbn   vdd   pmos_lvt   l=20n  nfin=2
+Noff  vbt   pdl   vss   vss   nmos_lvt   l=20n  nfin=2
 
 * stage 1
 R1p   vdd   m1n   {1280*rscale}

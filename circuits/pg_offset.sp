@@ -148,9 +148,18 @@ Ni1p   sel1b  sel1   vdd    vdd    pmos_lvt   l=20n  nfin=1
 Ni0n   sel0b  sel0   vss    vss    nmos_lvt   l=20n  nfin=1
 Ni0p   sel0b  sel0   vdd    vdd    pmos_lvt   l=20n  nfin=1
 
+* idle control
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
+Npdn   pdb    pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Npdp   pdb    pd     vdd    vdd    pmos_lvt   l=20n  nfin=1
+Nlpn   pdl    pdb    vss    vss    nmos_lvt   l=20n  nfin=2       $ local pd, 13 fins of idle switches
+Nlpp   pdl    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=2
+Cpdl   pdl    vss    {0.15f*wire}
+
 * buffer tails, on unless idle
-Nrp    gbuf   pd     vbn    vdd    pmos_lvt   l=20n  nfin=4       $ 4 fins for a 250 ps wake at ss
-Nrd    gbuf   pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nrp    gbuf   pdl    vbn    vdd    pmos_lvt   l=20n  nfin=4       $ 4 fins for a 250 ps wake at ss
+Nrd    gbuf   pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 
 * sel2 level
 Nsw0   r0     sel2   gbuf   vdd    pmos_lvt   l=20n  nfin=4
@@ -173,35 +182,35 @@ Nsw110 g6     sel0   r11    vdd    pmos_lvt   l=20n  nfin=4
 Nsw111 g7     sel0b  r11    vdd    pmos_lvt   l=20n  nfin=4
 
 * off tails held at vss
-Nd0p   g0     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd0p   g0     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd0a   g0     sel2   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd0b   g0     sel1   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd0c   g0     sel0   vss    vss    nmos_lvt   l=20n  nfin=1
-Nd1p   g1     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd1p   g1     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd1a   g1     sel2   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd1b   g1     sel1   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd1c   g1     sel0b  vss    vss    nmos_lvt   l=20n  nfin=1
-Nd2p   g2     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd2p   g2     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd2a   g2     sel2   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd2b   g2     sel1b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd2c   g2     sel0   vss    vss    nmos_lvt   l=20n  nfin=1
-Nd3p   g3     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd3p   g3     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd3a   g3     sel2   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd3b   g3     sel1b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd3c   g3     sel0b  vss    vss    nmos_lvt   l=20n  nfin=1
-Nd4p   g4     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd4p   g4     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd4a   g4     sel2b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd4b   g4     sel1   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd4c   g4     sel0   vss    vss    nmos_lvt   l=20n  nfin=1
-Nd5p   g5     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd5p   g5     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd5a   g5     sel2b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd5b   g5     sel1   vss    vss    nmos_lvt   l=20n  nfin=1
 Nd5c   g5     sel0b  vss    vss    nmos_lvt   l=20n  nfin=1
-Nd6p   g6     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd6p   g6     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd6a   g6     sel2b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd6b   g6     sel1b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd6c   g6     sel0   vss    vss    nmos_lvt   l=20n  nfin=1
-Nd7p   g7     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nd7p   g7     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 Nd7a   g7     sel2b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd7b   g7     sel1b  vss    vss    nmos_lvt   l=20n  nfin=1
 Nd7c   g7     sel0b  vss    vss    nmos_lvt   l=20n  nfin=1

@@ -5,11 +5,16 @@
 .subckt predriver inp inn outp outn pd vbn vdd vss
 
 * idle control
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
 Npdn  pdb   pd    vss   vss   nmos_lvt   l=20n  nfin=2
 Npdp  pdb   pd    vdd   vdd   pmos_lvt   l=20n  nfin=2
+Nlpn  pdl   pdb   vss   vss   nmos_lvt   l=20n  nfin=2    $ local pd, 8 fins of idle switches
+Nlpp  pdl   pdb   vdd   vdd   pmos_lvt   l=20n  nfin=2
+Cpdl  pdl   vss   {0.15f*wire}
 Ntgn  vbt   pdb   vbn   vss   nmos_lvt   l=20n  nfin=4
-Ntgp  vbt   pd    vbn   vdd   pmos_lvt   l=20n  nfin=4
-Noff  vbt   pd    vss   vss   nmos_lvt   l=20n  nfin=4
+Ntgp  vbt   pdl   vbn   vdd   pmos_lvt   l=20n  nfin=4
+Noff  vbt   pdl   vss   vss   nmos_lvt   l=20n  nfin=4
 
 * stage 1, 0.5 mA
 R1p   vdd   m1n   {640*rscale}

@@ -8,13 +8,18 @@
 * Idle control
 * -----------------------------------------------------------------------------
 
+* pd drives only the first inverter, and the idle switches take pdl, a sharp
+* local edge, so the PD register's load stays small (design failures, 8.6)
 Npdn   pdb    pd     vss    vss    nmos_lvt   l=20n  nfin=2
 Npdp   pdb    pd     vdd    vdd    pmos_lvt   l=20n  nfin=2
+Nlpn   pdl    pdb    vss    vss    nmos_lvt   l=20n  nfin=8      $ local pd, 202 fins of idle switches
+Nlpp   pdl    pdb    vdd    vdd    pmos_lvt   l=20n  nfin=8
+Cpdl   pdl    vss    {0.15f*wire}
 
 * tail gate
 Ntgn   vbt    pdb    vbn    vss    nmos_lvt   l=20n  nfin=2
-Ntgp   vbt    pd     vbn    vdd    pmos_lvt   l=20n  nfin=2
-Noff   vbt    pd     vss    vss    nmos_lvt   l=20n  nfin=2
+Ntgp   vbt    pdl    vbn    vdd    pmos_lvt   l=20n  nfin=2
+Noff   vbt    pdl    vss    vss    nmos_lvt   l=20n  nfin=2
 
 * -----------------------------------------------------------------------------
 * Input a buffer
@@ -46,8 +51,8 @@ Nsrp   gp     pb     vdd    vdd    pmos_slvt  l=20n  nfin=30     $ x5 mirror, 12
 Nsrn   gn     pb     vdd    vdd    pmos_slvt  l=20n  nfin=30
 Ndp    gp     gp     vss    vss    nmos_lvt   l=20n  nfin=8      $ 20 clock fins run 2.5x, margin for the mirror's loss at ss
 Ndn    gn     gn     vss    vss    nmos_lvt   l=20n  nfin=8
-Nzp    gp     pd     vss    vss    nmos_lvt   l=20n  nfin=1
-Nzn    gn     pd     vss    vss    nmos_lvt   l=20n  nfin=1
+Nzp    gp     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
+Nzn    gn     pdl    vss    vss    nmos_lvt   l=20n  nfin=1
 
 * steering pair
 Nsgp   gn     bp     sg     vss    nmos_lvt   l=20n  nfin=16
@@ -86,12 +91,12 @@ Nxo    xp     vbt    vss    vss    nmos_lvt   l=20n  nfin=2
 * hold sd at 0 V in idle, so the off switches leak 0.3 uA from out at tt and
 * 3 uA at ff_hot.
 
-Nhyp   yhp    pd     vdd    vdd    pmos_slvt  l=20n  nfin=96     $ under 10 mV at 0.5 mA
-Nhyn   yhn    pd     vdd    vdd    pmos_slvt  l=20n  nfin=96
+Nhyp   yhp    pdl    vdd    vdd    pmos_slvt  l=20n  nfin=96     $ under 10 mV at 0.5 mA
+Nhyn   yhn    pdl    vdd    vdd    pmos_slvt  l=20n  nfin=96
 Ryp    yhp    yp     {640*rscale}                               $ 40 fins at 12.5 uA/fin, 0.32 V
 Ryn    yhn    yn     {640*rscale}
-Nzyp   yp     pd     vss    vss    nmos_lvt   l=20n  nfin=2
-Nzyn   yn     pd     vss    vss    nmos_lvt   l=20n  nfin=2
+Nzyp   yp     pdl    vss    vss    nmos_lvt   l=20n  nfin=2
+Nzyn   yn     pdl    vss    vss    nmos_lvt   l=20n  nfin=2
 Nya    yn     xp     sy     vss    nmos_slvt  l=20n  nfin=60
 Nyb    yp     xn     sy     vss    nmos_slvt  l=20n  nfin=60
 Nyt    sy     vbt    vss    vss    nmos_lvt   l=20n  nfin=40

@@ -59,8 +59,10 @@ At power-up the bias block opens the vbi filter and drives vbi from a
 copy, until a timer of 3 to 5.5 ns releases it. vbn has a PMOS kick. In idle
 (``pd`` high) every CML tail is switched off at its gate, the DAC legs stay
 at vbi with the switch pair held off, and the main driver's tail, the bleed
-and both bias lines stay on. The bleed holds TXP's mean at 0.476 times VDD
-below VDD (333 mV at tt).
+and both bias lines stay on. ``pd`` drives one small inverter in each block,
+and the block's idle switches take a local copy from a second inverter, so the
+PD register sees 60 fins of gate and every block wakes on one sharp edge. The
+bleed holds TXP's mean at 0.476 times VDD below VDD (333 mV at tt).
 
 4 Block characteristics
 =======================

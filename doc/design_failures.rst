@@ -576,25 +576,88 @@ half the OMA of the last 32, and only 119 bits were checked. At ss_hot only
 81 bits were checked. The bias block's start-up (3.2) now settles both
 lines within 1.3 to 2.3 ns.
 
-8.6 OMA drift at ss_cold
+8.6 OMA drift after wake
 ------------------------
 
 In the sign-off run of commit d9bebe1 the OMA of the first 32 checked bits at
 ss_cold was 4.62 % under that of the same pattern one PRBS7 period later,
 against 2 %, with vbi and vbn within 0.06 % at the request. The first five
-checked bits differ from their repeats by up to 0.28 mW and the rest by under
-0.01 mW. Against the same waveforms one period later, D differs by up to
-0.31 V until 0.9 ns after the request and TXP by up to 31 mV until 1.15 ns,
-while the light locks 0.86 ns after the request, so the first checked bits
-still carry the wake of the CML path and the driver, not a change of bias.
-The other corners gave 0.15 to 1.93 %. A first attempt, not kept, released
-the predriver from idle through two 1-fin inverters loaded by 40 fF, so that
-the light would wait for D and the pulses. Its slow edge turned the
-predriver's tails on over more than a nanosecond: wake at ss_cold went to
-2.61 ns, the first checked bits still differed from their repeats by up to
-0.26 mW, only 134 bits were checked, and the alignment bench, whose data
-follows the idle exit by 0.4 ns, put PG1r 24.4 ps off the main edge at
-ss_hot. This is open.
+checked bits differed from their repeats by up to 0.28 mW and the rest by
+under 0.01 mW. Against the same waveforms one period later, D differed by up
+to 0.31 V until 0.9 ns after the request and TXP by up to 31 mV until
+1.15 ns, while the light locked 0.86 ns after the request, so the first
+checked bits still carried the wake of the CML path and the driver, not a
+change of bias. The other corners gave 0.15 to 1.93 %.
+
+The first attempt, not kept, released the predriver from idle through two
+1-fin inverters loaded by 40 fF, so that the light would wait for D and the
+pulses. Its slow edge turned the predriver's tails on over more than a
+nanosecond: wake at ss_cold went to 2.61 ns, the first checked bits still
+differed from their repeats by up to 0.26 mW, only 134 bits were checked, and
+the alignment bench, whose data follows the idle exit by 0.4 ns, put PG1r
+24.4 ps off the main edge at ss_hot.
+
+A lane run at ss_cold with more nodes probed then found a cause. The PD
+register, one DFFHQNx1, drove pd straight into 986 fins of idle switches in
+the 20 block instances, 768 of them the pulse switches' PMOS load switches,
+and took 0.65 ns to pull pd down. Each pass gate of a tail line conducts
+only once pd is well under vbn, so the blocks woke one after another as pd
+crept down: the predriver's tail line was 7 % short of vbn 0.6 ns after the
+request and 1 % short at 0.8 ns.
+
+The second attempt, which is kept, buffers pd in every block: pd drives one
+small inverter a block (60 fins in all), and the idle switches take a local pd
+from a second inverter. pd now falls in about 50 ps at ss_cold, D carries the
+new data 0.55 ns after the request, the wake at ss_cold fell from 0.86 to
+0.74 ns, the eye height there rose from 51.1 to 67.9 % of OMA because the
+first checked bits no longer closed it, and the drift fell to 2.19 %. What is
+left sits in the first two checked bits, which overshoot their repeats by 0.29
+and 0.23 mW: the retimer's latches wake holding no data and put out about
+0.15 ns of stale bits, which the predriver and the pulse switches send to the
+laser, so the first new bits follow a history that PRBS7 never has.
+
+Three more attempts tried to keep the stale bits from the laser, none kept:
+
+- The third released the predriver and the pulse switches about 0.21 ns
+  later than the rest at ss_cold, through a 1-fin inverter into 12 fF squared
+  by a second inverter, with pass gates four times as wide so that their tails
+  came up within 50 ps of release. At ss_cold the first checked bits then
+  differed from their repeats by at most 0.05 mW and the drift was 0.43 %,
+  and a control run with the wider pass gates but no late release gave 2.21 %.
+  But the retimer flushes at a fixed time, about 0.3 ns after the CK2 edge
+  that releases pd, while the delay of an inverter into a capacitor halves at
+  the fast corners, so at tt and ff_hot the output stage woke before the flush.
+- The fourth took the delay from the clock: ser8to2 registered pd on the next
+  rising CK2 edge, and the predriver and the pulse switches took that late
+  release, with the wider pass gates.
+- The fifth released only the predriver a CK2 cycle late, so that the pulse
+  switches would already carry the pulses of the edges before its first bits.
+
+With the light starting after the flush, the first checked bits still
+landed in the light's rise from the idle level and differed from their
+repeats by up to 0.52 mW, and TXP differed from its repeat by 13 to 35 mV for
+about 0.15 ns after the predriver's outputs had settled.
+A start from the idle level leaves the first bits after it with a history
+that their repeats do not have, and which checked bit comes first depends on
+where the request falls in the pattern, so each attempt moved the drift
+between corners rather than below 2 % at all of them. Drift in % at tt,
+ss_cold and ff_hot, from one schematic lane run each, outside sign-off:
+
+=============================================  =======  =======  =======
+Blocks                                         tt       ss_cold  ff_hot
+=============================================  =======  =======  =======
+Before (sign-off run of commit d9bebe1)        0.71     4.62     0.51
+Second attempt, pd buffered in each block      3.04     2.19     4.03
+Third, late release by an inverter delay       2.99     0.43     4.31
+Fourth, late release on CK2, both stages       1.21     2.33     5.70
+Fifth, late release on CK2, predriver only     1.31     1.88     4.82
+=============================================  =======  =======  =======
+
+The second attempt has the lowest worst case and is the one kept. The
+fourth and fifth also put the first checked bit in the light's rise at
+ff_hot, where the eye height fell to 44.6 and 44.9 % from the second
+attempt's 58.3 %. The drift stays open with its figures in the sign-off
+run.
 
 9 Eye width
 ===========

@@ -9,9 +9,10 @@ Vdd    vdd    0      {vdd}
 Iref   vdd    iref   50u
 Xbias  iref   vbn    vbi    vdd    0      bias
 
-* idle for the first nanosecond
+* idle for the first nanosecond, 25 ohm and 20 ps edges as in the other
+* benches; the kit's extracted BUFx2 collapsed ngspice's step at ff_cold
 Vpd    pd_src 0      pwl(0 {vdd} 1n {vdd} 1.02n 0)
-Xpd    0      vdd    pd_src pd     BUFx2_ASAP7_75t_R
+Rpd    pd_src pd     25
 
 * CK8 at CML levels, 50 ohm and 15 ps edges, through the real buffer
 Vckp   sckp   0      pulse({vdd-0.3} {vdd} 0 15p 15p 47.5p 125p)

@@ -275,8 +275,7 @@ def deck(header, netlist, case, capture, gmin_stepping=False):
         "",
         "* supplies and bias",
         "Vdd vdd 0 {vdd}",
-        "* pd through 25 ohm, as in the other benches; held by an ideal source the",
-        "* transient lost its first step at ss_cold on the pd branch",
+        "* pd through 25 ohm, as in the other benches",
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 25",
         "Iref vdd iref 50u",
@@ -338,9 +337,10 @@ def deck(header, netlist, case, capture, gmin_stepping=False):
             "",
             "* The coupling capacitor starts at the steady state of the run's data",
             "* and codes. A device ic= needs uic, which these models do not survive,",
-            "* so both ends of the trace are held at that mean during the operating",
-            "* point and released, which leaves the trace without current.",
-            f".ic v(txp)={case.cap:.6g} v(xfar.line)={case.cap:.6g}",
+            "* so the capacitor's line end is held at that mean during the operating",
+            "* point and released. TXP follows it through the trace's resistance;",
+            "* holding TXP too left the first step unsolvable at ff_cold.",
+            f".ic v(xfar.line)={case.cap:.6g}",
         ]
     lines += [
         "",

@@ -369,7 +369,7 @@ def test_sum_setting_defaults_to_the_clamp(monkeypatch):
 def test_deck_holds_the_capacitor_start_and_each_code(tmp_path):
     case = bench.clamp_case("f", 21, 0.412)
     text = bench.deck(tmp_path / "header.spice", tmp_path / "cells.spice", case, tmp_path / "out.txt")
-    assert ".ic v(txp)=0.412 v(xfar.line)=0.412" in text
+    assert ".ic v(xfar.line)=0.412" in text and "v(txp)=" not in text
     assert "Vfar txp txpf 0" in text and "Xfar txpf pmw rxp rxn 0 farend" in text
     assert bench.PROBES["farend"] == "i(vfar)"
     assert "Rc2f3 c2f3 vdd 1000" in text and "Rc2f0 c2f0 vdd 1000" in text

@@ -67,7 +67,7 @@ bleed holds TXP's mean at 0.476 times VDD below VDD (333 mV at tt).
 4 Block characteristics
 =======================
 
-The figures below are from the whole sign-off run of commit d9bebe1
+The figures below are from the whole sign-off run of commit 92e506a
 (``.ci/run`` in a fresh clone, which runs ``signoff run signoff/guavel.toml``)
 on the transistor schematic. The delayer rows are the specification's; every
 other row with a limit is a binding row of the project's own.
@@ -80,25 +80,25 @@ Delayer span (ps)                               >= 12      29.73    39.25    38.
 Bias start-up, idle (ns)                        <= 2       1.80     2.24     2.30     1.42     1.33
 Bias start-up, mission (ns)                     <= 2       1.80     2.25     2.31     1.42     1.33
 CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
-CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.3    363.7    355.5
-CML swing, retimer and mux (mV)                 >= 300     348.7    323.0    316.6    376.3    385.0
-CML swing, main replica (mV)                    >= 300     333.7    314.5    316.6    351.1    350.5
+CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.2    363.7    355.5
+CML swing, retimer and mux (mV)                 >= 300     348.7    323.0    316.6    376.2    385.0
+CML swing, main replica (mV)                    >= 300     333.7    314.4    316.6    351.1    350.5
 CML swing, predriver (mV)                       >= 300     333.7    314.9    316.5    351.3    350.5
 CML swing, edge detector (mV)                   >= 300     357.9    318.5    335.5    385.0    352.7
 CML swing, delayer (mV)                         >= 300     336.0    315.6    318.3    354.8    350.2
 CML swing, PG2 offset (mV)                      >= 300     333.3    313.0    316.2    350.8    347.1
 CML swing, pulse switch XOR (mV)                >= 300     362.7    313.4    346.3    379.9    330.8
-CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     0.65     0.71     0.67     0.62     0.66
-Least mirror headroom at HSUM_MAX (mV)          >= 100     134.2    108.4    100.7    172.4    181.2
-Least tail headroom at HSUM_MAX (mV)            >= 100     145.5    128.0    119.5    173.0    180.1
+CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     1.11     1.17     1.13     1.07     1.12
+Least mirror headroom at HSUM_MAX (mV)          >= 100     133.6    107.8    100.2    171.9    180.6
+Least tail headroom at HSUM_MAX (mV)            >= 100     145.4    127.8    119.3    172.9    180.0
 Largest pulse current at code 15 (mA)           <= 2.5     2.361    2.202    2.265    2.490    2.414
 Mirror gain in a one (%)                        <= 100     93.4     92.1     90.4     95.7     98.2
 Non-rising charge steps, codes 0 to 15          0          0        0        0        0        0
-PG1r start less main edge at TXP (ps)           +/- 3      -1.75    -2.01    -2.03    -1.77    -1.27
-PG1f start less main edge at TXP (ps)           +/- 3      1.72     2.54     2.14     1.09     1.90
+PG1r start less main edge at TXP (ps)           +/- 3      -1.75    -2.00    -2.03    -1.77    -1.27
+PG1f start less main edge at TXP (ps)           +/- 3      1.73     2.54     2.15     1.09     1.90
 Main edge delay, D to TXP (ps)                             40.21    46.78    45.60    35.07    35.58
 Distinct PG1 tap pairs                          >= 16      16       16       16       16       16
-PG2 start at offset 7, tap A 3 (ps)             >= 150     228.2    300.8    294.5    169.4    171.4
+PG2 start at offset 7, tap A 3 (ps)             >= 150     228.1    300.8    294.5    169.4    171.4
 Serializer bit errors over 72 bits              0          0        0        0        0        0
 Edge detector toggle errors                     0          0        0        0        0        0
 ==============================================  =========  =======  =======  =======  =======  =======
@@ -110,7 +110,12 @@ at the steady state of that pattern. A trial of the same bench at a sum of
 16, on the blocks before the replica's last change, left the mirror 96.5 mV
 at ss_cold. PG2's start is measured from the main edge of the same
 sign at TXP. The alignment rows give each PG1's start less the main edge's
-time at TXP.
+time at TXP. The CK8 duty-cycle error is the worst of the same 12 seeds as
+in earlier runs, where it was 0.62 to 0.71 ps; ngspice draws one threshold
+offset a device in netlist order, and the two inverters that now buffer pd
+come first in the CK8 buffer, so every later device draws a new offset.
+With them moved to the end of the subcircuit the bench gave 0.646 ps at tt
+again (design failures, 8.7).
 
 5 Emphasis and codes
 ====================
@@ -191,21 +196,21 @@ with the codes of section 5.
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
 Bit errors                                      0          0        0        0        0        0
-Bits checked                                    >= 127     160      160      162      163      163
-Eye height (% of OMA)                           >= 45      67.0     66.7     51.1     58.0     58.0
-Eye width (UI)                                  >= 0.55    0.711    0.656    0.673    0.651    0.636
-OMA (uW)                                                   1214     1132     1225     1189     1138
-Wake (ns)                                       <= 3       0.98     0.99     0.86     0.79     0.79
+Bits checked                                    >= 127     164      164      164      164      164
+Eye height (% of OMA)                           >= 45      67.0     66.7     67.9     59.9     58.3
+Eye width (UI)                                  >= 0.55    0.711    0.656    0.672    0.651    0.635
+OMA (uW)                                                   1213     1133     1226     1189     1138
+Wake (ns)                                       <= 3       0.73     0.74     0.74     0.72     0.73
 Energy less laser bias (pJ/bit)                 <= 5 tt    1.76     1.46     1.44     2.20     2.24
-OMA drift after wake (%)                        <= 2       0.71     1.93     4.62     0.15     0.51
-vbi and vbn error at the request (%)            <= 0.5     0.065    0.042    0.058    0.077    0.316
-TXP's mean less its start (mV)                             4.3      11.6     8.0      -1.6     -2.2
-Optical crossing spread (ps)                               18.1     21.5     20.4     21.8     22.8
-Rising less falling crossing mean (ps)                     6.0      5.0      5.4      5.8      6.1
+OMA drift after wake (%)                        <= 2       3.04     2.40     2.18     3.99     4.03
+vbi and vbn error at the request (%)            <= 0.5     0.072    0.038    0.062    0.076    0.316
+TXP's mean less its start (mV)                             4.2      11.5     8.8      -1.1     -1.8
+Optical crossing spread (ps)                               18.1     21.5     20.5     21.8     22.8
+Rising less falling crossing mean (ps)                     6.0      5.0      5.3      5.9      6.2
 Transistor leaves                               13         13       13       13       13       13
-Time points                                                9517     9509     9510     9576     9544
-Newton iterations                                          33300    32221    32895    33779    33282
-CPU time (s)                                               654      628      637      650      641
+Time points                                                9518     9509     9513     9575     9543
+Newton iterations                                          33350    32260    32966    33861    33206
+CPU time (s)                                               705      708      725      737      714
 ==============================================  =========  =======  =======  =======  =======  =======
 
 A bit counts as correct only where it clears the mid-level by 10 % of OMA.
@@ -220,14 +225,14 @@ rate, and ngspice's devices are silent in transient.
 The three eyes below are from lane runs at tt with emphasis off, PG1 only and
 all four pulses (``tests/cases/codes_off.toml``, ``codes_pg1.toml`` and
 ``codes_tt.toml``), each ``signoff sim signoff/guavel.toml lane --corner tt``
-at commit d9bebe1, as ``make eyes`` runs them.
+at commit af21390, as ``make eyes`` runs them.
 
 ===================  ==========  ==========  ==========  ==========
 Codes                Errors      Height (%)  Width (UI)  OMA (uW)
 ===================  ==========  ==========  ==========  ==========
-Emphasis off         0 of 160    60.1        0.645       1194
-PG1 only             0 of 160    63.0        0.620       1222
-All four pulses      0 of 160    67.0        0.711       1214
+Emphasis off         0 of 164    60.2        0.646       1193
+PG1 only             0 of 164    63.1        0.621       1221
+All four pulses      0 of 164    67.0        0.711       1213
 ===================  ==========  ==========  ==========  ==========
 
 .. image:: plots/eyes_tt.png
@@ -236,18 +241,18 @@ All four pulses      0 of 160    67.0        0.711       1214
 =====================
 
 ``signoff run signoff/guavel.toml`` holds the locked rows and the project's
-own. In the sign-off run of commit d9bebe1 the lane met every locked row that
+own. In the sign-off run of commit 92e506a the lane met every locked row that
 it measures at every corner that the row holds (bit errors, bits checked, the
 slow-corner eye, wake and energy), and the eye also met the 0.65 UI goal at
 both slow corners. The model agreement rows wait for the model. The
 project's own rows missed in that run are the bias start-up at the slow
-corners (2.24 to 2.31 ns against 2 ns) and the lane's OMA drift at ss_cold
-(4.62 % against 2 %). The run ended SIGNOFF FAIL because the drift row was
-not yet on the pending list, where it now stands. A second whole sign-off run
-(``.ci/run`` in a fresh clone) of commit 18f83c0, which changed only documents
-and the pending list, gave the same figures, with the lane's CPU time 11 to
-17 % higher under a heavier machine load, and ended SIGNOFF OPEN. Every row that is not met,
-and every part that is not built (the sampler, the logic, the model, the
-flow, the wire-load study and the four faults), is listed in
-``signoff/pending`` with its reason. Only a run whose last line is SIGNOFF
-PASS is signed off.
+corners (2.24 to 2.31 ns against 2 ns) and the lane's OMA drift after wake at
+every corner (2.18 to 4.03 % against 2 %), both on the pending list with
+their attempts in the design failures. Two earlier runs with the same
+blocks, of commits af21390 and 867488b, gave the same lane figures, but
+block benches failed at one corner each in them (the retimer swing and
+headroom benches in the first, the headroom bench in the second), which the
+later commits mended (design failures, 8.7). Every row that is not met, and
+every part that is not built (the sampler, the logic, the model, the flow,
+the wire-load study and the four faults), is listed in ``signoff/pending``
+with its reason. Only a run whose last line is SIGNOFF PASS is signed off.

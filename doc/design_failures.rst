@@ -659,6 +659,35 @@ ff_hot, where the eye height fell to 44.6 and 44.9 % from the second
 attempt's 58.3 %. The drift stays open with its figures in the sign-off
 run.
 
+8.7 Two benches after the pd buffers
+------------------------------------
+
+In the first sign-off run with pd buffered in each block, of commit af21390,
+two block benches stopped. The retimer's swing bench drove pd through the
+kit's extracted BUFx2, and with pd loaded only by the first inverters
+ngspice's step collapsed at ff_cold, as the extracted buffers did in the
+lane (section 8.3), and a run of that bench alone did not finish in 400 s.
+The headroom bench held pd at 0 V by an ideal source, and its transient
+failed on its first step at ss_cold, with ngspice naming the source's
+branch. Both benches then drove pd through 25 ohm, as the other benches do:
+the swing bench ran in 28 s at ff_cold with the same swings at the other
+corners. In the next sign-off run, of commit 867488b, the headroom bench
+passed at ss_cold but failed on its first step at ff_cold instead, naming
+the laser's cathode. The bench held both ends of the trace at TXP's mean
+during the operating point and released them at the first step; it now
+holds only the coupling capacitor's line end, and TXP follows through the
+trace's resistance. Run alone at every corner, the bench then gave 100.2 to
+180.6 mV of mirror headroom and 119.3 to 180.0 mV of tail headroom, each
+within 0.6 mV of its figure with both ends held (100.2 mV for the mirror at
+ss_cold against 100.7 mV).
+
+The same change moved the CK8 duty-cycle error over the same 12 seeds from
+0.65 to 1.11 ps at tt, still under 1.5 ps. ngspice draws one threshold offset
+a device in netlist order, and the CK8 buffer's two new inverters come before
+its pair devices; with them moved to the end of the subcircuit the bench gave
+0.646 ps again, so the sample of offsets changed, not the circuit. The worst
+of 12 seeds therefore spreads by at least that much with the draw.
+
 9 Eye width
 ===========
 

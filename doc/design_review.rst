@@ -160,7 +160,10 @@ commit that the datasheet names.
      - The DAC gates stay at vbi in idle and the switch pair is held off.
      - Bench ``pulse_switch_wake`` at every corner, and the lane's row
        ``lane_oma_drift`` (OMA of the first 32 checked bits against the same
-       pattern one PRBS7 period later, at most 2 %).
+       pattern one PRBS7 period later, at most 2 %). In the sign-off run of
+       commit 92e506a vbi and vbn were within 0.32 % at the request, and the
+       drift missed 2 % at every corner from the first two checked bits
+       (design failures, 8.6).
    * - R16
      - The trace was 54.7 - 3.4j ohm at 8 GHz, because the skin term's
        internal inductance was added to the inductance taken from 50 ohm.

@@ -13,41 +13,41 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners, and the whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner. The lane starts from a consistent state: every node at 0 V, supplies and IREF ramped up, the far end at its DC state, the clocks held while the bias settles. The sampler, the logic, the Python model, the OpenROAD flow, the wire-load study and the four faults are not built yet. In the sign-off run of commit d9bebe1 the lane carried PRBS7 with no error at every corner, and the slow-corner eye was 51.1 % of OMA and 0.656 UI at its worst. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift misses its 2 % at ss_cold (4.62 %), because the first checked bits there still carry the wake of the CML path and the driver. A second sign-off run, of commit 18f83c0, which changed only documents and the pending list, gave the same figures and ended SIGNOFF OPEN. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
+Every block of the data path is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners, and the whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner. The lane starts from a consistent state: every node at 0 V, supplies and IREF ramped up, the far end at its DC state, the clocks held while the bias settles. The sampler, the logic, the Python model, the OpenROAD flow, the wire-load study and the four faults are not built yet. In the sign-off run of commit 92e506a the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and the slow-corner eye was 66.7 % of OMA and 0.656 UI at its worst. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst). The lane's OMA drift after wake misses its 2 % at every corner (2.18 to 4.03 %): the first two checked bits follow the stale bits that the retimer puts out as it wakes, not data, and five recorded attempts moved the drift between corners without holding 2 % at all of them (design failures, section 8.6). `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
 ## Results at tt
 
-The figures below are from the whole sign-off run of commit d9bebe1 (`.ci/run` in a fresh clone), on the transistor schematic, except the far end's, which come from its own model. The lane ran at tt with the codes in `tests/cases/codes_tt.toml`.
+The figures below are from the whole sign-off run of commit 92e506a (`.ci/run` in a fresh clone), on the transistor schematic, except the far end's, which come from its own model. The lane ran at tt with the codes in `tests/cases/codes_tt.toml`.
 
 | Figure | Value | Bench | Source |
 |---|---|---|---|
-| PRBS7 bit errors, bits checked | 0 of 160 | `lane` | schematic |
+| PRBS7 bit errors, bits checked | 0 of 164 | `lane` | schematic |
 | Eye height | 67.0 % of OMA | `lane` | schematic |
 | Eye width | 0.711 UI | `lane` | schematic |
-| OMA | 1,214 uW | `lane` | schematic |
-| Wake, idle exit to first correct bit | 0.98 ns | `lane` | schematic |
+| OMA | 1,213 uW | `lane` | schematic |
+| Wake, idle exit to first correct bit | 0.73 ns | `lane` | schematic |
 | Energy less laser bias | 1.76 pJ/bit | `lane` | schematic |
-| OMA drift after wake | 0.71 % | `lane` | schematic |
-| Lane cost: time points, Newton iterations, CPU | 9,517, 33,300, 654 s | `lane` | schematic |
+| OMA drift after wake | 3.04 % (limit 2 %, pending) | `lane` | schematic |
+| Lane cost: time points, Newton iterations, CPU | 9,518, 33,350, 705 s | `lane` | schematic |
 | Bias start-up to 0.5 %, idle | 1.80 ns | `bias_startup` | schematic |
 | Delayer steps, tap 1 to 3 | 10.03, 9.82, 9.88 ps | `delayer` | schematic |
 | Delayer span | 29.73 ps | `delayer` | schematic |
 | Least CML swing of the nine swing benches | 333.1 mV | `swing_*` | schematic |
-| Least mirror and tail headroom at HSUM_MAX = 15 | 134.2, 145.5 mV | `txp_headroom` | schematic |
+| Least mirror and tail headroom at HSUM_MAX = 15 | 133.6, 145.4 mV | `txp_headroom` | schematic |
 | Largest pulse current at code 15 | 2.361 mA | `mirror_pulse` | schematic |
-| PG1r and PG1f start less main edge at TXP | -1.75, +1.72 ps | `main_align` | schematic |
-| PG2 start from the main edge at offset 7, tap A 3 | 228.2 ps | `pulse_timing` | schematic |
-| CK8 duty-cycle error, worst of 12 seeds | 0.65 ps | `ck8_mismatch` | schematic |
+| PG1r and PG1f start less main edge at TXP | -1.75, +1.73 ps | `main_align` | schematic |
+| PG2 start from the main edge at offset 7, tap A 3 | 228.1 ps | `pulse_timing` | schematic |
+| CK8 duty-cycle error, worst of 12 seeds | 1.11 ps | `ck8_mismatch` | schematic |
 | Trace loss and abs(Z0) at 8 GHz | 2.996 dB, 50.0 ohm | `farend` | model |
 | VCSEL bandwidth at 4 mA | 8.997 GHz | `farend` | model |
 
-The eyes below are from three lane runs at tt of commit d9bebe1, each `signoff sim signoff/guavel.toml lane --corner tt` with `LANE_CODES` set to `tests/cases/codes_off.toml` (emphasis off), `codes_pg1.toml` (PG1 only) and `codes_tt.toml` (all four pulses), as `make eyes` runs them, on the transistor schematic.
+The eyes below are from three lane runs at tt of commit af21390, each `signoff sim signoff/guavel.toml lane --corner tt` with `LANE_CODES` set to `tests/cases/codes_off.toml` (emphasis off), `codes_pg1.toml` (PG1 only) and `codes_tt.toml` (all four pulses), as `make eyes` runs them, on the transistor schematic.
 
 | Codes | Bit errors | Eye height | Eye width | OMA |
 |---|---|---|---|---|
-| Emphasis off | 0 of 160 | 60.1 % | 0.645 UI | 1,194 uW |
-| PG1 only | 0 of 160 | 63.0 % | 0.620 UI | 1,222 uW |
-| All four pulses | 0 of 160 | 67.0 % | 0.711 UI | 1,214 uW |
+| Emphasis off | 0 of 164 | 60.2 % | 0.646 UI | 1,193 uW |
+| PG1 only | 0 of 164 | 63.1 % | 0.621 UI | 1,221 uW |
+| All four pulses | 0 of 164 | 67.0 % | 0.711 UI | 1,213 uW |
 
 ![Optical eyes at tt](doc/plots/eyes_tt.png)
 

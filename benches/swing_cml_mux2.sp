@@ -9,8 +9,8 @@ Vdd    vdd    0      {vdd}
 Iref   vdd    iref   50u
 Xbias  iref   vbn    vbi    vdd    0      bias
 
-* idle for the first nanosecond, 25 ohm and 20 ps edges as in the other
-* benches; the kit's extracted BUFx2 collapsed ngspice's step at ff_cold
+* idle for the first nanosecond, from the source through 25 ohm with 20 ps
+* edges; the kit's extracted BUFx2 collapsed ngspice's step at ff_cold
 Vpd    pd_src 0      pwl(0 {vdd} 1n {vdd} 1.02n 0)
 Rpd    pd_src pd     25
 

@@ -669,7 +669,7 @@ ngspice's step collapsed at ff_cold, as the extracted buffers did in the
 lane (section 8.3), and a run of that bench alone did not finish in 400 s.
 The headroom bench held pd at 0 V by an ideal source, and its transient
 failed on its first step at ss_cold, with ngspice naming the source's
-branch. Both benches then drove pd through 25 ohm, as the other benches do:
+branch. Both benches then drove pd from its source through 25 ohm:
 the swing bench ran in 28 s at ff_cold with the same swings at the other
 corners. In the next sign-off run, of commit 867488b, the headroom bench
 passed at ss_cold but failed on its first step at ff_cold instead, naming

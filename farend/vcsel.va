@@ -12,9 +12,10 @@ module vcsel(a, c, p);
 
     // Carrier and photon constants of an 850 nm oxide VCSEL. tau_n, tau_p, eta_i and beta
     // are typical values. n0 places the threshold at 0.5 mA and g0 the relaxation
-    // frequency at 6.6 GHz at 4 mA. eps sets the damping (K about 0.7 ns), which gives
-    // 9 GHz and 3.3 dB of peaking at 4 mA, 6.3 dB at 2 mA and 1.9 dB at 6 mA, so the
-    // light rings hardest at the low level. eta_o gives 0.40 W/A.
+    // frequency at 6.6 GHz at 4 mA before gain compression (6.4 GHz with it). eps sets
+    // the damping (K about 0.7 ns), which gives 9 GHz and 3.3 dB of peaking at 4 mA,
+    // 6.3 dB at 2 mA and 1.9 dB at 6 mA, so the light rings hardest at the low level.
+    // eta_o gives 0.40 W/A.
     parameter real tau_n  = 2.0e-9    from (0:inf);
     parameter real tau_p  = 3.0e-12   from (0:inf);
     parameter real g0     = 1.0e5     from (0:inf);   // 1/s per carrier, confinement included

@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 import prbs  # noqa: E402
@@ -535,7 +536,7 @@ def lane_figures(folder, bits, vdd, txp_start):
     result |= {"txp_start_v": txp_start, "txp_mean_v": mean, "txp_shift_mv": (mean - txp_start) * 1e3}
     result |= crossing_spread(time, data["pmw"], bits, figures)
     result |= {f"current_{pin}_ma": values["current_ma"] for pin, values in figures["pins"].items()}
-    result |= {name: figures[name] for name in ["latency_bits", "phase_ps", "eye_phase_ps", "p1_mw", "p0_mw"]}
+    result |= {name: figures[name] for name in ["lock_bit", "latency_bits", "phase_ps", "eye_phase_ps", "p1_mw", "p0_mw"]}
     return result
 
 
@@ -544,26 +545,92 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main():
+# -----------------------------------------------------------------------------
+# Model codes and the model's eye
+# -----------------------------------------------------------------------------
+
+MODEL_HISTORY = 16          # bits ahead of the first checked bit in the model's record
+MODEL_LATENCY = 120         # under one PRBS7 period, as in the bit compare
+
+
+def model_codes(corner, folder, fixed=None):
+    """Block figures at the corner, measured in the run folder, and the codes
+    that the model's search finds on them, written to the run folder. With
+    `fixed` set, those codes are used instead of the search's."""
+    import model_blocks
+    from model import blocks as block_figures
+    from model import search
+
+    before = resource.getrusage(resource.RUSAGE_SELF)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        _, block_run = model_blocks.run(corner, folder / "blocks")
+        blocks = block_figures.load(folder / "blocks" / "blocks.json")
+        if fixed is None:
+            codes, trace = search.search(blocks)
+            evaluations = trace["evaluations"]
+        else:
+            codes, evaluations = read_codes(fixed), 0
+    except (model_blocks.BlockError, block_figures.BlockError) as failure:
+        raise LaneError(f"model codes: {failure}") from None
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    path = folder / "codes.toml"
+    path.write_text(block_figures.codes_toml(codes))
+    figures = {
+        "block_cpu_s": block_run["block_cpu_s"],
+        "search_evaluations": evaluations,
+        "search_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+    }
+    return blocks, path, figures
+
+
+def model_comparison(blocks, codes, bits, figures):
+    """The model's eye over the lane's checked bits against the transistor
+    eye, each error as a share of the transistor figure."""
+    from model import eye
+
+    first = figures["lock_bit"] - MODEL_HISTORY
+    if first < 0:
+        raise LaneError(f"lock at bit {figures['lock_bit']} leaves no {MODEL_HISTORY}-bit history")
+    record = np.asarray(bits[first:figures["lock_bit"] + figures["bits_checked"]])
+    time, power = eye.waveform(blocks, codes, record)
+    model = measure.eye_figures(time, power, record, 0.0, UI, first=MODEL_HISTORY, max_latency=MODEL_LATENCY)
+    return {
+        "model_eye_height_pct": model["eye_height_pct"],
+        "model_eye_width_ui": model["eye_width_ui"],
+        "model_oma_uw": model["oma_uw"],
+        "model_bits": model["bits"],
+        "model_error_height_pct": abs(model["eye_height_pct"] / figures["eye_height_pct"] - 1) * 100,
+        "model_error_width_pct": abs(model["eye_width_ui"] / figures["eye_width_ui"] - 1) * 100,
+    }
+
+
+def main():
+    import model_blocks
+
+    try:
+        corner = model_blocks.corner_from_environment()
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        rscale = float(os.environ["SIGNOFF_RSCALE"])
     except KeyError as missing:
         sys.exit(f"lane.py runs under signoff, which sets {missing}")
-    codes_path = Path(os.environ.get("LANE_CODES", ROOT / "tests/cases/codes_tt.toml"))
-    path, bits, txp_start = lane_run(header, netlist, folder, vdd, rscale, codes_path)
-    blocks = check_deck(path, netlist)
-    cost = run_ngspice(folder, path)
-    figures = lane_figures(folder, bits, vdd, txp_start)
+    except model_blocks.BlockError as failure:
+        sys.exit(f"lane: {failure}")
 
-    print(f"transistor_blocks = {blocks}")
-    for name, entry in read_codes(codes_path).items():
+    # codes from the model at this corner, unless LANE_CODES names a file
+    fixed = os.environ.get("LANE_CODES")
+    blocks, codes_path, search_figures = model_codes(corner, folder, Path(fixed) if fixed else None)
+    codes = read_codes(codes_path)
+
+    path, bits, txp_start = lane_run(corner.header, corner.netlist, folder, corner.vdd, corner.rscale, codes_path)
+    leaves = check_deck(path, corner.netlist)
+    cost = run_ngspice(folder, path)
+    figures = lane_figures(folder, bits, corner.vdd, txp_start)
+    comparison = model_comparison(blocks, codes, bits, figures)
+
+    print(f"transistor_blocks = {leaves}")
+    for name, entry in codes.items():
         for key, value in entry.items():
             print(f"code_{name}_{key} = {value}")
-    print_figures(figures | cost)
+    print_figures(figures | comparison | search_figures | cost)
 
 
 if __name__ == "__main__":

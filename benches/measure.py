@@ -443,3 +443,47 @@ def lane_figures(time, power, sent_bits, bit0_time, ui, t_request, supplies,
         "p0_mw":          float(p0),
         "pins":           pins,
     }
+
+
+# -----------------------------------------------------------------------------
+# eye of a record that starts with data
+# -----------------------------------------------------------------------------
+
+def eye_figures(time, power, sent_bits, bit0_time, ui, first=ALIGN_WINDOW // 4,
+                phase_step=PHASE_STEP, max_latency=MAX_LATENCY):
+    """Eye height over OMA, eye width and OMA of a record that carries data
+    throughout, such as the model's waveform of the lane's bits.
+
+    Every bit from `first` to the last whose UI lies in the record counts,
+    with the alignment, settled levels, mid-level and phase scan of
+    lane_figures.
+    """
+    time, power = _check_waveform(time, power)
+    bits = _check_bits(sent_bits)
+    if not ui > 0:
+        raise MeasureError(f"UI must be positive, got {ui}")
+    count, step = _phase_grid(ui, phase_step)
+    latency, phase, _ = align(time, power, bits, bit0_time, ui,
+                              max_latency=max_latency, phase_step=phase_step)
+
+    low = max(first, SETTLED_RUN, math.ceil((time[0] - bit0_time - phase + ui) / ui - 1e-9) - latency)
+    high = min(bits.size - 1, math.floor((time[-1] - bit0_time - phase - ui) / ui + 1e-9) - latency)
+    if high - low + 1 < LOCK_RUN:
+        raise MeasureError(f"record holds {max(0, high - low + 1)} bits, {LOCK_RUN} needed")
+    ks = np.arange(low, high + 1)
+    centres = bit0_time + (ks + latency) * ui + phase
+    prior = np.stack([bits[ks - back] for back in range(1, SETTLED_RUN + 1)], axis=1)
+    p1, p0 = settled_levels(np.interp(centres, time, power), bits[ks], prior)
+    oma = p1 - p0
+    if oma <= 0:
+        raise MeasureError(f"P1 {p1:.4f} mW is not above P0 {p0:.4f} mW")
+
+    offsets = np.arange(count) * step - ui / 2
+    scan = _scan(time, power, centres, offsets)
+    opening, _, width = eye(scan, bits[ks], (p1 + p0) / 2, step, ui)
+    return {
+        "eye_height_pct": float(opening / oma * 100),
+        "eye_width_ui":   float(width),
+        "oma_uw":         float(oma * 1e3),
+        "bits":           int(ks.size),
+    }

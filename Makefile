@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/guavel.toml
 
-.PHONY: all setup osdi test unit signoff lane corners eyes sweep tables trace plots clean
+.PHONY: all setup osdi test unit signoff lane corners eyes sweep tables trace plots crossed compare clean
 
 all: osdi
 
@@ -50,6 +50,16 @@ eyes: setup
 	    cp build/signoff/guavel.sim.lane/spec/lane/tt/lane.txt build/signoff/guavel.sim.lane/spec/lane/tt/command.log build/eyes/$$codes/; \
 	done
 	$(PYTHON) benches/plot_eyes.py "emphasis off=build/eyes/off" "PG1 only=build/eyes/pg1" "all four pulses=build/eyes/tt"
+
+# Block benches at the crossed corners, outside CI
+crossed: setup
+	$(PYTHON) benches/crossed.py build/crossed/crossed.rst
+
+# Emphasis schemes against data rate on the model, from the model bench's ss_hot block run
+compare: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_hot
+	$(PYTHON) -m model.compare build/signoff/guavel.sim.model/spec/model/ss_hot/blocks/blocks.json \
+	    doc/plots/emphasis_rates.png --run "model bench block run at ss_hot, commit $$(git rev-parse --short HEAD)"
 
 # Code search on the behavioural lane, outside sign-off
 sweep: setup

@@ -8,6 +8,10 @@ Edge detector latch swing
 Vdd   vdd   0     {vdd}
 Vpd   pd    0     0
 Iref  vdd   iref  50u
+
+* A 1e12 ohm shunt on every node lets the operating point converge at ss,
+* 0 C and 0.735 V, where Newton loses the ideal IREF source into the bias diodes.
+.option rshunt=1e12
 Xbias iref  vbn   vbi   vdd   0     bias
 
 * data at CML levels, 50 ohm and 15 ps edges, rising every 1 ns

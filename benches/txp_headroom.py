@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -373,12 +374,20 @@ def simulate(folder, name, text):
     fatal = [line for line in report.split("\n")
              if line.startswith(("Error", "ERROR")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or fatal:
-        failure = OperatingPointError if "operating point could not" in report else BenchError
-        raise failure(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
+        raise failure_kind(report)(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
 
 
 class OperatingPointError(BenchError):
     pass
+
+
+def failure_kind(report):
+    """OperatingPointError for a failed operating point or a first step that
+    collapses, which leaves the start as unusable, else BenchError."""
+    first = re.search(r"Timestep too small; time = (\S+),", report)
+    if "operating point could not" in report or (first and float(first.group(1)) < STEP):
+        return OperatingPointError
+    return BenchError
 
 
 def run_case(header, netlist, folder, case, retries):

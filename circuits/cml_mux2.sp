@@ -56,9 +56,9 @@ Nqa    cp     ka     vdd    vdd    pmos_slvt  l=20n   nfin=128   $ 1:1 copy into
 Nqb    cn     kb     vdd    vdd    pmos_slvt  l=20n   nfin=128
 
 * clock phase references, diodes with the drain voltage of a clock device
-Nda    xa     cp     vss    vss    nmos_lvt   l=20n   nfin=31    $ 31 for 32 puts the slow corners above 0.3 V
+Nda    xa     cp     vss    vss    nmos_lvt   l=20n   nfin=29    $ 29 for 32 holds 0.3 V at ss with R and C -15 %
 Nca    cp     vdd    xa     vss    nmos_slvt  l=20n   nfin=48    $ a pair device at VDD sets xa
-Ndb    xb     cn     vss    vss    nmos_lvt   l=20n   nfin=31
+Ndb    xb     cn     vss    vss    nmos_lvt   l=20n   nfin=29
 Ncb    cn     vdd    xb     vss    nmos_slvt  l=20n   nfin=48
 Nza    cp     pdl    vss    vss    nmos_lvt   l=20n   nfin=2     $ idle pull-down
 Nzb    cn     pdl    vss    vss    nmos_lvt   l=20n   nfin=2

@@ -521,3 +521,19 @@ def test_report_at_another_sum_leaves_the_rows_unread(capsys):
     assert "pmos_vsd_min_mv" not in text and "tail_vds_min_mv" not in text
     assert f"pmos_vsd_min_hsum{other}_mv = 101.5" in text
     assert "op_retries = 1" in text
+
+
+# -----------------------------------------------------------------------------
+# failed runs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("report, kind", [
+    ("Error: The operating point could not be simulated successfully.", "op"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.00316e-14, timestep = 1.44724e-24: trouble", "op"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2.5e-10, timestep = 1e-22: trouble", "bench"),
+    ("Error: unknown subckt: xfar", "bench"),
+])
+def test_failure_kind_retries_only_a_lost_start(report, kind):
+    found = bench.failure_kind(report)
+    assert (found is bench.OperatingPointError) == (kind == "op")
+    assert issubclass(found, bench.BenchError)

@@ -41,6 +41,7 @@ Block               Function
 ``pg_offset``       PG2's coarse offset, a lead buffer, seven steps and an 8:1 selector
 ``pulse_switch``    CML XOR, switch driver and a current switch on a 4-bit DAC
 ``pmos_mirror``     PMOS mirror for the falling-edge pulses, 0.88 times, 50 uA standing current
+``sampler``         loopback StrongARM with threshold and trim DACs and a register on CKS
 ==================  ====================================================================
 
 3 Clocks, levels and bias
@@ -67,7 +68,7 @@ bleed holds TXP's mean at 0.476 times VDD below VDD (333 mV at tt).
 4 Block characteristics
 =======================
 
-The figures below are from the whole sign-off run of commit 92e506a
+The figures below are from the whole sign-off run of commit b0fc64c
 (``.ci/run`` in a fresh clone, which runs ``signoff run signoff/guavel.toml``)
 on the transistor schematic. The delayer rows are the specification's; every
 other row with a limit is a binding row of the project's own.
@@ -81,7 +82,7 @@ Bias start-up, idle (ns)                        <= 2       1.80     2.24     2.3
 Bias start-up, mission (ns)                     <= 2       1.80     2.25     2.31     1.42     1.33
 CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
 CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.2    363.7    355.5
-CML swing, retimer and mux (mV)                 >= 300     348.7    323.0    316.6    376.2    385.0
+CML swing, retimer and mux (mV)                 >= 300     365.9    338.1    332.9    394.8    401.9
 CML swing, main replica (mV)                    >= 300     333.7    314.4    316.6    351.1    350.5
 CML swing, predriver (mV)                       >= 300     333.7    314.9    316.5    351.3    350.5
 CML swing, edge detector (mV)                   >= 300     357.9    318.5    335.5    385.0    352.7
@@ -122,18 +123,25 @@ again (design failures, 8.7).
 
 Each pulse generator takes a tap A code (setup), a tap B code (width), a
 4-bit height and, for PG2, a 3-bit coarse offset. The register block clamps
-the sum of the PG1 and PG2 heights of one polarity at HSUM_MAX = 15. The tt
-codes below were confirmed on the transistor lane in twenty-one runs, listed with
-their scores in ``tests/cases/codes_tt.toml``.
+the sum of the PG1 and PG2 heights of one polarity at HSUM_MAX = 15. The
+lane and the ``model`` bench each find their codes at their own corner with
+the model's search (section 9) on block figures measured at that corner.
+The codes below are those of the lane runs in the sign-off run of commit
+b0fc64c, as offset (PG2 only), tap A, tap B and height.
 
-=========  ======  =====  =====  ======
-Generator  Offset  Tap A  Tap B  Height
-=========  ======  =====  =====  ======
-PG1r       -       0      3      6
-PG2r       3       0      2      5
-PG1f       -       0      2      6
-PG2f       3       1      2      4
-=========  ======  =====  =====  ======
+=======  ==========  ==============  ==========  ==============
+Corner   PG1r        PG2r            PG1f        PG2f
+=======  ==========  ==============  ==========  ==============
+tt       0, 3, 6     3, 0, 2, 9      0, 2, 6     5, 1, 2, 4
+ss_hot   0, 2, 8     2, 0, 2, 7      0, 2, 6     3, 1, 3, 3
+ss_cold  0, 2, 9     2, 0, 2, 6      0, 2, 6     4, 0, 2, 4
+ff_cold  0, 3, 4     5, 0, 2, 11     0, 1, 9     7, 0, 2, 5
+ff_hot   0, 3, 3     5, 0, 2, 12     0, 2, 5     6, 1, 2, 5
+=======  ==========  ==============  ==========  ==============
+
+The tt codes of ``tests/cases/codes_tt.toml``, which ``make eyes`` uses,
+were confirmed on the transistor lane in twenty-one runs before the model
+existed, and the file lists every run with its score.
 
 The table below gives the pulse charge at codes 0, 8 and 15 from the
 ``pulse_switch_charge`` bench at tt, for a pulse landing in a zero and in a
@@ -180,7 +188,9 @@ and take half of the switched current.
 7 Lane
 ======
 
-The lane bench (``benches/lane.py``) runs the 32:8 stage's output registers
+The lane bench (``benches/lane.py``) first runs the model's block run and
+code search at its corner in its own run folder (section 9) and writes the
+codes there. It then runs the 32:8 stage's output registers
 and the PD register (the kit's DFFHQNx1 cells), the slice of
 ``circuits/top/guavel_tx.sp`` with every leaf from the signed transistor
 netlist, and the far end in one ngspice deck. Every node starts at 0 V, the
@@ -189,28 +199,37 @@ and the clocks stay static while the bias settles. The far end starts at its
 DC state from an operating point of the far end alone with TXP at its
 mission mean for the codes. The static codes come through 1 kohm. The clocks
 restart at 1.75 ns, the idle exit is requested at 3.75 ns, and PRBS7 runs to
-14.75 ns at a 2 ps step. The figures below are from the same sign-off run,
-with the codes of section 5.
+14.75 ns at a 2 ps step. Last, it measures the model's waveform of the same
+checked bits, with 16 bits of history, as it measures the transistor light.
+The figures below are from the sign-off run of commit b0fc64c, with the
+codes of section 5. The model rows are from the model, every other row from
+the transistor schematic.
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
 Bit errors                                      0          0        0        0        0        0
 Bits checked                                    >= 127     164      164      164      164      164
-Eye height (% of OMA)                           >= 45      67.0     66.7     67.9     59.9     58.3
-Eye width (UI)                                  >= 0.55    0.711    0.656    0.672    0.651    0.635
-OMA (uW)                                                   1213     1133     1226     1189     1138
+Eye height (% of OMA)                           >= 45      64.8     66.7     65.5     65.8     66.5
+Eye width (UI)                                  >= 0.55    0.744    0.734    0.721    0.739    0.740
+OMA (uW)                                                   1239     1111     1221     1229     1152
 Wake (ns)                                       <= 3       0.73     0.74     0.74     0.72     0.73
-Energy less laser bias (pJ/bit)                 <= 5 tt    1.76     1.46     1.44     2.20     2.24
-OMA drift after wake (%)                        <= 2       3.04     2.40     2.18     3.99     4.03
-vbi and vbn error at the request (%)            <= 0.5     0.072    0.038    0.062    0.076    0.316
-TXP's mean less its start (mV)                             4.2      11.5     8.8      -1.1     -1.8
-Optical crossing spread (ps)                               18.1     21.5     20.5     21.8     22.8
-Rising less falling crossing mean (ps)                     6.0      5.0      5.3      5.9      6.2
+Energy less laser bias (pJ/bit)                 <= 5 tt    1.79     1.48     1.47     2.26     2.27
+OMA drift after wake (%)                        <= 2       2.55     2.41     2.32     3.20     3.52
+vbi and vbn error at the request (%)            <= 0.5     0.070    0.038    0.058    0.070    0.300
+TXP's mean less its start (mV)                             4.3      11.2     8.4      -0.7     -1.5
+Optical crossing spread (ps)                               16.0     16.7     17.4     16.3     16.3
+Rising less falling crossing mean (ps)                     3.7      3.5      3.6      4.6      4.7
 Transistor leaves                               13         13       13       13       13       13
-Time points                                                9518     9509     9513     9575     9543
-Newton iterations                                          33350    32260    32966    33861    33206
-CPU time (s)                                               705      708      725      737      714
+Time points                                                9521     9506     9510     9572     9542
+Newton iterations                                          33334    32360    32875    33836    33373
+CPU time (s)                                               770      752      770      787      769
+Block run CPU (s)                                          277      299      305      318      307
+Search evaluations                                         78       80       44       71       83
+Model eye height, same bits (% of OMA)                     67.9     69.5     69.2     68.1     68.6
+Model eye width, same bits (UI)                            0.785    0.779    0.763    0.779    0.788
+Model error, eye height (%)                     <= 20      4.7      4.2      5.6      3.4      3.2
+Model error, eye width (%)                      <= 20      5.6      6.2      5.8      5.4      6.5
 ==============================================  =========  =======  =======  =======  =======  =======
 
 A bit counts as correct only where it clears the mid-level by 10 % of OMA.
@@ -237,22 +256,207 @@ All four pulses      0 of 164    67.0        0.711       1213
 
 .. image:: plots/eyes_tt.png
 
-8 Verification status
-=====================
+8 Sampler
+=========
+
+The loopback sampler (``circuits/sampler.sp``) is a StrongARM comparator
+with an SR latch and a master-slave register on CKS, so its decision is held
+for a whole CKS period. RXP and RXN are terminated in 50 ohm each to
+VDD - 0.15 V, made inside the cell by a resistor divider with 2 pF. The
+threshold DAC (6 bits, +/-200 mV) and the trim DAC (7 bits, +/-120 mV) each
+drive a pair of the input pair's size at the input's common mode from two
+R-2R ladders, one on the code and one on its complement, so a code acts as
+an input voltage at every corner and zero sits exactly at the middle code.
+q is high when RXP less RXN is above the threshold.
+
+The ``sampler`` bench runs 20 fixed seeds at every corner, with a 15 mV
+threshold sigma on every device of the cell and the inputs shorted at the
+common mode through 50 ohm. It measures each seed's offset by bisection on a
+DC input, trims it with a 7-bit binary search on the decisions, which is the
+search of the logic's TRIM state, and measures it again. The planted case
+adds 90 mV of either sign at the input of the seed of least offset. The
+figures below are from the sign-off run of commit b0fc64c, on the
+transistor schematic.
+
+==============================================  =========  =======  =======  =======  =======  =======
+Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
+==============================================  =========  =======  =======  =======  =======  =======
+Offset after trim, worst of 20 seeds (mV)       <= 12      1.77     1.77     2.45     3.14     2.11
+Offset before trim, largest magnitude (mV)                 109.1    108.9    110.2    108.4    107.1
+Planted 90 mV, after trim (mV)                  <= 12      2.11     0.73     1.77     1.08     1.77
+Threshold reach, down and up (mV)               >= 200     226/218  215/208  215/207  236/229  236/229
+Threshold step (mV)                                        7.06     6.72     6.71     7.39     7.39
+Trim reach, down and up (mV)                    >= 120     134/131  127/125  127/125  139/136  141/138
+Trim step (mV)                                             2.087    1.983    1.983    2.164    2.191
+Decision at 1 and 10 mV (ps)                               76/65    107/93   107/91   54/47    56/49
+Clock to q at 1 and 10 mV (ps)                             277/277  286/286  284/284  271/271  272/272
+CPU time (s)                                    <= 120     51       62       66       109      48
+==============================================  =========  =======  =======  =======  =======  =======
+
+The trim search of the logic's TRIM state takes 64 decisions a bit after 32
+cycles of settling. The bench takes one decision a bit, because the
+transient holds no noise. The untrimmed offset spreads wider than the trim
+range was set for, because the threshold and trim pairs add their own
+offsets to the input pair's, and the worst seed lies 14 mV inside the
+trim's reach at ss_cold. This margin is listed in ``signoff/pending``.
+
+9 Model
+=======
+
+The model (``model/``) predicts the optical eye from block figures that the
+``model`` bench measures on transistors at each corner: the die's Norton
+current at TXP for a rising and a falling data edge, the die's source
+impedance, every pulse's start and width at every code, and each pulse's
+charge at every height landing in a one and in a zero. Each edge's drive
+current passes through the source impedance, the pad, the RLGC trace, the
+coupling capacitor, the bond wire and the laser's 1 pF and 37 ohm in the
+frequency domain, and the laser's rate equations, those of the Verilog-A
+model, are solved by scipy. Peak distortion then runs on the rising and the
+falling step responses separately, over 3 ns of history. The stated noise
+and jitter close the ISI eye to the eye at 1e-12 (Q = 7.03): RIN of
+-140 dB/Hz over 12 GHz at each level, 3 mV rms of TIA noise and 1 mV rms of
+sampler noise at the sampler (400 mVppd at the tt OMA), summed in rms, and
+RJ of 0.3 ps rms and 1.5 ps of DCD. The code search takes PG2's coarse
+offset first at a fixed height, then the heights, then the setups and
+widths, with one polarity's PG1 plus PG2 height at most HSUM_MAX = 15.
+
+The table below gives the ``model`` bench's figures from the sign-off run of
+commit b0fc64c, at the codes that its search found at each corner. The
+block figures are from the transistor schematic and every eye figure is
+from the model.
+
+==============================================  =========  =======  =======  =======  =======  =======
+Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
+==============================================  =========  =======  =======  =======  =======  =======
+Eye height at 1e-12 (% of OMA)                  >= 30      47.8     47.2     48.7     42.8     41.3
+Eye width at 1e-12 (UI)                                    0.474    0.472    0.483    0.426    0.411
+ISI eye height, peak distortion (%)                        69.5     70.9     70.3     65.4     65.2
+ISI eye width, peak distortion (UI)                        0.787    0.808    0.784    0.767    0.762
+RIN closure (% of OMA)                                     15.9     17.5     15.8     16.6     17.6
+TIA noise closure (% of OMA)                               13.2     14.3     13.1     13.7     14.4
+Sampler noise closure (% of OMA)                           4.4      4.8      4.4      4.6      4.8
+All noise, rms sum (% of OMA)                              21.8     23.7     21.6     22.6     23.9
+Noise closure of width (UI)                                0.222    0.244    0.209    0.249    0.259
+RJ closure (UI)                                            0.067    0.067    0.067    0.067    0.067
+DCD closure (UI)                                           0.024    0.024    0.024    0.024    0.024
+OMA, model (uW)                                            1280     1177     1292     1231     1169
+Full codes against the sum (ps)                 <= 2       n/a      1.46     1.32     0.71     0.80
+Search evaluations                                         78       80       44       71       83
+Block run CPU (s)                                          284      316      317      369      353
+Model CPU (s)                                              18       23       13       20       23
+Delayer step, largest of three (ps)             <= 16      10.03    13.30    13.02    7.65     7.74
+Delayer span (ps)                               >= 12      29.73    39.25    38.37    22.12    22.39
+Bias start-up, idle (ns)                        <= 2       1.80     2.24     2.30     1.42     1.33
+Bias start-up, mission (ns)                     <= 2       1.80     2.25     2.31     1.42     1.33
+CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
+CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.2    363.7    355.5
+CML swing, retimer and mux (mV)                 >= 300     365.9    338.1    332.9    394.8    401.9
+CML swing, main replica (mV)                    >= 300     333.7    314.4    316.6    351.1    350.5
+CML swing, predriver (mV)                       >= 300     333.7    314.9    316.5    351.3    350.5
+CML swing, edge detector (mV)                   >= 300     357.9    318.5    335.5    385.0    352.7
+CML swing, delayer (mV)                         >= 300     336.0    315.6    318.3    354.8    350.2
+CML swing, PG2 offset (mV)                      >= 300     333.3    313.0    316.2    350.8    347.1
+CML swing, pulse switch XOR (mV)                >= 300     362.7    313.4    346.3    379.9    330.8
+CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     1.11     1.17     1.13     1.07     1.12
+Least mirror headroom at HSUM_MAX (mV)          >= 100     133.6    107.8    100.2    171.9    180.6
+Least tail headroom at HSUM_MAX (mV)            >= 100     145.4    127.8    119.3    172.9    180.0
+Largest pulse current at code 15 (mA)           <= 2.5     2.361    2.202    2.265    2.490    2.414
+Mirror gain in a one (%)                        <= 100     93.4     92.1     90.4     95.7     98.2
+Non-rising charge steps, codes 0 to 15          0          0        0        0        0        0
+PG1r start less main edge at TXP (ps)           +/- 3      -1.75    -2.00    -2.03    -1.77    -1.27
+PG1f start less main edge at TXP (ps)           +/- 3      1.73     2.54     2.15     1.09     1.90
+Main edge delay, D to TXP (ps)                             40.21    46.78    45.60    35.07    35.58
+Distinct PG1 tap pairs                          >= 16      16       16       16       16       16
+PG2 start at offset 7, tap A 3 (ps)             >= 150     228.1    300.8    294.5    169.4    171.4
+Serializer bit errors over 72 bits              0          0        0        0        0        0
+Edge detector toggle errors                     0          0        0        0        0        0
+==============================================  =========  =======  =======  =======  =======  =======
+
+The lane bench runs the same block run and search in its own run folder,
+found the same codes at every corner in that run, ran the transistor lane at
+them, and measured the model's waveform of the same 164 checked bits as it
+measures the transistor light (section 7). The table below sets the
+transistor eye (schematic) beside the model's eye of the same bits and the
+model's eye at 1e-12, from the same sign-off run. The eye at 1e-12 is an
+estimate from the model with the noise and jitter above, and no transistor
+run proves such a rate.
+
+=======  ===========  ==========  ===========  ==========  ===========  ==========
+Corner   Lane height  Lane width  Model same   Model same  Model 1e-12  Model 1e-12
+         (%)          (UI)        bits (%)     bits (UI)   (%)          (UI)
+=======  ===========  ==========  ===========  ==========  ===========  ==========
+tt       64.8         0.744       67.9         0.785       47.8         0.474
+ss_hot   66.7         0.734       69.5         0.779       47.2         0.472
+ss_cold  65.5         0.721       69.2         0.763       48.7         0.483
+ff_cold  65.8         0.739       68.1         0.779       42.8         0.426
+ff_hot   66.5         0.740       68.6         0.788       41.3         0.411
+=======  ===========  ==========  ===========  ==========  ===========  ==========
+
+The plot below compares the double pulse with no emphasis, a two-tap FIR
+(the main edge less a copy one UI later, its weight searched) and a single
+zero-setup pulse (PG1 alone), after the eye-against-rate comparison of "17
+Gb/s VCSEL Driver Using Double-Pulse Asymmetric Emphasis Technique in 90-nm
+CMOS for Optical Interconnection" (section II). Every curve is the model's
+eye at 1e-12 at ss_hot, with codes searched on the model at each rate. The
+block figures come from the ``model`` bench's ss_hot block run in the
+sign-off run of commit b0fc64c (``make compare`` repeats both steps), and
+the pulse timings measured at 16 Gb/s are held in ps at every rate. The double pulse leads in height and width at
+every rate from 10 to 20 Gb/s. At 16 Gb/s it gives 47.2 % and 0.472 UI,
+against 44.3 % and 0.365 UI for PG1 alone and 37.3 % and 0.309 UI with no
+emphasis. The FIR's search picks a tap of 0 from 14 to 16 Gb/s, so it gains
+nothing there over no emphasis.
+
+.. image:: plots/emphasis_rates.png
+
+10 Crossed corners
+==================
+
+The locked corners pair the slow process with the slow supply and high
+passives and the fast process with the fast supply and low passives. Each
+block's cheapest bench was also run once, outside CI, at six crossings that
+the specification's ranges allow: the slow process cold at the high supply,
+the fast process hot at the low supply, and the passives' spread against the
+transistors' (R and C +15 % with the fast process at 0 and 85 C, -15 % with
+the slow process at 0 and 85 C). ``make crossed`` runs them with
+``benches/crossed.py``, from the corners in ``benches/crossed.toml`` and
+supply overrides of locked corners, and judges each row against its limit
+at the locked corners. The table was written by that run on commit b0fc64c.
+The lane, the pulse timing, alignment, edge toggle, mismatch, start-up and
+charge benches were not run at the crossings.
+
+.. include:: crossed_corners.rst
+
+A first run of the same set on commit 805cbe4 found three faults besides
+the one that remains. The retimer swung 297.5 and 297.2 mV at ss with R and
+C -15 %, because the bias loop asks for 1.35 times the current of the locked
+slow corners there and the PMOS copy that feeds its phase diodes ran short
+of headroom. The phase diodes went from 31 to 29 fins, and the retimer now
+swings 332.9 mV or more at the locked corners. Two benches found no start at
+one crossing each and were mended in the bench (design failures, 12.3). The
+edge detector and the pulse switch's XOR still miss at ss, 85 C, 0.665 V
+with R and C -15 %, where the two mirrors that bias their tail-less stages
+leave saturation. Three recorded attempts (design failures, 12.2) either
+fell short or, in the third, closed the crossing but made the edge detector
+1.4 to 2.4 ps slower, which put PG1f outside its 3 ps alignment at four
+locked corners, so none was kept. The miss is listed in ``signoff/pending`` (``crossed_ss_rc_low``).
+
+11 Verification status
+======================
 
 ``signoff run signoff/guavel.toml`` holds the locked rows and the project's
-own. In the sign-off run of commit 92e506a the lane met every locked row that
-it measures at every corner that the row holds (bit errors, bits checked, the
-slow-corner eye, wake and energy), and the eye also met the 0.65 UI goal at
-both slow corners. The model agreement rows wait for the model. The
-project's own rows missed in that run are the bias start-up at the slow
-corners (2.24 to 2.31 ns against 2 ns) and the lane's OMA drift after wake at
-every corner (2.18 to 4.03 % against 2 %), both on the pending list with
-their attempts in the design failures. Two earlier runs with the same
-blocks, of commits af21390 and 867488b, gave the same lane figures, but
-block benches failed at one corner each in them (the retimer swing and
-headroom benches in the first, the headroom bench in the second), which the
-later commits mended (design failures, 8.7). Every row that is not met, and
-every part that is not built (the sampler, the logic, the model, the flow,
+own. The sign-off run of commit b0fc64c (``.ci/run`` in a fresh clone, 53
+minutes with other work on the machine) ended SIGNOFF OPEN. It met every
+locked row that the lane, the delayer, the sampler and the model measure, at
+every corner that the row holds: bit errors, bits checked, the slow-corner
+eye, wake, energy, the delayer's steps and span, the sampler's trimmed offset
+and seeds, the model's eye at 1e-12 and the model's agreement with the
+transistor eye in height and width. The eye also met the 0.65 UI goal at
+both slow corners. The project's own rows missed in that run are the bias
+start-up at the slow corners (2.24 to 2.31 ns against 2 ns) and the lane's
+OMA drift after wake at every corner (2.32 to 3.52 % against 2 %), both on
+the pending list with their attempts in the design failures. The training
+rows wait for the logic, and the slack and route rows for the flow. Every
+row that is not met, and every part that is not built (the logic, the flow,
 the wire-load study and the four faults), is listed in ``signoff/pending``
-with its reason. Only a run whose last line is SIGNOFF PASS is signed off.
+with its reason, as are the sampler's trim margin and the crossed corner of
+section 10. Only a run whose last line is SIGNOFF PASS is signed off.

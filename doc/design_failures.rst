@@ -732,3 +732,119 @@ ringing after a rise pulls the second bit of a pair of ones down, so its
 falling edge comes early. More PG2r height cuts it (v18: -6.6 ps with PG2r
 at 7), at some cost in eye height. The remaining spread is for the model's
 code search to close, with the crossings by pattern as its target.
+
+10 Sampler
+==========
+
+10.1 Offset that moved with the time step
+-----------------------------------------
+
+With a 12-fin tail the StrongARM emptied its integrating nodes in about 5 ps,
+so a decision rested on a few time steps, and the measured offset of one
+seed moved by up to 10 mV between a 1 ps and a 4 ps step. A 2-fin tail and
+3 fF on each integrating node stretch the integration to about 30 ps. A 4 ps
+step then agrees with 1 ps within 0.3 mV on seeds 0 and 1 at tt, ss_cold and
+ff_hot.
+
+10.2 Sampler bench over its budget
+----------------------------------
+
+A quarter of the decisions fell back to gmin stepping for their operating
+point, which took the bench over 2 CPU-minutes a corner. The bench now gives
+the operating point starting values on the pins and on the cell's code
+inverters, chosen from each code, and runs 385 to 403 decisions in 62 to 80
+CPU-s at tt, ss_cold and ff_hot.
+
+10.3 Untrimmed spread wider than the trim was set for
+-----------------------------------------------------
+
+The threshold and trim DACs each drive a pair of the input pair's size, and
+each pair adds its own offset, so the untrimmed offset spreads about 47 mV
+sigma at tt instead of 25 to 33 mV. Every seed trims to 2.45 mV or less, but
+the worst of the 20 (+110.2 mV at ss_cold) lies 14 mV inside the trim's
+reach there. This is not mended and stands in ``signoff/pending``
+(``sampler_trim_margin``).
+
+11 Model and its block run
+==========================
+
+11.1 Far end linear about the bias
+----------------------------------
+
+With the laser's junction linearised at 4 mA, the model's one level after a
+4 mA step came out 3.7 % of OMA low against ngspice on ``farend/farend.sp``
+driven by the same current (4.7 % at worst). The junction's large-signal
+curve is now fed back through the loop around it until the current
+converges, and the worst difference is 0.7 % of OMA.
+
+11.2 Reflections in the pulse timing
+------------------------------------
+
+The block run first ended TXP in the far end's matched dummy, as the pulse
+timing bench does. At ff_hot a PG2r pulse landing after D fell again came out
+up to 1.9 ps wider, and four full codes missed their separable sum by 1.86 ps
+against 2 ps. The timing decks now hold TXP at its mission mean with a
+source, as the main edge's Norton measurement does, and the worst difference
+at ff_hot is 0.80 ps.
+
+11.3 First stepped code early
+-----------------------------
+
+The first PG2 code of the stepped deck starts from the deck's operating
+point, and its falling pulse came 2 ps early at ss_hot. The first code is
+run twice and only the second counts. The pulse timing bench's own PG2 deck
+starts the same way, and its offset-0 falling start is read by no row.
+
+11.4 Lane figures without the lock bit
+--------------------------------------
+
+The lane's first run with the model comparison stopped after its ngspice run
+at ss_cold, because the comparison read the lock bit from figures that did
+not carry it. The lane figures now carry it. The same run's waveforms,
+measured again, gave 0 errors in 164 bits, 65.5 % and 0.721 UI, and the
+model's eye of the same bits 69.2 % and 0.763 UI.
+
+12 Crossed corners
+==================
+
+12.1 Retimer swing at ss with low passives
+------------------------------------------
+
+At ss with R and C -15 % (0 and 85 C, 0.665 V) the retimer and mux swung
+297.5 and 297.2 mV. The bias loop asks for 1.35 times the current of the
+locked slow corners there, and the 1:1 PMOS copy that feeds the phase diode
+keeps 0.185 V across it and passes 90 % of the steering current instead of
+96 %. The phase diodes went from 31 to 29 fins, which gave 311.3 and 309.6 mV
+at those crossings.
+
+12.2 Edge detector and XOR swing at ss, 85 C, low passives
+----------------------------------------------------------
+
+At ss, 85 C, 0.665 V with R and C -15 % the edge detector swung 275.3 mV and
+the pulse switch's XOR 267.9 mV. Both bias their tail-less stages through two
+mirrors whose output devices leave saturation at 1.35 times the current of
+the locked slow corners. PMOS sources from 30 to 34 fins lowered the swing
+to 271.8 and 255.0 mV, and NMOS diodes from 8 to 7 fins raised it to 292.2
+and 273.1 mV. A third attempt pulled the idle diode down with a weak cross
+pair and an rvt steering pair, widened the diodes with the clock devices (9
+and 23 fins in the edge detector, 10 and 29 in the XOR) and took the XOR's
+input buffer tail from 20 to 24 fins. It gave 310.3 and 307.5 mV at the
+crossing and at least 318.5 mV at every locked corner, but the edge
+detector became 1.4 to 2.4 ps slower, so PG1f landed 3.23 to 4.68 ps after
+the main edge at tt, ss_hot, ss_cold and ff_hot against 3 ps, and the
+largest pulse at ff_cold rose to 2.510 mA against 2.5 mA. None of the three
+was kept, and the crossing stands in ``signoff/pending``
+(``crossed_ss_rc_low``). PG1f already sits 2.54 ps after the main edge at
+ss_hot, so a fix here needs an edge detector no slower than today's, or the
+PG1 alignment recentred first.
+
+12.3 Bench convergence at two crossings
+---------------------------------------
+
+The edge detector's swing bench found no operating point at ss, 0 C, 0.735 V
+with R and C +15 %, with Newton lost at the ideal IREF source into the bias
+diodes. A 1e12 ohm shunt on every node mends it and leaves the locked
+corners' figures as they were. The headroom bench's first transient step
+collapsed at the laser junction at ff, 85 C, 0.735 V with R and C +15 %, and
+a collapsed first step now takes the gmin-stepping retry of a failed
+operating point.

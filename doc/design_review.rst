@@ -60,7 +60,13 @@ commit that the datasheet names.
        9 to 76 % probability.
      - serious
      - Trim of 120 mV in 7 bits.
-     - Not covered yet: the sampler is not built.
+     - Bench ``sampler`` at every corner in the sign-off run of commit
+       b0fc64c: 20 seeds each trim to 3.14 mV or less and the planted
+       90 mV to 2.11 mV or less (rows ``sampler_offset`` and
+       ``sampler_planted_trim``), and the trim reaches 120 mV both ways (rows
+       ``sampler_trim_reach_down`` and ``_up``). The untrimmed spread is wider
+       than this finding assumed, because the DAC pairs add offsets of their
+       own; the margin left is listed in ``signoff/pending``.
    * - R5
      - With delayers A and B in parallel only 6 of 16 code pairs differ, the
        step that PG2 would need breaks the 16 ps row at ss, and PG2 could not
@@ -70,14 +76,18 @@ commit that the datasheet names.
        eight steps that reaches 150 ps at every corner.
      - Bench ``delayer`` at every corner, and bench ``pulse_timing`` over all
        16 tap pairs and PG2's reach at every corner (rows ``pulse_pairs`` and
-       ``pulse_pg2_reach``). The model's sweep of PG2 setup is not built yet.
+       ``pulse_pg2_reach``). The model's search sweeps PG2's offset first
+       (``tests/test_model_search.py``).
    * - R6
      - Stated noise closes 16 to 20 % of OMA at 1e-12, so 55 % of ISI closure
        leaves the model's eye under 30 %.
      - serious
      - ISI closure stays under 45 % of OMA, with the noise bandwidth and the
        reference OMA stated.
-     - Not covered yet: the model is not built.
+     - Bench ``model`` at every corner in the sign-off run of commit
+       b0fc64c, which prints the ISI eye and each noise and jitter term on
+       its own row: ISI closes 29.1 to 34.8 % of OMA and the eye at 1e-12 is
+       41.3 to 48.7 % (row ``model_eye_1e12``).
    * - R7
      - Training as first planned needed 232 to 278 us against 200 us.
      - serious
@@ -102,7 +112,10 @@ commit that the datasheet names.
      - Bench ``main_align`` at every corner (rows ``align_pg1r_ps`` and
        ``align_pg1f_ps``, within 3 ps) and bench ``pulse_timing`` at every
        corner (delay of the main edge and of every pulse start). The model's
-       side is not built yet.
+       block run measures the main edge and every pulse from D to TXP at the
+       corner, loaded as in the lane, and the lane compares the model's eye
+       with its own at the model's codes (rows ``agreement_height`` and
+       ``agreement_width``, sign-off run of commit b0fc64c).
    * - R10
      - The power table left out the XOR gates, level shifters, the retimer's
        latches and the PG2 offsets.
@@ -120,8 +133,11 @@ commit that the datasheet names.
        safe for the current phase, with that choice held within each point.
        The logic bench must sweep the loopback delay over a full CK2 period
        with real clock-to-q.
-     - Not covered yet: the sampler and the logic are not built. The rule is
-       kept in their rows of ``signoff/pending``.
+     - The sampler registers its decision on CKS, with a clock-to-q of
+       271 to 286 ps at 1 mV of input (bench ``sampler``, sign-off run of commit
+       b0fc64c). The logic's capture into CK2 and its bench's sweep of the
+       loopback delay are not built yet, and the rule is kept in the logic's
+       row of ``signoff/pending``.
    * - R12
      - The bleed switched off in idle, so TXP and the coupling capacitor idled
        0.08 V higher, and on wake the laser averaged 4.8 mA for about 10 us,
@@ -233,14 +249,19 @@ commit that the datasheet names.
      - serious
      - After a clamped step the trainer moves one code from the other pulse
        of that polarity.
-     - Not covered yet: the logic is not built.
+     - The model's code search does the same
+       (``tests/test_model_search.py``, a clamped step that takes a code from
+       the other pulse and a search that walks along the clamp). The logic's
+       trainer is not built yet.
    * - R25
      - The model's per-code block runs would take 35 CPU-minutes a corner.
      - serious
      - Offset, tap A, tap B and height are measured separately in one deck,
        with a sample of full codes checked to sum within 2 ps.
-     - Not covered yet: the model is not built. The pulse timing bench now
-       steps its codes through static inputs in one deck.
+     - The model's block run steps each code through its static input and
+       takes 284 to 369 CPU-s a corner; at ss and ff four full PG2 codes of
+       each polarity meet their sum within 1.46 ps (row ``model_sum_error``,
+       sign-off run of commit b0fc64c).
    * - R26
      - The mirror's current follows TXP, so PG2f is 22 % larger in a one than
        in a zero.
@@ -249,4 +270,6 @@ commit that the datasheet names.
        measure each pulse landing in a zero and in a one.
      - Bench ``mirror_pulse`` (row ``pulse_peak`` in both cases) and bench
        ``pulse_switch_charge`` (charge per code in a zero and in a one, row
-       ``charge_nonrising_steps``). The model's side is not built yet.
+       ``charge_nonrising_steps``). The model's block run measures every
+       height landing in a one and in a zero, and the model takes a rising
+       edge's pulses in a one and a falling edge's in a zero.

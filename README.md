@@ -13,33 +13,44 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners, and the whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner. The lane starts from a consistent state: every node at 0 V, supplies and IREF ramped up, the far end at its DC state, the clocks held while the bias settles. The sampler, the logic, the Python model, the OpenROAD flow, the wire-load study and the four faults are not built yet. In the sign-off run of commit 92e506a the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and the slow-corner eye was 66.7 % of OMA and 0.656 UI at its worst. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst). The lane's OMA drift after wake misses its 2 % at every corner (2.18 to 4.03 %): the first two checked bits follow the stale bits that the retimer puts out as it wakes, not data, and five recorded attempts moved the drift between corners without holding 2 % at all of them (design failures, section 8.6). `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
+Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner, with pulse codes that the Python model (`model/`) finds on block figures measured at that corner, and compares its eye with the model's eye of the same bits. In the sign-off run of commit b0fc64c the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and its eye was 64.8 to 66.7 % of OMA and 0.721 to 0.744 UI wide, so the slow corners also meet the 0.65 UI goal. The model's eye of the same bits agreed with the transistor eye within 5.6 % in height and 6.5 % in width, and its estimate at 1e-12 with the stated noise and jitter was 41.3 to 48.7 % of OMA. Every sampler seed trimmed to 3.14 mV or less. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift after wake misses its 2 % at every corner (2.32 to 3.52 %), both with their recorded attempts in the design failures. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 10). The logic, the OpenROAD flow, the wire-load study and the four faults are not built yet, and no training time is measured until the logic trains against the model. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
-## Results at tt
+## Results at every corner
 
-The figures below are from the whole sign-off run of commit 92e506a (`.ci/run` in a fresh clone), on the transistor schematic, except the far end's, which come from its own model. The lane ran at tt with the codes in `tests/cases/codes_tt.toml`.
+The figures below are from the whole sign-off run of commit b0fc64c (`.ci/run` in a fresh clone). Each lane run used the codes that the model's search found at its corner (datasheet, section 5). Model figures are estimates from block figures measured on the transistor schematic at the same corner.
 
-| Figure | Value | Bench | Source |
-|---|---|---|---|
-| PRBS7 bit errors, bits checked | 0 of 164 | `lane` | schematic |
-| Eye height | 67.0 % of OMA | `lane` | schematic |
-| Eye width | 0.711 UI | `lane` | schematic |
-| OMA | 1,213 uW | `lane` | schematic |
-| Wake, idle exit to first correct bit | 0.73 ns | `lane` | schematic |
-| Energy less laser bias | 1.76 pJ/bit | `lane` | schematic |
-| OMA drift after wake | 3.04 % (limit 2 %, pending) | `lane` | schematic |
-| Lane cost: time points, Newton iterations, CPU | 9,518, 33,350, 705 s | `lane` | schematic |
-| Bias start-up to 0.5 %, idle | 1.80 ns | `bias_startup` | schematic |
-| Delayer steps, tap 1 to 3 | 10.03, 9.82, 9.88 ps | `delayer` | schematic |
-| Delayer span | 29.73 ps | `delayer` | schematic |
-| Least CML swing of the nine swing benches | 333.1 mV | `swing_*` | schematic |
-| Least mirror and tail headroom at HSUM_MAX = 15 | 133.6, 145.4 mV | `txp_headroom` | schematic |
-| Largest pulse current at code 15 | 2.361 mA | `mirror_pulse` | schematic |
-| PG1r and PG1f start less main edge at TXP | -1.75, +1.73 ps | `main_align` | schematic |
-| PG2 start from the main edge at offset 7, tap A 3 | 228.1 ps | `pulse_timing` | schematic |
-| CK8 duty-cycle error, worst of 12 seeds | 1.11 ps | `ck8_mismatch` | schematic |
-| Trace loss and abs(Z0) at 8 GHz | 2.996 dB, 50.0 ohm | `farend` | model |
-| VCSEL bandwidth at 4 mA | 8.997 GHz | `farend` | model |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 | `lane` | schematic |
+| Bits checked | >= 127 | 164 | 164 | 164 | 164 | 164 | `lane` | schematic |
+| Eye height (% of OMA) | >= 45 slow | 64.8 | 66.7 | 65.5 | 65.8 | 66.5 | `lane` | schematic |
+| Eye width (UI) | >= 0.55 slow | 0.744 | 0.734 | 0.721 | 0.739 | 0.740 | `lane` | schematic |
+| OMA (uW) |  | 1,239 | 1,111 | 1,221 | 1,229 | 1,152 | `lane` | schematic |
+| Wake (ns) | <= 3 | 0.73 | 0.74 | 0.74 | 0.72 | 0.73 | `lane` | schematic |
+| Energy less laser bias (pJ/bit) | <= 5 tt | 1.79 | 1.48 | 1.47 | 2.26 | 2.27 | `lane` | schematic |
+| OMA drift after wake (%) | <= 2 (pending) | 2.55 | 2.41 | 2.32 | 3.20 | 3.52 | `lane` | schematic |
+| Model eye of the same bits, height (%) |  | 67.9 | 69.5 | 69.2 | 68.1 | 68.6 | `lane` | model |
+| Model eye of the same bits, width (UI) |  | 0.785 | 0.779 | 0.763 | 0.779 | 0.788 | `lane` | model |
+| Model error, height (%) | <= 20 | 4.7 | 4.2 | 5.6 | 3.4 | 3.2 | `lane` | model and schematic |
+| Model error, width (%) | <= 20 | 5.6 | 6.2 | 5.8 | 5.4 | 6.5 | `lane` | model and schematic |
+| Lane CPU, ngspice (s) |  | 770 | 752 | 770 | 787 | 769 | `lane` | schematic |
+| Lane block run CPU (s) |  | 277 | 299 | 305 | 318 | 307 | `lane` | schematic |
+| Model eye height at 1e-12 (% of OMA) | >= 30 | 47.8 | 47.2 | 48.7 | 42.8 | 41.3 | `model` | model |
+| Model eye width at 1e-12 (UI) |  | 0.474 | 0.472 | 0.483 | 0.426 | 0.411 | `model` | model |
+| Model ISI-only eye height, peak distortion (%) |  | 69.5 | 70.9 | 70.3 | 65.4 | 65.2 | `model` | model |
+| Full PG2 codes against their sum (ps) | <= 2 ss, ff | n/a | 1.46 | 1.32 | 0.71 | 0.80 | `model` | schematic |
+| Sampler offset after trim, worst of 20 (mV) | <= 12 | 1.77 | 1.77 | 2.45 | 3.14 | 2.11 | `sampler` | schematic |
+| Sampler offset before trim, largest (mV) |  | 109.1 | 108.9 | 110.2 | 108.4 | 107.1 | `sampler` | schematic |
+| Delayer step, largest (ps) | <= 16 | 10.03 | 13.30 | 13.02 | 7.65 | 7.74 | `delayer` | schematic |
+| Delayer span (ps) | >= 12 | 29.73 | 39.25 | 38.37 | 22.12 | 22.39 | `delayer` | schematic |
+| Bias start-up to 0.5 %, idle (ns) | <= 2 (pending) | 1.80 | 2.24 | 2.30 | 1.42 | 1.33 | `bias_startup` | schematic |
+| Mirror headroom at HSUM_MAX (mV) | >= 100 | 133.6 | 107.8 | 100.2 | 171.9 | 180.6 | `txp_headroom` | schematic |
+| Tail headroom at HSUM_MAX (mV) | >= 100 | 145.4 | 127.8 | 119.3 | 172.9 | 180.0 | `txp_headroom` | schematic |
+| Largest pulse current at code 15 (mA) | <= 2.5 | 2.361 | 2.202 | 2.265 | 2.490 | 2.414 | `mirror_pulse` | schematic |
+| CK8 duty-cycle error, 12 seeds (ps) | <= 1.5 | 1.11 | 1.17 | 1.13 | 1.07 | 1.12 | `ck8_mismatch` | schematic |
+| Least CML swing of the swing benches (mV) | >= 300 | 333.1 | 313.0 | 316.2 | 349.6 | 330.8 | `swing_*` | schematic |
+
+The far end's own model (bench `farend`, tt) gives 2.996 dB of trace loss and 50.0 ohm at 8 GHz, and 8.997 GHz of VCSEL bandwidth at 4 mA.
 
 The eyes below are from three lane runs at tt of commit af21390, each `signoff sim signoff/guavel.toml lane --corner tt` with `LANE_CODES` set to `tests/cases/codes_off.toml` (emphasis off), `codes_pg1.toml` (PG1 only) and `codes_tt.toml` (all four pulses), as `make eyes` runs them, on the transistor schematic.
 
@@ -51,7 +62,7 @@ The eyes below are from three lane runs at tt of commit af21390, each `signoff s
 
 ![Optical eyes at tt](doc/plots/eyes_tt.png)
 
-The tt codes were confirmed on the transistor lane in twenty-one runs: the codes of the behavioural search, whose heights exceed the register block's clamp (HSUM_MAX = 15), and twenty code sets within it. `tests/cases/codes_tt.toml` lists every run and its score. The datasheet (`doc/datasheet.rst`) gives every figure at every corner.
+The tt codes of these eyes were confirmed on the transistor lane in twenty-one runs before the model existed, and `tests/cases/codes_tt.toml` lists every run and its score. The datasheet (`doc/datasheet.rst`) gives every figure at every corner, the sampler, the model's budget and the crossed corners.
 
 ## Set-up and use
 
@@ -64,7 +75,7 @@ make lane    # the lane at tt, printing its figures and its cost
 make test    # unit tests, then signoff run signoff/guavel.toml, which prints the pending list
 ```
 
-`.ci/run` installs the system packages it uses and runs `make test`. Other targets: `make eyes` (the tt eye with emphasis off, PG1 only and all four pulses, and `doc/plots/eyes_tt.png`), `make corners` (the lane at ss_hot and ff_cold), `make sweep` (the code search on the behavioural lane, outside sign-off), `make plots` (channel loss), `make tables` (gm/ID and CML delay tables from ngspice sweeps), `make trace` (the trace ladder from its RLGC constants).
+`.ci/run` installs the system packages it uses and runs `make test`. Other targets: `make eyes` (the tt eye with emphasis off, PG1 only and all four pulses, and `doc/plots/eyes_tt.png`), `make corners` (the lane at ss_hot and ff_cold), `make sweep` (the code search on the behavioural lane, outside sign-off), `make plots` (channel loss), `make tables` (gm/ID and CML delay tables from ngspice sweeps), `make trace` (the trace ladder from its RLGC constants), `make crossed` (each block's cheapest bench at the crossed corners, outside CI), `make compare` (the emphasis schemes against data rate on the model, `doc/plots/emphasis_rates.png`).
 
 The behavioural lane (`benches/behavioural/lane_behavioural.py`) builds the signed lane's deck with every block replaced by a behavioural model and the kit's register by a stand-in. It serves code searches only; the signed lane refuses any subcircuit that is not from the transistor netlist.
 
@@ -75,7 +86,7 @@ The behavioural lane (`benches/behavioural/lane_behavioural.py`) builds the sign
 | `circuits/` | one SPICE subcircuit a block, and `top/guavel_tx.sp`, the slice that joins them |
 | `farend/` | pad, RLGC trace, coupling, bond wire, rate-equation VCSEL in Verilog-A, photodiode and TIA |
 | `benches/` | block decks, bench scripts, lane bench, measurement code, sizing tables; `behavioural/` holds the behavioural lane and the code search |
-| `model/` | the trace's S21 and pulse response from its RLGC constants |
+| `model/` | the eye model: block figures, drive current, far end, rate equations, peak distortion, noise budget and code search; the trace's S21 and ladder |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, cases the project wrote (`cases/`) |
 | `doc/` | datasheet, design review, design failures, plots |

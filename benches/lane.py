@@ -557,6 +557,7 @@ def model_codes(corner, folder, fixed=None):
     """Block figures at the corner, measured in the run folder, and the codes
     that the model's search finds on them, written to the run folder. With
     `fixed` set, those codes are used instead of the search's."""
+    import model_bench
     import model_blocks
     from model import blocks as block_figures
     from model import search
@@ -567,14 +568,14 @@ def model_codes(corner, folder, fixed=None):
         blocks = block_figures.load(folder / "blocks" / "blocks.json")
         if fixed is None:
             codes, trace = search.search(blocks)
-            evaluations = trace["evaluations"]
+            evaluations, source = trace["evaluations"], "the model's search"
         else:
-            codes, evaluations = read_codes(fixed), 0
-    except (model_blocks.BlockError, block_figures.BlockError) as failure:
+            codes, evaluations, source = read_codes(fixed), 0, str(fixed)
+        path = folder / "codes.toml"
+        model_bench.write_codes(path, codes, corner.name, source)
+    except (model_blocks.BlockError, block_figures.BlockError, model_bench.ModelBenchError) as failure:
         raise LaneError(f"model codes: {failure}") from None
     after = resource.getrusage(resource.RUSAGE_SELF)
-    path = folder / "codes.toml"
-    path.write_text(block_figures.codes_toml(codes))
     figures = {
         "block_cpu_s": block_run["block_cpu_s"],
         "search_evaluations": evaluations,

@@ -139,20 +139,8 @@ def ac_deck(corner, slot, one, capture):
     high, low = "{vdd}", "{vdd-0.32}"
     plus, minus = (high, low) if one else (low, high)
     t = slot.tag
-    lines = [
-        f"Source impedance at TXP, D static in a {'one' if one else 'zero'}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/farend/farend.sp",
-        "",
-        "* supplies, bias, idle control and code levels",
-        "Vdd vdd 0 {vdd}",
-        "Vlo lo 0 0",
-        "Vhi hi 0 {vdd}",
-        "Rpd lo pd 1k",
-        "Iref vdd iref 50u",
-        "Xbias iref vbn vbi vdd 0 bias",
-        "",
+    title = f"Source impedance at TXP, D static in a {'one' if one else 'zero'}"
+    lines = pt.preamble(title, corner.header, corner.netlist) + [
         "* static data and switch inputs at CML levels",
         f"Vsp sp 0 {plus}",
         f"Vsn sn 0 {minus}",

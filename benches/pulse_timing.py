@@ -217,8 +217,10 @@ def cml_pwl(edges, inverted):
     return "pwl(" + " ".join(f"{time * 1e12:.3f}p {value}" for time, value in points) + ")"
 
 
-def deck(title, header, netlist, vdd, slots, edges, stop, capture, codes=()):
-    lines = [
+def preamble(title, header, netlist):
+    """Title, includes, supplies, bias, idle control and code levels of a
+    slot deck."""
+    return [
         title,
         f".include {header}",
         f".include {netlist}",
@@ -232,6 +234,11 @@ def deck(title, header, netlist, vdd, slots, edges, stop, capture, codes=()):
         "Iref vdd iref 50u",
         "Xbias iref vbn vbi vdd 0 bias",
         "",
+    ]
+
+
+def deck(title, header, netlist, vdd, slots, edges, stop, capture, codes=()):
+    lines = preamble(title, header, netlist) + [
         "* data at CML levels, 50 ohm into each slot's D stage, 15 ps edges",
         f"Vsp sp 0 {cml_pwl(edges, False)}",
         f"Vsn sn 0 {cml_pwl(edges, True)}",

@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/guavel.toml
+RTL     := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup osdi test unit signoff lane corners eyes sweep tables trace plots crossed compare clean
+.PHONY: all setup osdi test lint unit signoff lane logic corners eyes sweep tables trace plots crossed compare clean
 
 all: osdi
 
@@ -24,14 +25,26 @@ build/osdi/vcsel.osdi: farend/vcsel.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-# Unit tests, then the whole sign-off, which prints the pending list
-test: unit signoff
+# Lint and unit tests, then the whole sign-off, which prints the pending list
+test: lint unit signoff
+
+# Every RTL module on its own in Verilator, and the whole logic in Yosys
+lint:
+	@test -n "$(RTL)" || { echo "lint: no RTL under rtl/" >&2; exit 1; }
+	for file in $(RTL); do \
+	    verilator --lint-only -Wall -y rtl --top-module $$(basename $$file .sv) $$file || exit 1; \
+	done
+	yosys -q -p "read_slang $(RTL) --top guavel_logic; proc; check -assert"
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)
+
+# The logic bench, closed around the model
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # The lane at tt, printing its figures
 lane: setup
@@ -48,6 +61,7 @@ eyes: setup
 	    LANE_CODES=tests/cases/codes_$$codes.toml $(SIGNOFF) sim $(CONFIG) lane --corner tt || exit 1; \
 	    mkdir -p build/eyes/$$codes; \
 	    cp build/signoff/guavel.sim.lane/spec/lane/tt/lane.txt build/signoff/guavel.sim.lane/spec/lane/tt/command.log build/eyes/$$codes/; \
+	    cp -r build/signoff/guavel.sim.lane/spec/lane/tt/words build/eyes/$$codes/; \
 	done
 	$(PYTHON) benches/plot_eyes.py "emphasis off=build/eyes/off" "PG1 only=build/eyes/pg1" "all four pulses=build/eyes/tt"
 

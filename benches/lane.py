@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 import prbs  # noqa: E402
+import rtl_words  # noqa: E402
 
 # ---- timing -----------------------------------------------------------------
 UI         = 62.5e-12
@@ -297,13 +298,33 @@ def held_clock(period, edge, high, low, true=True, load=None):
     return points
 
 
-def sent_bits():
-    """The PRBS7 bits that the registers' sources carry, in serial order."""
-    return prbs.prbs7(8 * (int(T_STOP / CK2_PERIOD) + 2), PRBS_SEED)
+def sent_bits(folder):
+    """The bits that the registers' sources carry, in serial order, from the
+    RTL's pattern generator and 32:8 stage run in Icarus in `folder`. They
+    must be PRBS7 from the lane's seed, which the bit compare expects."""
+    count = int(T_STOP / CK2_PERIOD) + 2
+    try:
+        bits = rtl_words.rtl_bits(folder, count)
+    except rtl_words.RtlWordsError as problem:
+        raise LaneError(f"RTL words: {problem}") from None
+    if not np.array_equal(bits, prbs.prbs7(8 * count, PRBS_SEED)):
+        raise LaneError(f"the RTL's words in {folder} are not PRBS7 from seed {PRBS_SEED:#x}")
+    return bits
 
 
-def deck(header, netlist, codes, capture, farend, includes=()):
-    bits = sent_bits()
+def read_bits(folder):
+    """Sent bits of a finished run, as its words run wrote them."""
+    path = Path(folder) / "words" / "bits.txt"
+    try:
+        text = path.read_text().strip()
+    except OSError as error:
+        raise LaneError(f"cannot read the run's bits: {error}") from None
+    if not text or set(text) - {"0", "1"}:
+        raise LaneError(f"{path} holds no bit string")
+    return np.array([int(bit) for bit in text], dtype=np.uint8)
+
+
+def deck(header, netlist, codes, capture, farend, bits, includes=()):
     nodes, settings = farend
     lines = [
         "Guavel lane, idle exit then PRBS7",
@@ -512,7 +533,8 @@ def lane_run(header, netlist, folder, vdd, rscale, codes_path, includes=()):
     txp_start = txp_mean(codes, vdd, rscale)
     txn_start = vdd - BACK_OHMS * rscale * DRIVER_TAIL / 2
     farend = farend_state(header, folder, txp_start, txn_start)
-    text, bits = deck(header, netlist, codes, folder / "lane.txt", farend, includes)
+    bits = sent_bits(folder / "words")
+    text, bits = deck(header, netlist, codes, folder / "lane.txt", farend, bits, includes)
     path = folder / "lane.sp"
     path.write_text(text)
     return path, bits, txp_start
@@ -555,33 +577,25 @@ MODEL_LATENCY = 120         # under one PRBS7 period, as in the bit compare
 
 def model_codes(corner, folder, fixed=None):
     """Block figures at the corner, measured in the run folder, and the codes
-    that the model's search finds on them, written to the run folder. With
-    `fixed` set, those codes are used instead of the search's."""
+    that the logic's training finds on their model, written to the run
+    folder. With `fixed` set, those codes are used instead."""
     import model_bench
     import model_blocks
     from model import blocks as block_figures
-    from model import search
 
-    before = resource.getrusage(resource.RUSAGE_SELF)
     try:
         _, block_run = model_blocks.run(corner, folder / "blocks")
         blocks = block_figures.load(folder / "blocks" / "blocks.json")
         if fixed is None:
-            codes, trace = search.search(blocks)
-            evaluations, source = trace["evaluations"], "the model's search"
+            codes, trained, _ = model_bench.train(folder / "blocks" / "blocks.json", folder / "training")
+            source = "the logic's training on the model"
         else:
-            codes, evaluations, source = read_codes(fixed), 0, str(fixed)
+            codes, trained, source = read_codes(fixed), {}, str(fixed)
         path = folder / "codes.toml"
         model_bench.write_codes(path, codes, corner.name, source)
     except (model_blocks.BlockError, block_figures.BlockError, model_bench.ModelBenchError) as failure:
         raise LaneError(f"model codes: {failure}") from None
-    after = resource.getrusage(resource.RUSAGE_SELF)
-    figures = {
-        "block_cpu_s": block_run["block_cpu_s"],
-        "search_evaluations": evaluations,
-        "search_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
-    }
-    return blocks, path, figures
+    return blocks, path, {"block_cpu_s": block_run["block_cpu_s"]} | trained
 
 
 def model_comparison(blocks, codes, bits, figures):

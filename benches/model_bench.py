@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT))
 
 import lane  # noqa: E402
@@ -92,6 +93,36 @@ def write_codes(path, codes, corner, source="the model's search"):
     return found
 
 
+TRAINING = ["training_us", "retrain_us", "training_crosses", "training_points", "retrain_crosses",
+            "retrain_points"]
+
+
+def training_figures(result):
+    """Times, crosses and points of the RTL's training and retraining, as
+    its own counters gave them."""
+    if not isinstance(result, dict):
+        raise ModelBenchError("the training gave no table of results")
+    figures = {}
+    for name in TRAINING:
+        value = result.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelBenchError(f"the training's {name} is {value!r}, not a number")
+        figures[name] = value
+    return figures
+
+
+def train(blocks_path, folder):
+    """Codes and figures of the logic's training on the model of these block
+    figures, the RTL in Icarus closed around the model."""
+    import training
+
+    try:
+        result = training.train_corner(blocks_path, folder)
+    except training.TrainingError as problem:
+        raise ModelBenchError(f"training: {problem}") from None
+    return result["codes"], training_figures(result) | {"training_cpu_s": result["cpu_s"]}, result
+
+
 def code_figures(codes):
     return {f"code_{name}_{key}": value for name, entry in codes.items() for key, value in entry.items()}
 
@@ -124,18 +155,33 @@ def run(corner, folder):
         loaded = model.blocks.load(folder / "blocks" / "blocks.json")
     except model.blocks.BlockError as problem:
         raise ModelBenchError(f"the model refuses the block figures: {problem}") from None
-    codes, trace = model.search.search(loaded)
+    codes, trained, _ = train(folder / "blocks" / "blocks.json", folder / "training")
     budget = model.eye.budget(loaded, codes)
+    searched, trace = model.search.search(loaded)
+    reference = model.eye.budget(loaded, searched)
     after = resource.getrusage(resource.RUSAGE_SELF)
     model_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    found = write_codes(folder / "codes.toml", codes, corner.name)
+    found = write_codes(folder / "codes.toml", codes, corner.name, "the logic's training on the model")
     figures = eye_figures(budget)
     figures |= code_figures(found)
+    figures |= trained
+    figures |= score_figures(budget, reference)
     figures["search_evaluations"] = evaluations(trace)
     figures["model_cpu_s"] = model_cpu
-    figures["cpu_s"] = block_figures["block_cpu_s"] + model_cpu
+    figures["cpu_s"] = block_figures["block_cpu_s"] + model_cpu + trained["training_cpu_s"]
     return figures
+
+
+def score_figures(trained, searched):
+    """The trained codes' score on the model against the model's own
+    search, as a share of the search's."""
+    from model import eye
+
+    ours, theirs = eye.score(trained), eye.score(searched)
+    if not theirs > 0:
+        raise ModelBenchError(f"the model's search scores {theirs:.4g}, so no share can be taken")
+    return {"training_score": ours, "search_score": theirs, "training_score_ratio_pct": 100 * ours / theirs}
 
 
 def main():

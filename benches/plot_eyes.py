@@ -19,7 +19,7 @@ import measure  # noqa: E402
 def folded(folder):
     """Time within two UI and power of every checked bit of a finished lane
     run, centred on its eye, with the run's figures."""
-    bits = lane.sent_bits()
+    bits = lane.read_bits(folder)
     data = measure.read_wrdata(Path(folder) / "lane.txt", [*lane.PROBES, *lane.SUPPLIES, "iref"])
     time, power = data["time"], data["pmw"]
     supplies = {pin: (1.0, data[pin]) for pin in [*lane.SUPPLIES, "iref"]}

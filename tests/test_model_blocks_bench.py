@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_model_blocks_bench.py  Model bench figures, codes and search count
+# test_model_blocks_bench.py  Model bench figures, codes, training and search
 # -----------------------------------------------------------------------------
 
 import math
@@ -80,3 +80,42 @@ def test_codes_out_of_form_are_refused(tmp_path, spoil):
     spoil(codes)
     with pytest.raises(bench.ModelBenchError):
         bench.write_codes(tmp_path / "codes.toml", codes, "tt")
+
+
+# -----------------------------------------------------------------------------
+# training figures and the score against the search
+# -----------------------------------------------------------------------------
+
+TRAINED = {"training_us": 88.5, "retrain_us": 11.25, "training_crosses": 57, "training_points": 610,
+           "retrain_crosses": 9, "retrain_points": 92, "codes": {}, "cpu_s": 40.0}
+
+
+def test_training_figures_in_order_from_the_rtl_counters():
+    figures = bench.training_figures(TRAINED)
+    assert list(figures) == bench.TRAINING
+    assert figures["training_us"] == 88.5 and figures["retrain_crosses"] == 9
+
+
+@pytest.mark.parametrize("name", bench.TRAINING)
+def test_training_figures_refuse_a_missing_or_garbled_figure(name):
+    missing = {key: value for key, value in TRAINED.items() if key != name}
+    with pytest.raises(bench.ModelBenchError, match=name):
+        bench.training_figures(missing)
+    for spoil in ("12", None, float("nan"), -1, True):
+        with pytest.raises(bench.ModelBenchError, match=name):
+            bench.training_figures(TRAINED | {name: spoil})
+
+
+def test_training_score_is_a_share_of_the_search_in_both_orders():
+    low, high = {"eye_height_1e12_pct": 40.0, "eye_width_1e12_ui": 0.45}, {"eye_height_1e12_pct": 50.0, "eye_width_1e12_ui": 0.60}
+    assert bench.score_figures(low, high)["training_score_ratio_pct"] == pytest.approx(80.0)
+    assert bench.score_figures(high, low)["training_score_ratio_pct"] == pytest.approx(125.0)
+    # the score is the smaller opening, width in hundredths of a UI
+    narrow = {"eye_height_1e12_pct": 50.0, "eye_width_1e12_ui": 0.30}
+    assert bench.score_figures(narrow, high)["training_score"] == pytest.approx(30.0)
+
+
+def test_training_score_refuses_a_search_that_scores_nothing():
+    shut = {"eye_height_1e12_pct": 0.0, "eye_width_1e12_ui": 0.0}
+    with pytest.raises(bench.ModelBenchError):
+        bench.score_figures(shut, shut)

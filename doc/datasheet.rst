@@ -124,10 +124,12 @@ again (design failures, 8.7).
 Each pulse generator takes a tap A code (setup), a tap B code (width), a
 4-bit height and, for PG2, a 3-bit coarse offset. The register block clamps
 the sum of the PG1 and PG2 heights of one polarity at HSUM_MAX = 15. The
-lane and the ``model`` bench each find their codes at their own corner with
-the model's search (section 9) on block figures measured at that corner.
-The codes below are those of the lane runs in the sign-off run of commit
-b0fc64c, as offset (PG2 only), tap A, tap B and height.
+lane and the ``model`` bench each take their codes at their own corner from
+the logic's training (section 10.4), the RTL run in Icarus on the model of
+block figures measured at that corner. The codes below are those of the lane
+runs in the sign-off run of commit b0fc64c, which the model's own search
+(section 9) found before the logic existed, as offset (PG2 only), tap A,
+tap B and height.
 
 =======  ==========  ==============  ==========  ==============
 Corner   PG1r        PG2r            PG1f        PG2f
@@ -188,9 +190,12 @@ and take half of the switched current.
 7 Lane
 ======
 
-The lane bench (``benches/lane.py``) first runs the model's block run and
-code search at its corner in its own run folder (section 9) and writes the
-codes there. It then runs the 32:8 stage's output registers
+The lane bench (``benches/lane.py``) first runs the model's block run at its
+corner in its own run folder (section 9), trains the RTL in Icarus on the
+model of those figures (section 10.4) and writes the trained codes there. It
+takes its words from the RTL's pattern generator and 32:8 stage, run in
+Icarus in the same folder with PRBS7 selected from reset, and refuses them
+unless they are PRBS7 from seed 0x7F. It then runs the 32:8 stage's output registers
 and the PD register (the kit's DFFHQNx1 cells), the slice of
 ``circuits/top/guavel_tx.sp`` with every leaf from the signed transistor
 netlist, and the far end in one ngspice deck. Every node starts at 0 V, the
@@ -293,8 +298,8 @@ Clock to q at 1 and 10 mV (ps)                             277/277  286/286  284
 CPU time (s)                                    <= 120     51       62       66       109      48
 ==============================================  =========  =======  =======  =======  =======  =======
 
-The trim search of the logic's TRIM state takes 64 decisions a bit after 32
-cycles of settling. The bench takes one decision a bit, because the
+The trim search of the logic's TRIM state takes 256 decisions a bit after
+32 cycles of flush. The bench takes one decision a bit, because the
 transient holds no noise. The untrimmed offset spreads wider than the trim
 range was set for, because the threshold and trim pairs add their own
 offsets to the input pair's, and the worst seed lies 14 mV inside the
@@ -316,9 +321,13 @@ falling step responses separately, over 3 ns of history. The stated noise
 and jitter close the ISI eye to the eye at 1e-12 (Q = 7.03): RIN of
 -140 dB/Hz over 12 GHz at each level, 3 mV rms of TIA noise and 1 mV rms of
 sampler noise at the sampler (400 mVppd at the tt OMA), summed in rms, and
-RJ of 0.3 ps rms and 1.5 ps of DCD. The code search takes PG2's coarse
-offset first at a fixed height, then the heights, then the setups and
-widths, with one polarity's PG1 plus PG2 height at most HSUM_MAX = 15.
+RJ of 0.3 ps rms and 1.5 ps of DCD. The model's own code search
+(``model/search.py``) scores each code set by its eye at 1e-12 and takes
+PG2's coarse offset first at a fixed height, then the heights, then the
+setups and widths, with one polarity's PG1 plus PG2 height at most
+HSUM_MAX = 15. The ``model`` bench runs it beside the logic's training, as
+the reference that the trained codes are held to (row
+``training_vs_search``, at least 90 % of its score).
 
 The table below gives the ``model`` bench's figures from the sign-off run of
 commit b0fc64c, at the codes that its search found at each corner. The
@@ -408,7 +417,214 @@ nothing there over no emphasis.
 
 .. image:: plots/emphasis_rates.png
 
-10 Crossed corners
+10 Logic
+========
+
+The logic (``rtl/``) is synthesisable SystemVerilog, one module a file. It
+runs on CK2 except the pattern generator and the word register of the 32:8
+stage, which run on CKW. The host's register port is launched on CKW and
+sampled on CK2, which is exactly four times CKW with shared rising edges, so
+the crossing is synchronous. Every module passes ``verilator --lint-only
+-Wall`` on its own and the whole logic reads into Yosys with ``read_slang``
+(``make lint``, run by ``.ci/run``). The modules are listed below.
+
+====================  =====================================================================
+Module                Function
+====================  =====================================================================
+``prbs_gen``          mission words, PRBS7 (x^7 + x^6 + 1, seed 0x7F) or a square wave of 16 ones and 16 zeros, 32 bits a CKW cycle
+``ser32to8``          32:8 stage with output registers on CK2, byte q of a word in CK2 cycle q
+``sampler_capture``   takes the sampler's decision into CK2 on the edge that PHASE makes safe
+``prbs_check``        one point: 32 decisions of flush and lock, then 256 counted decisions
+``registers``         register port, the codes, threshold, trim and phase, the HSUM_MAX clamp
+``scan_map``          16 x 16 map of 9-bit error counts
+``cross_scan``        edge tracking, the cross and its score, the points of a scan
+``trainer``           trim, acquisition, the code search and retraining
+``sequencer``         states, time-outs, causes, PD and the training counters
+``guavel_logic``      the top
+====================  =====================================================================
+
+10.1 Ports
+----------
+
+The ports of ``guavel_logic`` are given below. Codes are packed as
+{offset[2:0], tap A[1:0], tap B[1:0], height[3:0]}, and PG1's offset and
+tap A are always 0.
+
+===================================  ======  =====  ==========================================================
+Port                                 Dir     Bits   Function
+===================================  ======  =====  ==========================================================
+``ckw``, ``ck2``                     in      1      500 MHz word clock, 2 GHz clock, shared rising edges
+``rst_n``                            in      1      asynchronous reset, released on CK2 inside
+``din``                              in      32     mission word on CKW, bit 0 sent first
+``d``                                out     8      32:8 stage outputs on CK2, d[j] = word[8q + j] in CK2 cycle q
+``pd``                               out     1      PD register on CK2, high holds the CML path idle
+``idle``                             in      1      idle request, registered on CK2, the PD register's input in MISSION and IDLE
+``bias_ready``                       in      1      the bias block's start-up has ended
+``samp_q``                           in      1      sampler decision, 271 to 286 ps after each CKS rising edge
+``samp_en``                          out     1      sampler on in TRIM, TRAIN, SCAN and RETRAIN
+``phase``                            out     8      CKS position, phase x 500/256 ps after CK2's rising edge
+``thr``                              out     6      threshold DAC code, 32 is 0 mV
+``trim``                             out     7      trim DAC code, 64 is 0 mV
+``code_pg1r`` to ``code_pg2f``       out     11     the four pulse codes
+``reg_addr``, ``reg_we``             in      9, 1   register port, one write a CKW-wide strobe
+``reg_wdata``, ``reg_rdata``         in/out  16     register data, read data registered on CK2
+``state``                            out     4      sequencer state
+===================================  ======  =====  ==========================================================
+
+10.2 Registers
+--------------
+
+The register map is given below. Codes, threshold, trim and phase survive
+IDLE and are reset only by ``rst_n``, to the search's start codes (PG1 tap B
+2, height 6; PG2 offset 3, tap A 0, tap B 2, height 4), threshold 32, trim 64
+and phase 0. A write, by the host or by the trainer, that would take one
+polarity's PG1 plus PG2 height above HSUM_MAX = 15 stores the written pulse's
+height as 15 less its partner's and sets the sticky HSUM flag.
+
+=============  ==========  ======  ==============================================================
+Address        Name        Access  Bits
+=============  ==========  ======  ==============================================================
+0x000          CONTROL     RW      [0] SCAN request, [1] RETRAIN request (write 1), [3:2] mission pattern (0 DIN, 1 PRBS7, 2 square wave), [8] write 1 to clear the HSUM flag
+0x001          STATUS      RO      [3:0] state, [7:4] cause, [8] HSUM flag, [9] trained, [10] map valid
+0x002..0x005   PG1R..PG2F  RW      [10:0] pulse code, in the order PG1R, PG2R, PG1F, PG2F
+0x006          THRESHOLD   RW      [5:0]
+0x007          TRIM        RW      [6:0]
+0x008          PHASE       RW      [7:0]; a host write also moves the cross centre
+0x009          SCORE       RO      [7:0] score of the trained codes
+0x00A          CROSSES     RO      crosses of the last training or retraining
+0x00B          POINTS      RO      points of the last training or retraining, trim and acquisition included
+0x00C, 0x00D   TIME        RO      CK2 cycles of the last training (from reset release) or retraining (from the request) to MISSION, low and high half
+0x100..0x1FF   MAP         RO      [8:0] errors of map point {phase index, threshold index}, 511 when closed
+=============  ==========  ======  ==============================================================
+
+10.3 Sequencer
+--------------
+
+After reset the sequencer holds PD and waits in BIAS for 1 us and for
+``bias_ready``. TRIM then runs with PD still asserted, so that the laser sits
+at its mean and the sampler's input is 0 V, and sets the trim code by
+successive approximation over seven points, keeping each bit while more than
+half of the point's 256 decisions are ones. TRAIN releases PD, selects PRBS7
+and trains the codes (section 10.4). MISSION sends the pattern that CONTROL
+selects, mission data by default, with the sampler off. The idle pin reaches
+the PD register in one CK2 cycle in MISSION and IDLE, so leaving IDLE releases
+PD directly while the pattern generator and the 32:8 stage keep running.
+
+A SCAN request in MISSION measures the 16 x 16 map around the trained phase
+(steps of 2/32 UI in phase and 4 threshold codes) at the trained codes and
+returns to MISSION when its 256 points are done. The map stays readable
+there. A RETRAIN request in IDLE skips BIAS and TRIM, keeps the codes and the
+tracked cross, waits 16 cycles for the CML path, runs one cross at the
+current codes and then tries one height step up or down on each pulse, at
+most 9 crosses, and returns to MISSION. The states that can stall have
+time-outs, sized from the training times of the sign-off run, and end in
+FAIL with a cause. FAIL holds PD and is left only by ``rst_n``.
+
+=========  ==========  ========  ===================================================
+State      Time-out    Cause     Other causes
+=========  ==========  ========  ===================================================
+BIAS       2 us        1
+TRIM       2 us        2
+TRAIN      190 us      3         6 no eye, 7 loopback stuck low, 8 stuck high, 9 inverted
+SCAN       40 us       4
+RETRAIN    30 us       5
+=========  ==========  ========  ===================================================
+
+10.4 Training
+-------------
+
+Every measurement is a point of 288 CK2 cycles at one phase, threshold and
+set of codes. The checker keeps the last seven decisions of a 32-cycle flush
+as the seed of its PRBS7 reference, refusing an all-zero seed, and compares
+the next 256 decisions with the free-running reference. A point is open with
+no error. It is closed, and reads 511, when the seed was refused or when fewer
+than 64 or more than 192 of the decisions are ones. The checker also counts
+decisions that break the PRBS7 recurrence on the received stream itself, and
+240 or more of them mark an inverted loopback. The sampler's decision is
+registered on CKS and taken into CK2 on the falling edge when its change lies
+within 125 ps of CK2's rising edge, else on the rising edge. The choice is
+made from PHASE at the start of each point and held through it.
+
+A cross measures four edges: right and left along the phase arm at
+threshold 32, then up and down along the threshold arm at the phase arm's
+centre. Each edge is tracked from where the last cross left it. Two points
+suffice while it has not moved, and otherwise the tracker steps by at most 3
+codes until the edge is bracketed and then halves the bracket. The phase arm
+is recentred before the threshold arm is measured. A code set scores 2H + V,
+with H and V the open phase and threshold codes, so that both are in 64ths
+of their arm, and 0 when the centre or a threshold edge is closed.
+
+Training first finds the eye at threshold 32 among phases 0, 4, ..., 28.
+With none open it fails with the cause that the eight points share: every
+seed refused or too few ones (stuck low), too many ones (stuck high), every
+point inverted, or otherwise no eye. PG2's coarse offset is then swept at its
+start height, PG2R before PG2F, ties to the lowest offset. Two rounds
+follow over the heights of PG1R, PG2R, PG1F and PG2F, the setups (PG2's
+offset and tap A) and the widths (tap B of each pulse). Each code climbs one
+step at a time while the score rises, up first and then down. A height step
+that would break HSUM_MAX takes one code from the other pulse of that
+polarity instead. After a rejected trial the tracked cross returns to the one
+of the kept codes. The search stops after 64 crosses or after a round that
+moved nothing, and the phase of the kept codes' cross becomes PHASE. The
+Python reference (``model/trainer.py``) runs the same algorithm, and the
+logic bench compares the two point by point.
+
+10.5 Verification
+-----------------
+
+The logic bench (``tb/logic_bench.py``, bench ``logic``) runs the RTL in
+Icarus under cocotb, closed around a loopback model. Python wakes once a
+point, computes the point's 288 decisions from the eye of the point's codes
+at its phase, threshold and trim, and loads them into a Verilog buffer that
+plays one out on every CKS edge, with the decision unknown for 50 ps around
+its change. The eye is the model's light of every PRBS7 bit at 32 phases a
+UI, through the receiver's gain, with the stated TIA, sampler and RIN noise
+from a fixed seed (``model/loopback.py``), or one of the small analytic eyes
+of ``tb/eyes.py``. The full training runs once, on block figures recorded
+from the model bench at ss_hot (``tests/cases/blocks_ss_hot.json``), and the
+per-corner training runs in the model bench (section 9). The table below
+gives the cases, each with its CPU time, from the logic bench of commit
+26cd0f7 (``signoff sim signoff/guavel.toml logic``). Every case passed.
+
+=====================  ==========================================================================  =======
+Case                   Expected outcome                                                            CPU (s)
+=====================  ==========================================================================  =======
+``train_recorded``     MISSION, with a model score at least 90 % of the model search's (91.2 %)     59.2
+``dark_laser``         no light: FAIL, cause 6                                                     0.7
+``no_eye``             an eye that no code opens: FAIL, cause 6                                    0.7
+``stuck_low``          loopback stuck at 0: FAIL, cause 7                                          0.7
+``stuck_high``         loopback stuck at 1: FAIL, cause 8                                          0.7
+``inverted``           inverted PRBS7: FAIL, cause 9                                               0.7
+``count_256``          a map point with every counted decision wrong reads 256                     19.7
+``edge_jump``          a code moves an edge by 5 codes: every score exact, the best found          12.6
+``pg2_offset``         start at PG2 offset 3: the good offsets of both polarities found            16.1
+``scan_map``           SCAN returns to MISSION, the map read 200 us later is whole and right       45.4
+``retrain``            RETRAIN from IDLE: MISSION in at most 9 crosses (10.6 us, 9 crosses)        14.6
+``hsum_clamp``         heights written above HSUM_MAX in both orders: clamped and flagged          0.0
+``clamp_split``        the best rising split on the clamp, away from the start: found              14.3
+``codes_idle``         codes written, IDLE and back: unchanged, reset only by rst_n                10.8
+``same_as_python``     RTL and Python reference: the same points, code sets and scores             21.4
+``bias_timeout``       bias_ready held low: FAIL, cause 1, at 2 us                                 0.4
+``capture_sweep``      CKS over the whole CK2 period, 271 and 286 ps clock-to-q: no error          6.3
+=====================  ==========================================================================  =======
+
+The bench took 234.1 CPU-s in all, against 300, with the reset test. The
+reset test (``tb/reset_tb.sv``) holds ``rst_n`` low from power-up and checks
+every output of ``guavel_logic`` at every CK2 and CKW edge through 3 us after
+release, and found no unknown bit. Training on the recorded ss_hot figures
+took 120.6 us of the RTL's own time, 61 crosses and 813 points, and
+retraining 10.6 us in 9 crosses.
+
+The plot below shows the training at ss_hot in the model bench of commit
+26cd0f7 (the RTL in Icarus on the model of schematic block figures): the
+score of every cross and the best so far, and the map that SCAN measured at
+the trained codes, with the threshold in the loopback model's 6.25 mV a code.
+The trained codes score 91.2 % of the model's continuous search on the same
+figures (45.4 % and 0.431 UI at 1e-12, against 47.2 % and 0.472 UI).
+
+.. image:: plots/training_ss_hot.png
+
+11 Crossed corners
 ==================
 
 The locked corners pair the slow process with the slow supply and high
@@ -440,7 +656,7 @@ fell short or, in the third, closed the crossing but made the edge detector
 1.4 to 2.4 ps slower, which put PG1f outside its 3 ps alignment at four
 locked corners, so none was kept. The miss is listed in ``signoff/pending`` (``crossed_ss_rc_low``).
 
-11 Verification status
+12 Verification status
 ======================
 
 ``signoff run signoff/guavel.toml`` holds the locked rows and the project's
@@ -459,4 +675,4 @@ rows wait for the logic, and the slack and route rows for the flow. Every
 row that is not met, and every part that is not built (the logic, the flow,
 the wire-load study and the four faults), is listed in ``signoff/pending``
 with its reason, as are the sampler's trim margin and the crossed corner of
-section 10. Only a run whose last line is SIGNOFF PASS is signed off.
+section 11. Only a run whose last line is SIGNOFF PASS is signed off.

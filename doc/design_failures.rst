@@ -848,3 +848,48 @@ corners' figures as they were. The headroom bench's first transient step
 collapsed at the laser junction at ff, 85 C, 0.735 V with R and C +15 %, and
 a collapsed first step now takes the gmin-stepping retry of a failed
 operating point.
+
+13 Logic and training
+=====================
+
+13.1 A score that saw only the height
+-------------------------------------
+
+The trainer first scored a code set by the smaller of its two openings, each
+as a share of its arm: 2H against V in 64ths. On the model's ss_hot eye the
+threshold arm opens about 33 of its 64 codes and the phase arm about 22 of its
+32, so V was always the smaller and the score never saw a change of width,
+while the model's eye at 1e-12 is limited by its width there. The logic
+bench's training on the recorded ss_hot block figures reached 87.6 % of the
+model search's score, against 90 %. The Python reference trainer, on the same
+figures with noise, loopback delay 37/32 UI and seeds 4 to 9, gave 29.0 to
+39.5 against the search's 47.2, 71 % on average. Two other changes were tried
+on the reference with seeds 1 to 3: an equal score accepted as a step gave
+67 to 96 %, scattered by the noise, and the product H times V ranked every
+trial as the sum did. The score is now the sum 2H + V, which gave 38.7 to
+43.1 (86.6 % on average) on seeds 4 to 9. The 256-decision points still leave
+about one code of noise on each edge, which limits how closely the search can
+follow the model's own.
+
+13.2 Cross state kept from a rejected trial
+-------------------------------------------
+
+A trial whose eye moved past its own half width left the tracked cross
+centred where that eye was, so the next trial started from a closed centre
+and scored 0 although its codes were as good as the kept ones. After every
+rejected trial the tracked cross now returns to the one of the kept codes, in
+the RTL and the Python reference alike.
+
+13.3 Pattern generator slow in simulation
+-----------------------------------------
+
+The PRBS7 generator worked out its 32 bits a word in a loop inside a
+continuous assignment, which Icarus spent about 55 % of a training run's time
+on. The loop now runs inside the clocked block, once an edge.
+
+13.4 Checker counts that wrapped at 256
+---------------------------------------
+
+The Python reference checker summed decisions that came as numpy uint8, so
+its counts of ones and of the inverted recurrence wrapped at 256 and a
+stuck-high stream read as no ones. It now takes plain integers.

@@ -9,7 +9,8 @@ The plan of the slice was reviewed before any design work by reading and
 arithmetic, and revised (R1 to R10). A second round on the first transistor
 blocks, with short block runs, an independent calculation of the far end and
 runs of the lane bench, added R11 to R21, and a third round on the revised
-plan, by arithmetic only, added R22 to R26. Each finding below keeps its
+plan, by arithmetic only, added R22 to R26. A fourth round, on the lane at
+every corner and the plan for the logic, added R27 to R44. Each finding below keeps its
 failing case, its severity, the fix taken and the test or run that covers
 it. Where the part that a finding concerns is not built yet, the finding
 stands in ``signoff/pending`` under that part, with its rule. Figures named
@@ -54,7 +55,11 @@ commit that the datasheet names.
      - serious
      - The checker locks a reference LFSR, refuses an all-zero lock, closes a
        point with under 25 % or over 75 % ones, and saturates at 511.
-     - Not covered yet: the logic is not built.
+     - Cases ``stuck_low``, ``stuck_high`` and ``inverted`` of the logic bench (bench ``logic``, row ``logic_bench``),
+       which end in FAIL with causes 7, 8 and 9, and case ``count_256``, whose
+       map point of 256 errors reads 256. ``tb/unit/prbs_check_tb.sv``
+       (``tests/test_rtl_units.py``) runs the checker on clean, 3-error,
+       256-error, stuck and inverted streams.
    * - R4
      - A trim range of 60 mV leaves one of 20 mismatch seeds beyond reach with
        9 to 76 % probability.
@@ -92,8 +97,13 @@ commit that the datasheet names.
      - Training as first planned needed 232 to 278 us against 200 us.
      - serious
      - A tracking cross of 12 points, heights first, at most 80 evaluations,
-       and a 190 us time-out in TRAIN.
-     - Not covered yet: the logic is not built.
+       and a 190 us time-out in TRAIN. Revision 4 caps the search at 64
+       crosses with PG2's offsets first (R28).
+     - The ``model`` bench trains the RTL in Icarus on the model at every
+       corner and prints ``training_us`` from the RTL's own counter (row
+       ``training``, at most 200 us) with its crosses and points (row
+       ``training_crosses``, at most 64). Case ``train_recorded`` of the
+       logic bench trains once on recorded ss_hot block figures.
    * - R8
      - The idle light sits at the mid-level, so half the idle bits match by
        chance and wake could read zero on a lane that never woke.
@@ -135,9 +145,12 @@ commit that the datasheet names.
        with real clock-to-q.
      - The sampler registers its decision on CKS, with a clock-to-q of
        271 to 286 ps at 1 mV of input (bench ``sampler``, sign-off run of commit
-       b0fc64c). The logic's capture into CK2 and its bench's sweep of the
-       loopback delay are not built yet, and the rule is kept in the logic's
-       row of ``signoff/pending``.
+       b0fc64c). Case ``capture_sweep`` of the logic bench (bench ``logic``, row ``logic_bench``) moves CKS over all 256
+       codes of the CK2 period at 271 and 286 ps of clock-to-q, with the
+       decision unknown for 50 ps around each change, and the loopback delay
+       over a full CK2 period in 8 steps, and finds no error and no unknown
+       decision. ``tb/unit/sampler_capture_tb.sv`` does the same on the
+       capture alone.
    * - R12
      - The bleed switched off in idle, so TXP and the coupling capacitor idled
        0.08 V higher, and on wake the laser averaged 4.8 mA for about 10 us,
@@ -167,8 +180,10 @@ commit that the datasheet names.
      - The register block clamps one polarity's PG1 plus PG2 height at
        HSUM_MAX, set by the headroom bench.
      - Bench ``txp_headroom`` with PG2 across its reach and 1-0-1-0 data at
-       HSUM_MAX, rows ``headroom_mirror`` and ``headroom_tail``. The logic's
-       clamp is not built yet.
+       HSUM_MAX, rows ``headroom_mirror`` and ``headroom_tail``. Case
+       ``hsum_clamp`` of the logic bench (bench ``logic``, row ``logic_bench``) writes heights above HSUM_MAX in both
+       orders and reads them clamped and flagged, as ``tb/unit/registers_tb.sv``
+       does on the register block alone.
    * - R15
      - The DAC gates sat at 0 V in idle, so waking pulled vbi down 19 to
        27 mV and the main tail was still 2.4 % low 5 ns later.
@@ -194,18 +209,23 @@ commit that the datasheet names.
      - serious
      - Tracking goes on until the edge is bracketed before a code set is
        scored.
-     - Not covered yet: the logic is not built.
+     - Case ``edge_jump`` of the logic bench (bench ``logic``, row ``logic_bench``), in which one code moves an edge by
+       5 codes: every cross scores the analytic opening of its codes and the
+       training ends on the analytic best. ``tests/test_model_trainer.py``
+       tracks an edge that jumps by 5 on the Python reference.
    * - R18
      - Heights searched first can switch PG2 off for good from a wrong
        offset.
      - serious
      - PG2's coarse offset is searched first at a fixed non-zero height.
-     - Not covered yet: the logic is not built.
+     - Case ``pg2_offset`` of the logic bench (bench ``logic``, row ``logic_bench``), which starts from offset 3 and
+       finds the known good offsets of both polarities.
    * - R19
      - No state ran the margin map or retraining.
      - serious
      - SCAN from MISSION and RETRAIN from IDLE.
-     - Not covered yet: the logic is not built.
+     - Cases ``scan_map`` and ``retrain`` of the logic bench (bench ``logic``, row ``logic_bench``). The ``model`` bench
+       scans and retrains after every corner's training.
    * - R20
      - The whole transistor lane had no operating point, ``.ic`` with
        ``uic`` left internal device nodes at 0 V, and one Newton iteration
@@ -249,10 +269,10 @@ commit that the datasheet names.
      - serious
      - After a clamped step the trainer moves one code from the other pulse
        of that polarity.
-     - The model's code search does the same
-       (``tests/test_model_search.py``, a clamped step that takes a code from
-       the other pulse and a search that walks along the clamp). The logic's
-       trainer is not built yet.
+     - Case ``clamp_split`` of the logic bench (bench ``logic``, row ``logic_bench``), whose best split of the rising
+       heights lies on the clamp at 12 and 3, away from the start at 6 and 4,
+       and ``tests/test_rtl_trainer.py``, whose eye has its best there too.
+       The model's code search does the same (``tests/test_model_search.py``).
    * - R25
      - The model's per-code block runs would take 35 CPU-minutes a corner.
      - serious
@@ -273,3 +293,139 @@ commit that the datasheet names.
        ``charge_nonrising_steps``). The model's block run measures every
        height landing in a one and in a zero, and the model takes a rising
        edge's pulses in a one and a falling edge's in a zero.
+   * - R27
+     - A logic bench that wakes Python every CK2 cycle and trains at every
+       corner costs 6 to 15 CPU-minutes, and it has no corner's block figures.
+     - serious
+     - Python wakes once a point and a Verilog buffer plays out the point's
+       decisions, each code set's eye is computed once, per-corner training
+       runs in the ``model`` bench, and the logic bench trains once on
+       recorded ss_hot block figures (``tests/cases/blocks_ss_hot.json``) and
+       runs its other cases on analytic eyes. Budget 5 CPU-minutes.
+     - The logic bench prints ``cpu_s`` for each case and in all (row
+       ``logic_cpu_report``).
+   * - R28
+     - The search needed 100 to 104 crosses, 173 to 180 us, against TRAIN's
+       190 us time-out.
+     - serious
+     - One algorithm with a fixed order, PG2's offsets first, then two
+       rounds, at most 64 crosses, run the same way by the Python reference
+       trainer (``model/trainer.py``).
+     - Case ``same_as_python`` of the logic bench, in which the RTL and the
+       Python reference visit the same points and code sets with the same
+       scores, and ``tests/test_rtl_trainer.py`` on a second eye. The
+       ``model`` bench prints the RTL's crosses and points at every corner
+       (row ``training_crosses``).
+   * - R29
+     - A delayer load that moves PG2 is trained out, so it cannot be the
+       fault that moves a model row.
+     - serious
+     - A fault that training cannot undo, such as a main-driver tail with
+       half its fins, caught by ``model_eye_1e12``.
+     - Not covered yet: the fault is not planted (``signoff/pending``,
+       ``fault_circuit_model``).
+   * - R30
+     - Retraining by resuming the search takes at least 25 crosses (43 us)
+       against the 20 us goal.
+     - moderate
+     - RETRAIN skips BIAS and TRIM and runs one bracketed cross and a height
+       step up or down on each pulse, at most 9 crosses.
+     - Case ``retrain`` of the logic bench, and the ``model`` bench's
+       ``retrain_us`` and ``retrain_crosses`` at every corner (rows
+       ``retrain_crosses``, at most 9, and ``retrain_stretch``, 20 us, which
+       gates nothing).
+   * - R31
+     - A time-out in every state sends a healthy lane to FAIL when the host
+       reads the map late, and the capture case swept only the loopback
+       delay.
+     - serious
+     - SCAN returns to MISSION when its 256 points are done and the map stays
+       readable there. Only BIAS, TRIM, TRAIN, SCAN and RETRAIN have
+       time-outs. The capture case moves CKS over the whole CK2 period.
+     - Case ``scan_map`` of the logic bench reads the whole map 200 us after
+       the scan, in MISSION, and case ``capture_sweep`` moves CKS over all
+       256 phase codes.
+   * - R32
+     - The peak-distortion eye exceeds the eye of a real pattern, because the
+       laser's step responses do not superpose.
+     - serious
+     - The worst history of the peak-distortion walk is run through the
+       waveform model, and the worse of the two stands.
+     - Not covered yet: the repair is not built.
+   * - R33
+     - Every eye height is divided by an OMA taken from bits after three
+       equal bits, which reach 85 % of the settled levels.
+     - serious
+     - OMA is the settled amplitude of a square wave of 16 ones and 16
+       zeros, in the lane and in the model. The pattern generator already
+       sends that square wave (``prbs_gen``, mission pattern 2).
+     - Not covered yet: the lane and the model do not measure it.
+   * - R34
+     - The model's peak-distortion path is never compared with transistors.
+     - serious
+     - Peak distortion on the lane's own optical step responses beside the
+       model's, with their difference printed.
+     - Not covered yet: the repair is not built.
+   * - R35
+     - The emphasis comparison's single pulse keeps zero setup, where the
+       reference's conventional emphasis tunes it.
+     - moderate
+     - A single pulse with free setup, an ideal-drive panel and waveform
+       eyes above 16 Gb/s.
+     - Not covered yet: the comparison is not made again.
+   * - R36
+     - The model's far end reads its own trace constants, so another channel
+       needs a patch.
+     - minor
+     - The trace is an argument of the model's far end.
+     - Not covered yet: the repair is not built.
+   * - R37
+     - The main driver works in triode at TXP's one level, losing 9 to 21 %
+       of its current.
+     - serious
+     - The output stack is redesigned so that the sink at TXP's lowest point
+       keeps 98 % of its value at the mean.
+     - Not covered yet: the repair is not built.
+   * - R38
+     - No mismatch run covers the currents that set OMA and the pulse
+       heights.
+     - serious
+     - Interleaved unit arrays, and a 20-seed mismatch bench at ss_cold and
+       ff_cold held to the pulse, headroom and mirror-gain rows.
+     - Not covered yet: the repair is not built.
+   * - R39
+     - PG1f starts 3.07 ps after the main edge at ss_hot at its trained
+       height 6, outside 3 ps.
+     - moderate
+     - PG1's delay recentred, with ``main_align`` at heights 4, 8 and 15.
+     - Not covered yet: the repair is not built (``signoff/pending``,
+       ``pg1f_alignment_margin``).
+   * - R40
+     - The lane's idle exit comes while the bias start-up is still running.
+     - moderate
+     - The request comes after start-up ends, or start-up ends before it.
+     - Not covered yet: the repair is not built.
+   * - R41
+     - The loopback's gain assumes 1.6 mW of OMA, so the sampler sees 310 to
+       374 mVppd.
+     - moderate
+     - The gain follows from the tt lane's settled OMA.
+     - Not covered yet: the repair is not built.
+   * - R42
+     - Planted slips in the code under the agreement rows and the search
+       passed every test.
+     - serious
+     - Known-answer tests with unequal values in both orders.
+     - Not covered yet: the tests are not written.
+   * - R43
+     - The sampler bench prints the seed count it was asked for, so its row
+       cannot fail.
+     - serious
+     - The bench prints the number of seeds it measured.
+     - Not covered yet: the repair is not built.
+   * - R44
+     - Some CPU figures, a sampler limit and two pending reasons are not from
+       the run that they name.
+     - minor
+     - Rows or plain words for each, from a named run.
+     - Not covered yet: the documents are not restated.

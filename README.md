@@ -13,7 +13,7 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner, with pulse codes that the Python model (`model/`) finds on block figures measured at that corner, and compares its eye with the model's eye of the same bits. In the sign-off run of commit b0fc64c the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and its eye was 64.8 to 66.7 % of OMA and 0.721 to 0.744 UI wide, so the slow corners also meet the 0.65 UI goal. The model's eye of the same bits agreed with the transistor eye within 5.6 % in height and 6.5 % in width, and its estimate at 1e-12 with the stated noise and jitter was 41.3 to 48.7 % of OMA. Every sampler seed trimmed to 3.14 mV or less. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift after wake misses its 2 % at every corner (2.32 to 3.52 %), both with their recorded attempts in the design failures. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 10). The logic, the OpenROAD flow, the wire-load study and the four faults are not built yet, and no training time is measured until the logic trains against the model. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
+Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner, with pulse codes that the Python model (`model/`) finds on block figures measured at that corner, and compares its eye with the model's eye of the same bits. In the sign-off run of commit b0fc64c the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and its eye was 64.8 to 66.7 % of OMA and 0.721 to 0.744 UI wide, so the slow corners also meet the 0.65 UI goal. The model's eye of the same bits agreed with the transistor eye within 5.6 % in height and 6.5 % in width, and its estimate at 1e-12 with the stated noise and jitter was 41.3 to 48.7 % of OMA. Every sampler seed trimmed to 3.14 mV or less. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift after wake misses its 2 % at every corner (2.32 to 3.52 %), both with their recorded attempts in the design failures. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 11). The logic, the OpenROAD flow, the wire-load study and the four faults are not built yet, and no training time is measured until the logic trains against the model. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
 ## Results at every corner
 
@@ -68,14 +68,15 @@ The tt codes of these eyes were confirmed on the transistor lane in twenty-one r
 
 `signoff` is a tool that the project needs: it runs the project's benches at every corner and holds each figure to the specification and to the project's own rows. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine of the project's kind (ngspice, OpenVAF, the ASAP7 kit and `signoff` on PATH), each of these commands does all of its own set-up (Python packages from `requirements.txt`, the VCSEL model compiled from source):
+On a fresh machine of the project's kind (ngspice, OpenVAF, Icarus Verilog, Verilator, Yosys, the ASAP7 kit and `signoff` on PATH), each of these commands does all of its own set-up (Python packages from `requirements.txt`, cocotb among them, and the VCSEL model compiled from source):
 
 ```
 make lane    # the lane at tt, printing its figures and its cost
-make test    # unit tests, then signoff run signoff/guavel.toml, which prints the pending list
+make logic   # the logic bench: the RTL in Icarus, closed around the model
+make test    # lint, unit tests, then signoff run signoff/guavel.toml, which prints the pending list
 ```
 
-`.ci/run` installs the system packages it uses and runs `make test`. Other targets: `make eyes` (the tt eye with emphasis off, PG1 only and all four pulses, and `doc/plots/eyes_tt.png`), `make corners` (the lane at ss_hot and ff_cold), `make sweep` (the code search on the behavioural lane, outside sign-off), `make plots` (channel loss), `make tables` (gm/ID and CML delay tables from ngspice sweeps), `make trace` (the trace ladder from its RLGC constants), `make crossed` (each block's cheapest bench at the crossed corners, outside CI), `make compare` (the emphasis schemes against data rate on the model, `doc/plots/emphasis_rates.png`).
+`.ci/run` installs the system packages it uses and runs `make test`. Other targets: `make lint` (every RTL module in Verilator with -Wall, and the whole logic read into Yosys with read_slang), `make eyes` (the tt eye with emphasis off, PG1 only and all four pulses, and `doc/plots/eyes_tt.png`), `make corners` (the lane at ss_hot and ff_cold), `make sweep` (the code search on the behavioural lane, outside sign-off), `make plots` (channel loss), `make tables` (gm/ID and CML delay tables from ngspice sweeps), `make trace` (the trace ladder from its RLGC constants), `make crossed` (each block's cheapest bench at the crossed corners, outside CI), `make compare` (the emphasis schemes against data rate on the model, `doc/plots/emphasis_rates.png`).
 
 The behavioural lane (`benches/behavioural/lane_behavioural.py`) builds the signed lane's deck with every block replaced by a behavioural model and the kit's register by a stand-in. It serves code searches only; the signed lane refuses any subcircuit that is not from the transistor netlist.
 
@@ -86,7 +87,9 @@ The behavioural lane (`benches/behavioural/lane_behavioural.py`) builds the sign
 | `circuits/` | one SPICE subcircuit a block, and `top/guavel_tx.sp`, the slice that joins them |
 | `farend/` | pad, RLGC trace, coupling, bond wire, rate-equation VCSEL in Verilog-A, photodiode and TIA |
 | `benches/` | block decks, bench scripts, lane bench, measurement code, sizing tables; `behavioural/` holds the behavioural lane and the code search |
-| `model/` | the eye model: block figures, drive current, far end, rate equations, peak distortion, noise budget and code search; the trace's S21 and ladder |
+| `model/` | the eye model: block figures, drive current, far end, rate equations, peak distortion, noise budget and code search; the trace's S21 and ladder; the loopback's decisions and the Python reference of the trainer |
+| `rtl/` | the logic in SystemVerilog, one module a file, top `guavel_logic` |
+| `tb/` | the logic bench (cocotb on Icarus), its harnesses, analytic eyes and cases, the reset test, the training runner of the model and lane benches, and unit benches of the RTL (`unit/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, cases the project wrote (`cases/`) |
 | `doc/` | datasheet, design review, design failures, plots |

@@ -587,7 +587,7 @@ def model_codes(corner, folder, fixed=None):
         _, block_run = model_blocks.run(corner, folder / "blocks")
         blocks = block_figures.load(folder / "blocks" / "blocks.json")
         if fixed is None:
-            codes, trained, _ = model_bench.train(folder / "blocks" / "blocks.json", folder / "training")
+            codes, trained = model_bench.train(folder / "blocks" / "blocks.json", folder / "training")
             source = "the logic's training on the model"
         else:
             codes, trained, source = read_codes(fixed), {}, str(fixed)

@@ -120,7 +120,7 @@ def train(blocks_path, folder):
         result = training.train_corner(blocks_path, folder)
     except training.TrainingError as problem:
         raise ModelBenchError(f"training: {problem}") from None
-    return result["codes"], training_figures(result) | {"training_cpu_s": result["cpu_s"]}, result
+    return result["codes"], training_figures(result) | {"training_cpu_s": result["cpu_s"]}
 
 
 def code_figures(codes):
@@ -155,7 +155,7 @@ def run(corner, folder):
         loaded = model.blocks.load(folder / "blocks" / "blocks.json")
     except model.blocks.BlockError as problem:
         raise ModelBenchError(f"the model refuses the block figures: {problem}") from None
-    codes, trained, _ = train(folder / "blocks" / "blocks.json", folder / "training")
+    codes, trained = train(folder / "blocks" / "blocks.json", folder / "training")
     budget = model.eye.budget(loaded, codes)
     searched, trace = model.search.search(loaded)
     reference = model.eye.budget(loaded, searched)

@@ -127,18 +127,18 @@ the sum of the PG1 and PG2 heights of one polarity at HSUM_MAX = 15. The
 lane and the ``model`` bench each take their codes at their own corner from
 the logic's training (section 10.4), the RTL run in Icarus on the model of
 block figures measured at that corner. The codes below are those of the lane
-runs in the sign-off run of commit b0fc64c, which the model's own search
-(section 9) found before the logic existed, as offset (PG2 only), tap A,
-tap B and height.
+runs in the sign-off run of commit 30360ef, as offset (PG2 only), tap A,
+tap B and height. The model bench trained the same codes at every corner in
+that run.
 
 =======  ==========  ==============  ==========  ==============
 Corner   PG1r        PG2r            PG1f        PG2f
 =======  ==========  ==============  ==========  ==============
-tt       0, 3, 6     3, 0, 2, 9      0, 2, 6     5, 1, 2, 4
-ss_hot   0, 2, 8     2, 0, 2, 7      0, 2, 6     3, 1, 3, 3
-ss_cold  0, 2, 9     2, 0, 2, 6      0, 2, 6     4, 0, 2, 4
-ff_cold  0, 3, 4     5, 0, 2, 11     0, 1, 9     7, 0, 2, 5
-ff_hot   0, 3, 3     5, 0, 2, 12     0, 2, 5     6, 1, 2, 5
+tt       0, 2, 6     3, 0, 2, 4      0, 1, 6     0, 0, 2, 3
+ss_hot   0, 2, 6     2, 0, 2, 6      0, 2, 6     3, 0, 2, 4
+ss_cold  0, 2, 6     2, 0, 2, 4      0, 2, 5     4, 0, 2, 4
+ff_cold  0, 2, 7     4, 0, 3, 4      0, 2, 6     4, 0, 2, 4
+ff_hot   0, 2, 6     4, 0, 2, 4      0, 2, 6     5, 0, 2, 4
 =======  ==========  ==============  ==========  ==============
 
 The tt codes of ``tests/cases/codes_tt.toml``, which ``make eyes`` uses,
@@ -206,35 +206,38 @@ mission mean for the codes. The static codes come through 1 kohm. The clocks
 restart at 1.75 ns, the idle exit is requested at 3.75 ns, and PRBS7 runs to
 14.75 ns at a 2 ps step. Last, it measures the model's waveform of the same
 checked bits, with 16 bits of history, as it measures the transistor light.
-The figures below are from the sign-off run of commit b0fc64c, with the
-codes of section 5. The model rows are from the model, every other row from
-the transistor schematic.
+The figures below are from the sign-off run of commit 30360ef, with the
+codes of section 5. The model rows are from the model, the training rows
+from the RTL in Icarus on the model, and every other row from the transistor
+schematic.
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
 Bit errors                                      0          0        0        0        0        0
 Bits checked                                    >= 127     164      164      164      164      164
-Eye height (% of OMA)                           >= 45      64.8     66.7     65.5     65.8     66.5
-Eye width (UI)                                  >= 0.55    0.744    0.734    0.721    0.739    0.740
-OMA (uW)                                                   1239     1111     1221     1229     1152
+Eye height (% of OMA)                           >= 45      64.7     68.1     65.7     62.8     63.0
+Eye width (UI)                                  >= 0.55    0.688    0.713    0.682    0.695    0.655
+OMA (uW)                                                   1201     1091     1201     1193     1148
 Wake (ns)                                       <= 3       0.73     0.74     0.74     0.72     0.73
-Energy less laser bias (pJ/bit)                 <= 5 tt    1.79     1.48     1.47     2.26     2.27
-OMA drift after wake (%)                        <= 2       2.55     2.41     2.32     3.20     3.52
-vbi and vbn error at the request (%)            <= 0.5     0.070    0.038    0.058    0.070    0.300
-TXP's mean less its start (mV)                             4.3      11.2     8.4      -0.7     -1.5
-Optical crossing spread (ps)                               16.0     16.7     17.4     16.3     16.3
-Rising less falling crossing mean (ps)                     3.7      3.5      3.6      4.6      4.7
+Energy less laser bias (pJ/bit)                 <= 5 tt    1.75     1.47     1.44     2.20     2.23
+OMA drift after wake (%)                        <= 2       3.20     2.36     2.17     3.69     3.52
+vbi and vbn error at the request (%)            <= 0.5     0.073    0.037    0.063    0.076    0.315
+TXP's mean less its start (mV)                             4.0      11.1     8.3      -1.3     -2.5
+Optical crossing spread (ps)                               19.5     17.9     19.9     19.0     21.6
+Rising less falling crossing mean (ps)                     6.0      5.2      5.0      5.8      6.6
 Transistor leaves                               13         13       13       13       13       13
-Time points                                                9521     9506     9510     9572     9542
-Newton iterations                                          33334    32360    32875    33836    33373
-CPU time (s)                                               770      752      770      787      769
-Block run CPU (s)                                          277      299      305      318      307
-Search evaluations                                         78       80       44       71       83
-Model eye height, same bits (% of OMA)                     67.9     69.5     69.2     68.1     68.6
-Model eye width, same bits (UI)                            0.785    0.779    0.763    0.779    0.788
-Model error, eye height (%)                     <= 20      4.7      4.2      5.6      3.4      3.2
-Model error, eye width (%)                      <= 20      5.6      6.2      5.8      5.4      6.5
+Time points                                                9513     9507     9512     9575     9544
+Newton iterations                                          33277    32387    32875    33813    33272
+CPU time (s)                                               643      622      640      637      643
+Block run CPU (s)                                          293      321      345      367      334
+Training (us)                                              118.4    120.6    123.2    102.4    76.9
+Training crosses                                           60       61       61       58       38
+Training CPU (s)                                           50       46       54       52       39
+Model eye height, same bits (% of OMA)                     66.5     70.9     67.7     63.4     64.7
+Model eye width, same bits (UI)                            0.711    0.762    0.714    0.703    0.689
+Model error, eye height (%)                     <= 20      2.7      4.1      3.0      0.9      2.8
+Model error, eye width (%)                      <= 20      3.4      6.8      4.8      1.0      5.3
 ==============================================  =========  =======  =======  =======  =======  =======
 
 A bit counts as correct only where it clears the mid-level by 10 % of OMA.
@@ -330,29 +333,41 @@ the reference that the trained codes are held to (row
 ``training_vs_search``, at least 90 % of its score).
 
 The table below gives the ``model`` bench's figures from the sign-off run of
-commit b0fc64c, at the codes that its search found at each corner. The
-block figures are from the transistor schematic and every eye figure is
-from the model.
+commit 30360ef, at the codes that the RTL trained on the model at each corner
+(section 10.4), beside the other block rows of that run. The block figures
+are from the transistor schematic, the training figures from the RTL in
+Icarus, and every eye figure is from the model. The trained score is the
+model's score at 1e-12 (the smaller of the height in % and the width in
+hundredths of a UI) at the trained codes, as a share of the model's own
+search on the same figures. It misses 90 % at four corners and is on the
+pending list (design failures, section 13.1).
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
-Eye height at 1e-12 (% of OMA)                  >= 30      47.8     47.2     48.7     42.8     41.3
-Eye width at 1e-12 (UI)                                    0.474    0.472    0.483    0.426    0.411
-ISI eye height, peak distortion (%)                        69.5     70.9     70.3     65.4     65.2
-ISI eye width, peak distortion (UI)                        0.787    0.808    0.784    0.767    0.762
-RIN closure (% of OMA)                                     15.9     17.5     15.8     16.6     17.6
-TIA noise closure (% of OMA)                               13.2     14.3     13.1     13.7     14.4
-Sampler noise closure (% of OMA)                           4.4      4.8      4.4      4.6      4.8
-All noise, rms sum (% of OMA)                              21.8     23.7     21.6     22.6     23.9
-Noise closure of width (UI)                                0.222    0.244    0.209    0.249    0.259
+Eye height at 1e-12 (% of OMA)                  >= 30      43.3     45.4     47.2     40.7     39.5
+Eye width at 1e-12 (UI)                                    0.356    0.431    0.432    0.338    0.317
+ISI eye height, peak distortion (%)                        65.5     69.5     69.1     63.4     63.1
+ISI eye width, peak distortion (UI)                        0.677    0.775    0.757    0.667    0.654
+RIN closure (% of OMA)                                     16.4     17.9     16.1     16.8     17.6
+TIA noise closure (% of OMA)                               13.3     14.5     13.1     13.7     14.2
+Sampler noise closure (% of OMA)                           4.4      4.8      4.4      4.6      4.7
+All noise, rms sum (% of OMA)                              22.2     24.1     21.9     22.7     23.7
+Noise closure of width (UI)                                0.230    0.253    0.233    0.237    0.246
 RJ closure (UI)                                            0.067    0.067    0.067    0.067    0.067
 DCD closure (UI)                                           0.024    0.024    0.024    0.024    0.024
-OMA, model (uW)                                            1280     1177     1292     1231     1169
+OMA, model (uW)                                            1266     1161     1284     1235     1188
 Full codes against the sum (ps)                 <= 2       n/a      1.46     1.32     0.71     0.80
+Training from reset (us)                        <= 200     118.4    120.6    123.2    102.4    76.9
+Retraining after idle (us)                      goal 20    12.4     11.5     13.8     11.8     12.7
+Training crosses                                <= 64      60       61       61       58       38
+Retraining crosses                              <= 9       8        7        8        8        7
+Training points                                            798      813      831      689      516
+Trained score against the search (%)            >= 90      75.1     91.2     89.4     79.3     77.1
 Search evaluations                                         78       80       44       71       83
-Block run CPU (s)                                          284      316      317      369      353
-Model CPU (s)                                              18       23       13       20       23
+Block run CPU (s)                                          277      312      327      309      291
+Training CPU (s)                                           60       49       51       34       29
+Model CPU (s)                                              21       21       12       13       14
 Delayer step, largest of three (ps)             <= 16      10.03    13.30    13.02    7.65     7.74
 Delayer span (ps)                               >= 12      29.73    39.25    38.37    22.12    22.39
 Bias start-up, idle (ns)                        <= 2       1.80     2.24     2.30     1.42     1.33
@@ -381,7 +396,7 @@ Serializer bit errors over 72 bits              0          0        0        0  
 Edge detector toggle errors                     0          0        0        0        0        0
 ==============================================  =========  =======  =======  =======  =======  =======
 
-The lane bench runs the same block run and search in its own run folder,
+The lane bench runs the same block run and training in its own run folder,
 found the same codes at every corner in that run, ran the transistor lane at
 them, and measured the model's waveform of the same 164 checked bits as it
 measures the transistor light (section 7). The table below sets the
@@ -394,11 +409,11 @@ run proves such a rate.
 Corner   Lane height  Lane width  Model same   Model same  Model 1e-12  Model 1e-12
          (%)          (UI)        bits (%)     bits (UI)   (%)          (UI)
 =======  ===========  ==========  ===========  ==========  ===========  ==========
-tt       64.8         0.744       67.9         0.785       47.8         0.474
-ss_hot   66.7         0.734       69.5         0.779       47.2         0.472
-ss_cold  65.5         0.721       69.2         0.763       48.7         0.483
-ff_cold  65.8         0.739       68.1         0.779       42.8         0.426
-ff_hot   66.5         0.740       68.6         0.788       41.3         0.411
+tt       64.7         0.688       66.5         0.711       43.3         0.356
+ss_hot   68.1         0.713       70.9         0.762       45.4         0.431
+ss_cold  65.7         0.682       67.7         0.714       47.2         0.432
+ff_cold  62.8         0.695       63.4         0.703       40.7         0.338
+ff_hot   63.0         0.655       64.7         0.689       39.5         0.317
 =======  ===========  ==========  ===========  ==========  ===========  ==========
 
 The plot below compares the double pulse with no emphasis, a two-tap FIR
@@ -517,8 +532,11 @@ there. A RETRAIN request in IDLE skips BIAS and TRIM, keeps the codes and the
 tracked cross, waits 16 cycles for the CML path, runs one cross at the
 current codes and then tries one height step up or down on each pulse, at
 most 9 crosses, and returns to MISSION. The states that can stall have
-time-outs, sized from the training times of the sign-off run, and end in
-FAIL with a cause. FAIL holds PD and is left only by ``rst_n``.
+time-outs, which end in FAIL with a cause. In the sign-off run of commit
+30360ef the longest training took 123.2 us (ss_cold) against TRAIN's 190 us
+and the longest retraining 13.8 us (ss_cold) against RETRAIN's 30 us, and a
+scan takes 256 points of 292 cycles, 37.4 us, against SCAN's 40 us. FAIL
+holds PD and is left only by ``rst_n``.
 
 =========  ==========  ========  ===================================================
 State      Time-out    Cause     Other causes
@@ -583,40 +601,41 @@ from a fixed seed (``model/loopback.py``), or one of the small analytic eyes
 of ``tb/eyes.py``. The full training runs once, on block figures recorded
 from the model bench at ss_hot (``tests/cases/blocks_ss_hot.json``), and the
 per-corner training runs in the model bench (section 9). The table below
-gives the cases, each with its CPU time, from the logic bench of commit
-26cd0f7 (``signoff sim signoff/guavel.toml logic``). Every case passed.
+gives the cases, each with its CPU time, from the logic bench in the
+sign-off run of commit 30360ef. Every case passed.
 
 =====================  ==========================================================================  =======
 Case                   Expected outcome                                                            CPU (s)
 =====================  ==========================================================================  =======
-``train_recorded``     MISSION, with a model score at least 90 % of the model search's (91.2 %)     59.2
-``dark_laser``         no light: FAIL, cause 6                                                     0.7
-``no_eye``             an eye that no code opens: FAIL, cause 6                                    0.7
-``stuck_low``          loopback stuck at 0: FAIL, cause 7                                          0.7
+``train_recorded``     MISSION, with a model score at least 90 % of the model search's (91.2 %)    60.3
+``dark_laser``         no light: FAIL, cause 6                                                     0.5
+``no_eye``             an eye that no code opens: FAIL, cause 6                                    0.5
+``stuck_low``          loopback stuck at 0: FAIL, cause 7                                          0.6
 ``stuck_high``         loopback stuck at 1: FAIL, cause 8                                          0.7
-``inverted``           inverted PRBS7: FAIL, cause 9                                               0.7
-``count_256``          a map point with every counted decision wrong reads 256                     19.7
-``edge_jump``          a code moves an edge by 5 codes: every score exact, the best found          12.6
-``pg2_offset``         start at PG2 offset 3: the good offsets of both polarities found            16.1
-``scan_map``           SCAN returns to MISSION, the map read 200 us later is whole and right       45.4
-``retrain``            RETRAIN from IDLE: MISSION in at most 9 crosses (10.6 us, 9 crosses)        14.6
+``inverted``           inverted PRBS7: FAIL, cause 9                                               0.6
+``count_256``          a map point with every counted decision wrong reads 256                     16.2
+``edge_jump``          a code moves an edge by 5 codes: every score exact, the best found          13.6
+``pg2_offset``         start at PG2 offset 3: the good offsets of both polarities found            15.9
+``scan_map``           SCAN returns to MISSION, the map read 200 us later is whole and right       45.6
+``retrain``            RETRAIN from IDLE: MISSION in at most 9 crosses (10.6 us, 9 crosses)        10.8
 ``hsum_clamp``         heights written above HSUM_MAX in both orders: clamped and flagged          0.0
-``clamp_split``        the best rising split on the clamp, away from the start: found              14.3
-``codes_idle``         codes written, IDLE and back: unchanged, reset only by rst_n                10.8
-``same_as_python``     RTL and Python reference: the same points, code sets and scores             21.4
-``bias_timeout``       bias_ready held low: FAIL, cause 1, at 2 us                                 0.4
-``capture_sweep``      CKS over the whole CK2 period, 271 and 286 ps clock-to-q: no error          6.3
+``clamp_split``        the best rising split on the clamp, away from the start: found              10.0
+``codes_idle``         codes written, IDLE and back: unchanged, reset only by rst_n                6.6
+``same_as_python``     RTL and Python reference: the same points, code sets and scores             12.3
+``bias_timeout``       bias_ready held low: FAIL, cause 1, at 2 us                                 0.2
+``capture_sweep``      CKS over the whole CK2 period, 271 and 286 ps clock-to-q: no error          5.0
 =====================  ==========================================================================  =======
 
-The bench took 234.1 CPU-s in all, against 300, with the reset test. The
+The bench took 207.7 CPU-s in all, against 300, with the reset test. The
 reset test (``tb/reset_tb.sv``) holds ``rst_n`` low from power-up and checks
 every output of ``guavel_logic`` at every CK2 and CKW edge through 3 us after
 release, and found no unknown bit. Training on the recorded ss_hot figures
 took 120.6 us of the RTL's own time, 61 crosses and 813 points, and
 retraining 10.6 us in 9 crosses.
 
-The plot below shows the training at ss_hot in the model bench of commit
-26cd0f7 (the RTL in Icarus on the model of schematic block figures): the
+The plot below shows the training at ss_hot in the model bench of the
+sign-off run of commit 30360ef (the RTL in Icarus on the model of schematic
+block figures): the
 score of every cross and the best so far, and the map that SCAN measured at
 the trained codes, with the threshold in the loopback model's 6.25 mV a code.
 The trained codes score 91.2 % of the model's continuous search on the same
@@ -660,19 +679,24 @@ locked corners, so none was kept. The miss is listed in ``signoff/pending`` (``c
 ======================
 
 ``signoff run signoff/guavel.toml`` holds the locked rows and the project's
-own. The sign-off run of commit b0fc64c (``.ci/run`` in a fresh clone, 53
-minutes with other work on the machine) ended SIGNOFF OPEN. It met every
-locked row that the lane, the delayer, the sampler and the model measure, at
-every corner that the row holds: bit errors, bits checked, the slow-corner
-eye, wake, energy, the delayer's steps and span, the sampler's trimmed offset
-and seeds, the model's eye at 1e-12 and the model's agreement with the
-transistor eye in height and width. The eye also met the 0.65 UI goal at
-both slow corners. The project's own rows missed in that run are the bias
+own. The sign-off run of commit 30360ef (``.ci/run`` in a fresh clone, 32
+minutes and 232 CPU-minutes on 8 cores) met every locked row that the lane,
+the delayer, the sampler, the model and the logic bench measure, at every
+corner that the row holds: bit errors, bits checked, the slow-corner eye,
+wake, energy, the delayer's steps and span, the sampler's trimmed offset and
+seeds, training from reset within 200 us, the model's eye at 1e-12, the
+model's agreement with the transistor eye in height and width, and the logic
+bench's failures, cases and unknown outputs. The eye also met the 0.65 UI
+goal at both slow corners, and retraining met its 20 us goal at every corner.
+It ended SIGNOFF FAIL, because the project's new row ``training_vs_search``
+missed 90 % at four corners (75.1 to 89.4 %) and was not yet on the pending
+list. It is there now with its five recorded attempts (design failures,
+section 13.1). The project's other rows missed in that run are the bias
 start-up at the slow corners (2.24 to 2.31 ns against 2 ns) and the lane's
-OMA drift after wake at every corner (2.32 to 3.52 % against 2 %), both on
-the pending list with their attempts in the design failures. The training
-rows wait for the logic, and the slack and route rows for the flow. Every
-row that is not met, and every part that is not built (the logic, the flow,
-the wire-load study and the four faults), is listed in ``signoff/pending``
-with its reason, as are the sampler's trim margin and the crossed corner of
-section 11. Only a run whose last line is SIGNOFF PASS is signed off.
+OMA drift after wake at every corner (2.17 to 3.69 % against 2 %), both on
+the pending list with their attempts in the design failures. The slack and
+route rows wait for the flow. Every row that is not met, and every part that
+is not built (the flow, the wire-load study and the four faults), is listed
+in ``signoff/pending`` with its reason, as are the sampler's trim margin and
+the crossed corner of section 11. Only a run whose last line is SIGNOFF PASS
+is signed off.

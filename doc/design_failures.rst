@@ -867,9 +867,24 @@ figures with noise, loopback delay 37/32 UI and seeds 4 to 9, gave 29.0 to
 on the reference with seeds 1 to 3: an equal score accepted as a step gave
 67 to 96 %, scattered by the noise, and the product H times V ranked every
 trial as the sum did. The score is now the sum 2H + V, which gave 38.7 to
-43.1 (86.6 % on average) on seeds 4 to 9. The 256-decision points still leave
-about one code of noise on each edge, which limits how closely the search can
-follow the model's own.
+43.1 (86.6 % on average) on seeds 4 to 9.
+
+The sign-off run of commit 30360ef then trained at every corner, and the
+trained codes scored 75.1 % of the search at tt, 91.2 % at ss_hot, 89.4 % at
+ss_cold, 79.3 % at ff_cold and 77.1 % at ff_hot. The climbs stop near the
+start heights, because one height step moves the eye by less than a code,
+while the search takes PG1r to 8 or 9 at ss and PG2r to 9 to 12 at tt and ff.
+A fifth score was tried on the Python reference with that run's block
+figures: the sum with each edge refined by the error count of its first
+closed point (256 less the count, in 256ths of a code). With seeds 1 to 3 it
+gave 78 to 82 % at tt, 82 to 98 % at ss_hot, 98 to 99 % at ss_cold, 78 to
+94 % at ff_cold and 70 to 87 % at ff_hot, against 80.0, 81.7, 82.3, 74.0 and
+79.4 % for the plain sum with seed 1. It held 90 % with every seed at
+ss_cold alone, so it was not taken into the RTL, where it needs a 16-bit
+score and four stored counts. The
+256-decision points leave about one code of noise on each edge, which limits
+how closely the search can follow the model's own. The row
+``training_vs_search`` is on the pending list with these figures.
 
 13.2 Cross state kept from a rejected trial
 -------------------------------------------

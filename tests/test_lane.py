@@ -291,3 +291,23 @@ def test_crossing_spread_by_run_length():
     assert spread["cross_rise_pp_ps"] == pytest.approx(6.0, abs=0.1)
     assert spread["cross_fall_pp_ps"] == pytest.approx(6.0, abs=0.1)
     assert spread["cross_pp_ps"] == pytest.approx(13.0, abs=0.1)
+
+
+# -----------------------------------------------------------------------------
+# sent bits of a finished run
+# -----------------------------------------------------------------------------
+
+def test_run_bits_read_back_as_written(tmp_path):
+    (tmp_path / "words").mkdir()
+    (tmp_path / "words" / "bits.txt").write_text("1110010\n")
+    assert list(lane.read_bits(tmp_path)) == [1, 1, 1, 0, 0, 1, 0]
+
+
+@pytest.mark.parametrize("text", ["", "11102\n", "1 0 1\n"])
+def test_run_bits_garbled_or_missing_are_refused(tmp_path, text):
+    with pytest.raises(lane.LaneError):
+        lane.read_bits(tmp_path)
+    (tmp_path / "words").mkdir()
+    (tmp_path / "words" / "bits.txt").write_text(text)
+    with pytest.raises(lane.LaneError):
+        lane.read_bits(tmp_path)

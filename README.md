@@ -13,31 +13,35 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The whole transistor lane carries PRBS7 from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser at every corner, with pulse codes that the Python model (`model/`) finds on block figures measured at that corner, and compares its eye with the model's eye of the same bits. In the sign-off run of commit b0fc64c the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and its eye was 64.8 to 66.7 % of OMA and 0.721 to 0.744 UI wide, so the slow corners also meet the 0.65 UI goal. The model's eye of the same bits agreed with the transistor eye within 5.6 % in height and 6.5 % in width, and its estimate at 1e-12 with the stated noise and jitter was 41.3 to 48.7 % of OMA. Every sampler seed trimmed to 3.14 mV or less. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift after wake misses its 2 % at every corner (2.32 to 3.52 %), both with their recorded attempts in the design failures. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 11). The logic, the OpenROAD flow, the wire-load study and the four faults are not built yet, and no training time is measured until the logic trains against the model. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
+Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The logic (`rtl/`, SystemVerilog) serialises the words, runs the sequencer, the PRBS7 generator and checker, the registers and the trainer, and trains the pulse codes itself against the sampler's decisions. Its bench (`tb/`) runs the RTL in Icarus under cocotb, closed around the Python model (`model/`), through 17 cases with known outcomes and a reset test. At each corner the model bench trains the RTL on the model of block figures measured at that corner, and the whole transistor lane carries the RTL's PRBS7 words from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser with the codes so trained, and compares its eye with the model's eye of the same bits. In the sign-off run of commit 30360ef the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and its eye was 62.8 to 68.1 % of OMA and 0.655 to 0.713 UI wide, so the slow corners also meet the 0.65 UI goal. Training from reset took 76.9 to 123.2 us of the RTL's own time and retraining after idle 11.5 to 13.8 us. The model's eye of the same bits agreed with the transistor eye within 4.1 % in height and 6.8 % in width, and its estimate at 1e-12 with the stated noise and jitter was 39.5 to 47.2 % of OMA. The trained codes score 75.1 to 91.2 % of the model's own continuous search, under the project's 90 % at four corners. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift after wake misses its 2 % at every corner (2.17 to 3.69 %), all with their recorded attempts in the design failures. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 11). The OpenROAD flow, the wire-load study and the four faults are not built yet. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
 ## Results at every corner
 
-The figures below are from the whole sign-off run of commit b0fc64c (`.ci/run` in a fresh clone). Each lane run used the codes that the model's search found at its corner (datasheet, section 5). Model figures are estimates from block figures measured on the transistor schematic at the same corner.
+The figures below are from the whole sign-off run of commit 30360ef (`.ci/run` in a fresh clone). Each lane run used the codes that the RTL trained on the model at its corner (datasheet, section 5) and the words of the RTL's pattern generator. Model figures are estimates from block figures measured on the transistor schematic at the same corner, and training figures come from the RTL in Icarus on that model. The block rows are the same as in the run of commit b0fc64c, because no circuit changed.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 | `lane` | schematic |
 | Bits checked | >= 127 | 164 | 164 | 164 | 164 | 164 | `lane` | schematic |
-| Eye height (% of OMA) | >= 45 slow | 64.8 | 66.7 | 65.5 | 65.8 | 66.5 | `lane` | schematic |
-| Eye width (UI) | >= 0.55 slow | 0.744 | 0.734 | 0.721 | 0.739 | 0.740 | `lane` | schematic |
-| OMA (uW) |  | 1,239 | 1,111 | 1,221 | 1,229 | 1,152 | `lane` | schematic |
+| Eye height (% of OMA) | >= 45 slow | 64.7 | 68.1 | 65.7 | 62.8 | 63.0 | `lane` | schematic |
+| Eye width (UI) | >= 0.55 slow | 0.688 | 0.713 | 0.682 | 0.695 | 0.655 | `lane` | schematic |
+| OMA (uW) |  | 1,201 | 1,091 | 1,201 | 1,193 | 1,148 | `lane` | schematic |
 | Wake (ns) | <= 3 | 0.73 | 0.74 | 0.74 | 0.72 | 0.73 | `lane` | schematic |
-| Energy less laser bias (pJ/bit) | <= 5 tt | 1.79 | 1.48 | 1.47 | 2.26 | 2.27 | `lane` | schematic |
-| OMA drift after wake (%) | <= 2 (pending) | 2.55 | 2.41 | 2.32 | 3.20 | 3.52 | `lane` | schematic |
-| Model eye of the same bits, height (%) |  | 67.9 | 69.5 | 69.2 | 68.1 | 68.6 | `lane` | model |
-| Model eye of the same bits, width (UI) |  | 0.785 | 0.779 | 0.763 | 0.779 | 0.788 | `lane` | model |
-| Model error, height (%) | <= 20 | 4.7 | 4.2 | 5.6 | 3.4 | 3.2 | `lane` | model and schematic |
-| Model error, width (%) | <= 20 | 5.6 | 6.2 | 5.8 | 5.4 | 6.5 | `lane` | model and schematic |
-| Lane CPU, ngspice (s) |  | 770 | 752 | 770 | 787 | 769 | `lane` | schematic |
-| Lane block run CPU (s) |  | 277 | 299 | 305 | 318 | 307 | `lane` | schematic |
-| Model eye height at 1e-12 (% of OMA) | >= 30 | 47.8 | 47.2 | 48.7 | 42.8 | 41.3 | `model` | model |
-| Model eye width at 1e-12 (UI) |  | 0.474 | 0.472 | 0.483 | 0.426 | 0.411 | `model` | model |
-| Model ISI-only eye height, peak distortion (%) |  | 69.5 | 70.9 | 70.3 | 65.4 | 65.2 | `model` | model |
+| Energy less laser bias (pJ/bit) | <= 5 tt | 1.75 | 1.47 | 1.44 | 2.20 | 2.23 | `lane` | schematic |
+| OMA drift after wake (%) | <= 2 (pending) | 3.20 | 2.36 | 2.17 | 3.69 | 3.52 | `lane` | schematic |
+| Model eye of the same bits, height (%) |  | 66.5 | 70.9 | 67.7 | 63.4 | 64.7 | `lane` | model |
+| Model eye of the same bits, width (UI) |  | 0.711 | 0.762 | 0.714 | 0.703 | 0.689 | `lane` | model |
+| Model error, height (%) | <= 20 | 2.7 | 4.1 | 3.0 | 0.9 | 2.8 | `lane` | model and schematic |
+| Model error, width (%) | <= 20 | 3.4 | 6.8 | 4.8 | 1.0 | 5.3 | `lane` | model and schematic |
+| Lane CPU, ngspice (s) |  | 643 | 622 | 640 | 637 | 643 | `lane` | schematic |
+| Lane block run CPU (s) |  | 293 | 321 | 345 | 367 | 334 | `lane` | schematic |
+| Training from reset (us) | <= 200 | 118.4 | 120.6 | 123.2 | 102.4 | 76.9 | `model` | RTL on the model |
+| Retraining after idle (us) | goal 20 | 12.4 | 11.5 | 13.8 | 11.8 | 12.7 | `model` | RTL on the model |
+| Training crosses | <= 64 | 60 | 61 | 61 | 58 | 38 | `model` | RTL on the model |
+| Trained score against the model's search (%) | >= 90 (pending) | 75.1 | 91.2 | 89.4 | 79.3 | 77.1 | `model` | model |
+| Model eye height at 1e-12 (% of OMA) | >= 30 | 43.3 | 45.4 | 47.2 | 40.7 | 39.5 | `model` | model |
+| Model eye width at 1e-12 (UI) |  | 0.356 | 0.431 | 0.432 | 0.338 | 0.317 | `model` | model |
+| Model ISI-only eye height, peak distortion (%) |  | 65.5 | 69.5 | 69.1 | 63.4 | 63.1 | `model` | model |
 | Full PG2 codes against their sum (ps) | <= 2 ss, ff | n/a | 1.46 | 1.32 | 0.71 | 0.80 | `model` | schematic |
 | Sampler offset after trim, worst of 20 (mV) | <= 12 | 1.77 | 1.77 | 2.45 | 3.14 | 2.11 | `sampler` | schematic |
 | Sampler offset before trim, largest (mV) |  | 109.1 | 108.9 | 110.2 | 108.4 | 107.1 | `sampler` | schematic |
@@ -49,6 +53,8 @@ The figures below are from the whole sign-off run of commit b0fc64c (`.ci/run` i
 | Largest pulse current at code 15 (mA) | <= 2.5 | 2.361 | 2.202 | 2.265 | 2.490 | 2.414 | `mirror_pulse` | schematic |
 | CK8 duty-cycle error, 12 seeds (ps) | <= 1.5 | 1.11 | 1.17 | 1.13 | 1.07 | 1.12 | `ck8_mismatch` | schematic |
 | Least CML swing of the swing benches (mV) | >= 300 | 333.1 | 313.0 | 316.2 | 349.6 | 330.8 | `swing_*` | schematic |
+
+The logic bench runs once, on no corner: in the same run its 17 cases passed, the reset test found no unknown output, and it took 207.7 CPU-s against 300. Training on the recorded ss_hot block figures there took 120.6 us in 61 crosses.
 
 The far end's own model (bench `farend`, tt) gives 2.996 dB of trace loss and 50.0 ohm at 8 GHz, and 8.997 GHz of VCSEL bandwidth at 4 mA.
 

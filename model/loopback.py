@@ -9,14 +9,14 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import eye
+from .search import key as code_key
+from .trainer import THR_ZERO, TRIM_ZERO
 
 PHASES      = 32            # CKS steps a UI
 EDGE_STEP   = 256           # CKS steps a CK2 period, one CKS edge a period
 PATTERN     = 127           # PRBS7 bits
 THR_STEP    = 6.25          # mV a threshold code
-THR_ZERO    = 32
 TRIM_STEP   = 1.875         # mV a trim code
-TRIM_ZERO   = 64
 SEED        = 1
 
 
@@ -26,10 +26,6 @@ def thr_mv(code):
 
 def trim_mv(code):
     return (code - TRIM_ZERO) * TRIM_STEP
-
-
-def code_key(codes):
-    return tuple((name, tuple(sorted(codes[name].items()))) for name in sorted(codes))
 
 
 def positions(first_edge, count, phase, delay):

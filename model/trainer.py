@@ -11,13 +11,16 @@ compared with the RTL's own, cross by cross.
 import copy
 from dataclasses import dataclass, field
 
+from .blocks import CODE_TOP, HSUM_MAX
+from .search import START as PROBE
+from .search import partner
+
 THR_ZERO   = 32             # threshold code of 0 mV
 TRIM_ZERO  = 64             # trim code of 0 mV
 PHASES     = 256            # phase codes over one CK2 period
 EMAX_PHASE = 24
 EMAX_THR   = 31
 STEP       = 3              # largest tracking step
-HSUM_MAX   = 15
 CAP        = 64             # crosses of one training
 ROUNDS     = 2
 FLUSH      = 32
@@ -35,14 +38,7 @@ CAUSE_STUCK_LOW  = 7
 CAUSE_STUCK_HIGH = 8
 CAUSE_INVERTED   = 9
 
-PULSES   = ("pg1r", "pg2r", "pg1f", "pg2f")
-CODE_TOP = {"offset": 7, "tap_a": 3, "tap_b": 3, "height": 15}
-PROBE = {
-    "pg1r": {"tap_a": 0, "tap_b": 2, "height": 6},
-    "pg2r": {"offset": 3, "tap_a": 0, "tap_b": 2, "height": 4},
-    "pg1f": {"tap_a": 0, "tap_b": 2, "height": 6},
-    "pg2f": {"offset": 3, "tap_a": 0, "tap_b": 2, "height": 4},
-}
+PULSES = ("pg1r", "pg2r", "pg1f", "pg2f")
 
 # climbing order, the same as the RTL's coordinate index
 COORDINATES = (
@@ -55,11 +51,6 @@ COORDINATES = (
 # =============================================================================
 # Codes
 # =============================================================================
-
-def partner(name):
-    """The other pulse of the same polarity."""
-    return {"pg1r": "pg2r", "pg2r": "pg1r", "pg1f": "pg2f", "pg2f": "pg1f"}[name]
-
 
 def pack(code):
     """One pulse's code in register form {offset, tap_a, tap_b, height}."""

@@ -23,18 +23,19 @@ async def point(top, source, phase):
     whether the checker received the decisions that were played."""
     top.phase.value = phase
     await Timer(1, "ns")
-    unknown = int(top.unknown.value)
+    unknown = int(top.sampler.unknown.value)
     top.go.value = 1 - int(top.go.value)
-    await top.point_flag.value_change
-    decisions = source.decisions(trainer.PROBE, phase, 32, 64, 0, int(top.point_edge.value), len(top.decisions))
-    top.decisions.value = pack_bits(decisions)
+    await top.sampler.point_flag.value_change
+    sampler = top.sampler
+    decisions = source.decisions(trainer.PROBE, phase, 32, 64, 0, int(sampler.point_edge.value), len(sampler.decisions))
+    top.sampler.decisions.value = pack_bits(decisions)
     await top.point_done.value_change
 
-    seen = vector(top.received, DECISIONS)
+    seen = vector(top.sampler.received, DECISIONS)
     sent = "".join(map(str, decisions[:DECISIONS]))
     aligned = any(seen[8:] == sent[8 - latency:DECISIONS - latency] for latency in range(5))
     return {"phase": phase, "errors": number(top.errors), "ones": number(top.ones), "closed": number(top.closed),
-            "unknown": int(top.unknown.value) - unknown, "aligned": aligned}
+            "unknown": int(top.sampler.unknown.value) - unknown, "aligned": aligned}
 
 
 def bad(result):
@@ -51,14 +52,14 @@ async def capture_sweep(top, figures):
     count = 0
 
     for tcq in TCQ_SWEEP:
-        top.tcq.value = tcq
+        top.sampler.tcq.value = tcq
         for phase in range(256):
             result = await point(top, source, phase)
             count += 1
             if bad(result):
                 misses.append((f"tcq {tcq}", result))
 
-    top.tcq.value = (TCQ_SWEEP[0] + TCQ_SWEEP[1]) // 2
+    top.sampler.tcq.value = (TCQ_SWEEP[0] + TCQ_SWEEP[1]) // 2
     for delay in DELAYS:
         source = eyes.Ideal(delay=delay)
         for phase in range(0, 256, 8):
@@ -70,7 +71,7 @@ async def capture_sweep(top, figures):
     # CKS at the CK2 edge and a clock-to-q of 500 ps put the sampler's
     # unknown window on the edge that any capture must use for 280 ps, so
     # this point must show unknown decisions or the harness cannot see them.
-    top.tcq.value = LATE_TCQ
+    top.sampler.tcq.value = LATE_TCQ
     control = await point(top, eyes.Ideal(), 0)
     figures.update(points=count, missed_points=len(misses), control_unknown=control["unknown"])
     check(control["unknown"] > 0, "a 500 ps clock-to-q at phase 0 gave no unknown decision")

@@ -21,7 +21,7 @@ module capture_harness #(
     logic       rst_n  = 1'b0;
     logic [7:0] phase  = '0;
     logic       start  = 1'b0;
-    logic       samp_q = 1'b0;
+    logic       samp_q;
     logic       dec;
     logic       busy, done, lock_refused, inverted, closed;
     logic [8:0] errors, ones;
@@ -52,52 +52,16 @@ module capture_harness #(
     // -------------------------------------------------------------------------
     // Sampler
     // -------------------------------------------------------------------------
-    // As in logic_harness: one buffered decision a CKS edge, unknown for the
-    // 50 ps around tcq.
-    logic [DEPTH-1:0] decisions = '0;
-    int               tcq = TCQ;
-    int               edges_seen = 0;
-    int               slot = DEPTH;
-    int               point_edge = 0;
-    int               point_count = 0;
-    logic             point_flag = 1'b0;
-
-    task automatic play(input int index);
-        real  delay;
-        logic value;
-        begin
-            #0.001;
-            delay = phase * 500.0 / 256.0 + tcq - 25.0 - 0.001;
-            if (delay > 0.0)
-                #(delay);
-            value  = (index < DEPTH) ? decisions[index] : 1'b0;
-            samp_q = 1'bx;
-            #50;
-            samp_q = value;
-        end
-    endtask
-
-    always @(posedge ck2) begin
-        if (!rst_n) begin
-            edges_seen = 0;
-            slot       = DEPTH;
-        end else begin
-            if (start) begin
-                slot        = 0;
-                point_edge  = edges_seen;
-                point_count = point_count + 1;
-                fork
-                    #1 point_flag = !point_flag;
-                join_none
-            end
-            fork
-                play(slot);
-            join_none
-            if (slot < DEPTH)
-                slot = slot + 1;
-            edges_seen = edges_seen + 1;
-        end
-    end
+    loopback_sampler #(.TCQ(TCQ), .DEPTH(DEPTH)) sampler (
+        .ck2    (ck2),
+        .rst_n  (rst_n),
+        .start  (start),
+        .enable (1'b1),
+        .phase  (phase),
+        .dec    (dec),
+        .busy   (busy),
+        .samp_q (samp_q)
+    );
 
     // -------------------------------------------------------------------------
     // Points
@@ -115,24 +79,6 @@ module capture_harness #(
         @(posedge done);
         @(posedge ck2);
         point_done = !point_done;
-    end
-
-    // -------------------------------------------------------------------------
-    // Decisions as the checker receives them
-    // -------------------------------------------------------------------------
-    logic [DEPTH-1:0] received = '0;
-    int               taken = DEPTH;
-    int               unknown = 0;
-
-    always @(posedge ck2) begin
-        if (start)
-            taken = 0;
-        else if (taken < DEPTH) begin
-            received[taken] = dec;
-            if (busy && $isunknown(dec))
-                unknown = unknown + 1;
-            taken = taken + 1;
-        end
     end
 
 endmodule

@@ -7,7 +7,6 @@ import importlib
 import json
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -137,25 +136,12 @@ def expected_cases():
     return {module: [name for owner, name in cases.REGISTERED if owner == module] for _, _, module in TOPLEVELS}
 
 
-def simulate(folder, label, toplevel, module, results, extra_env=None):
+def simulate(folder, label, toplevel, module, results):
     """Builds one harness on the RTL and runs its case module."""
-    from cocotb_tools.runner import get_runner
-
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [TB / f"{toplevel}.sv"]
-    build = folder / f"build_{label}"
-    runner = get_runner("icarus")
-    with training.outside_pytest():
-        try:
-            runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build, always=True,
-                         timescale=("1ps", "1fs"), log_file=folder / f"build_{label}.log")
-        except (RuntimeError, SystemExit, OSError):
-            raise BenchFailure(f"the {label} harness does not build, see build_{label}.log") from None
-        try:
-            runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build, test_dir=build, seed=SEED,
-                        results_xml=str(build / "results.xml"), log_file=folder / f"sim_{label}.log",
-                        extra_env={**training.SIM_ENV, RESULTS_ENV: str(results), **(extra_env or {})})
-        except (RuntimeError, SystemExit, OSError):
-            raise BenchFailure(f"the {label} simulation did not run to its end, see sim_{label}.log") from None
+    try:
+        training.simulate(folder, label, toplevel, module, {RESULTS_ENV: str(results)}, SEED)
+    except training.TrainingError as problem:
+        raise BenchFailure(str(problem)) from None
 
 
 def reset_figures(folder):
@@ -171,12 +157,6 @@ def reset_figures(folder):
     return value
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run(folder):
     """Both harnesses and the reset test. Returns the lines to print and
     whether every case that ran left a verdict."""
@@ -189,7 +169,7 @@ def run(folder):
         simulate(folder, label, toplevel, module, results)
     unknown = reset_figures(folder)
     records = read_results(results, [name for _, _, module in TOPLEVELS for name in expected[module]])
-    return report(records, unknown, cpu_seconds()), all(entry["verdict"] for entry in records)
+    return report(records, unknown, training.cpu_seconds()), all(entry["verdict"] for entry in records)
 
 
 def main():

@@ -158,7 +158,7 @@ class Bench:
         self.dut = top.dut
         self.source = source
         self.tamper = tamper
-        self.depth = len(top.decisions)
+        self.depth = len(top.sampler.decisions)
         self.points = []
         self.crosses = []
         self.states = []
@@ -190,7 +190,7 @@ class Bench:
     async def serve(self):
         try:
             while True:
-                await self.top.point_flag.value_change
+                await self.top.sampler.point_flag.value_change
                 self.take_point()
         except Exception as problem:
             self.fault = f"point server stopped at point {len(self.points)}: {type(problem).__name__}: {problem}"
@@ -233,13 +233,13 @@ class Bench:
             self.close(self.points[-1])
         point = {"index": len(self.points), "state": int(top.state.value), "codes": self.codes(),
                  "phase": int(top.phase.value), "thr": int(top.thr.value), "trim": int(top.trim.value),
-                 "pd": int(top.pd.value), "edge": int(top.point_edge.value), "time_us": now_us()}
+                 "pd": int(top.pd.value), "edge": int(top.sampler.point_edge.value), "time_us": now_us()}
         decisions = self.source.decisions(point["codes"], point["phase"], point["thr"], point["trim"],
                                           point["pd"], point["edge"], self.depth)
         if self.tamper is not None:
             decisions = self.tamper(self, point, decisions)
         point["decisions"] = decisions
-        top.decisions.value = pack_bits(decisions)
+        top.sampler.decisions.value = pack_bits(decisions)
         self.points.append(point)
 
     def close(self, point):
@@ -247,7 +247,7 @@ class Bench:
         check = self.dut.u_check
         for key in ("errors", "ones", "lock_refused", "inverted"):
             point[key] = number(getattr(check, key))
-        seen = vector(self.top.received, DECISIONS)
+        seen = vector(self.top.sampler.received, DECISIONS)
         point["unknown"] = sum(bit not in "01" for bit in seen)
         point["latency"] = None
         sent = "".join(map(str, point["decisions"][:DECISIONS]))

@@ -36,7 +36,7 @@ module logic_harness #(
     logic [31:0] din        = '0;
     logic        idle       = 1'b0;
     logic        bias_ready = 1'b1;
-    logic        samp_q     = 1'b0;
+    logic        samp_q;
     logic [8:0]  reg_addr   = '0;
     logic        reg_we     = 1'b0;
     logic [15:0] reg_wdata  = '0;
@@ -79,79 +79,16 @@ module logic_harness #(
     // -------------------------------------------------------------------------
     // Sampler
     // -------------------------------------------------------------------------
-    // CKS rises phase * 500/256 ps after every CK2 rising edge. Each CKS edge
-    // takes the next decision of the buffer, read tcq - 25 ps after the edge,
-    // and samp_q is unknown for the 50 ps around tcq. The buffer restarts at
-    // every point and Python fills it once a point, after point_flag toggles.
-    logic [DEPTH-1:0] decisions = '0;
-    int               tcq = TCQ;
-    int               edges_seen = 0;       // CK2 edges since rst_n release
-    int               slot = DEPTH;
-    int               point_edge = 0;       // CKS edge of the point's first decision
-    int               point_count = 0;
-    logic             point_flag = 1'b0;
-
-    task automatic play(input int index);
-        real  delay;
-        logic value;
-        begin
-            // the CK2 edge's own phase update lands first
-            #0.001;
-            delay = phase * 500.0 / 256.0 + tcq - 25.0 - 0.001;
-            if (delay > 0.0)
-                #(delay);
-            if (!samp_en) begin
-                samp_q = 1'b0;
-            end else begin
-                value  = (index < DEPTH) ? decisions[index] : 1'b0;
-                samp_q = 1'bx;
-                #50;
-                samp_q = value;
-            end
-        end
-    endtask
-
-    always @(posedge ck2) begin
-        if (!rst_n) begin
-            edges_seen = 0;
-            slot       = DEPTH;
-        end else begin
-            if (dut.u_check.start) begin
-                slot        = 0;
-                point_edge  = edges_seen;
-                point_count = point_count + 1;
-                fork
-                    #1 point_flag = !point_flag;
-                join_none
-            end
-            fork
-                play(slot);
-            join_none
-            if (slot < DEPTH)
-                slot = slot + 1;
-            edges_seen = edges_seen + 1;
-        end
-    end
-
-    // -------------------------------------------------------------------------
-    // Decisions as the checker receives them
-    // -------------------------------------------------------------------------
-    // received[k] is the checker's decision k of the point in progress, the
-    // value it samples at the k + 1st CK2 edge after the start edge.
-    logic [DEPTH-1:0] received = '0;
-    int               taken = DEPTH;
-    int               unknown = 0;
-
-    always @(posedge ck2) begin
-        if (dut.u_check.start)
-            taken = 0;
-        else if (taken < DEPTH) begin
-            received[taken] = dut.u_check.dec;
-            if (dut.u_check.busy && $isunknown(dut.u_check.dec))
-                unknown = unknown + 1;
-            taken = taken + 1;
-        end
-    end
+    loopback_sampler #(.TCQ(TCQ), .DEPTH(DEPTH)) sampler (
+        .ck2    (ck2),
+        .rst_n  (rst_n),
+        .start  (dut.u_check.start),
+        .enable (samp_en),
+        .phase  (phase),
+        .dec    (dut.u_check.dec),
+        .busy   (dut.u_check.busy),
+        .samp_q (samp_q)
+    );
 
     // -------------------------------------------------------------------------
     // Host register port

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
 TOPLEVEL   = "logic_harness"
+SAMPLER    = "loopback_sampler.sv"
 MODULE     = "training"
 BLOCKS_ENV = "TRAINING_BLOCKS"
 SEED_ENV   = "TRAINING_SEED"
@@ -55,6 +56,28 @@ def outside_pytest():
             os.environ["PYTEST_CURRENT_TEST"] = hidden
 
 
+def simulate(folder, label, toplevel, module, extra_env, seed):
+    """Builds a harness on the RTL in folder/build_LABEL and runs a cocotb
+    module in it, with logs build_LABEL.log and sim_LABEL.log."""
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / name for name in (SAMPLER, f"{toplevel}.sv")]
+    build = folder / f"build_{label}"
+    runner = get_runner("icarus")
+    with outside_pytest():
+        try:
+            runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build, always=True,
+                         timescale=("1ps", "1fs"), log_file=folder / f"build_{label}.log")
+        except (RuntimeError, SystemExit, OSError):
+            raise TrainingError(f"the {label} harness does not build, see build_{label}.log") from None
+        try:
+            runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build, test_dir=build, seed=seed,
+                        results_xml=str(build / "results.xml"), log_file=folder / f"sim_{label}.log",
+                        extra_env={**SIM_ENV, **extra_env})
+        except (RuntimeError, SystemExit, OSError):
+            raise TrainingError(f"the {label} simulation did not run to its end, see sim_{label}.log") from None
+
+
 def read_result(path):
     """The test's result, checked for every figure."""
     try:
@@ -91,32 +114,16 @@ def train_corner(blocks_path, folder, seed=1, eye=None):
     margin map, takes the lane to IDLE and retrains it. Returns the codes in
     the lane's form, the RTL's own times, crosses and points of both, the
     training trace, the map and the CPU seconds, children included."""
-    from cocotb_tools.runner import get_runner
-
     start = cpu_seconds()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     result = folder / "training.json"
     if result.exists():
         result.unlink()
-    build = folder / "build_training"
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / f"{TOPLEVEL}.sv"]
-    environment = {**SIM_ENV, BLOCKS_ENV: str(Path(blocks_path).resolve()), SEED_ENV: str(int(seed)),
-                   RESULT_ENV: str(result)}
+    environment = {BLOCKS_ENV: str(Path(blocks_path).resolve()), SEED_ENV: str(int(seed)), RESULT_ENV: str(result)}
     if eye:
         environment[EYE_ENV] = eye
-
-    runner = get_runner("icarus")
-    try:
-        with outside_pytest():
-            runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=build, always=True,
-                         timescale=("1ps", "1fs"), log_file=folder / "build_training.log")
-            runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=build,
-                        seed=int(seed), results_xml=str(build / "results.xml"),
-                        log_file=folder / "sim_training.log", extra_env=environment)
-    except (RuntimeError, SystemExit, OSError):
-        raise TrainingError(f"the training simulation did not run to its end, see {folder.name}/sim_training.log") \
-            from None
+    simulate(folder, "training", TOPLEVEL, MODULE, environment, int(seed))
 
     found = read_result(result)
     found["cpu_s"] = cpu_seconds() - start

@@ -26,10 +26,14 @@ UI         = 62.5e-12
 CK2_PERIOD = 8 * UI
 T_RAMP     = 100e-12       # supplies and IREF from zero
 T_LOAD     = CK2_PERIOD    # one CK2 edge loads IDLE into the PD register
-T_RESTART  = 1.75e-9       # clocks held static until here while the bias settles
-T_REQUEST  = 3.75e-9       # idle-exit request at the PD register's input
-T_STOP     = 14.75e-9      # 159 checked bits after a wake of up to 2 ns
-STEP       = 2e-12       # one recorded 1 ps run moved wake, OMA and eye by under 1 ps and 1 %
+# The static settle runs at the same 2 ps step as the data. A 10 ps settle with
+# pacing sines after it was tried at ff_hot and took 43,096 Newton iterations
+# with 1,901 rejected points, and one step still reached 2.01 ps.
+T_RESTART  = 8.25e-9       # clocks held static until here while the bias settles
+T_REQUEST  = 10.25e-9      # idle-exit request, after the bias start-up at every corner
+T_STOP     = 21.25e-9      # 159 checked bits after a wake of up to 2 ns
+STEP       = 2e-12         # one recorded 1 ps run moved wake, OMA and eye by under 1 ps and 1 %
+WAKE_WINDOW = 3e-9         # span after the request over which vbi's move is judged
 EDGE       = 20e-12
 CK8_EDGE   = 15e-12
 SOURCE_OHMS = 25
@@ -41,6 +45,7 @@ PRBS_SEED  = 0x7F
 # ---- TXP's mission mean -----------------------------------------------------
 BLEED_SHARE  = 0.476       # bleed holds TXP's mean this share of VDD below VDD
 BACK_OHMS    = 50          # times rscale
+TAIL_OHMS    = 25          # back-termination beside the far end's 50 ohm
 DAC_FULL     = 2.5e-3      # pulse current at code 15
 WIDTH_TAP0   = 6e-12       # pulse width at tap B 0, tt
 WIDTH_STEP   = 10e-12      # width a tap B step, tt
@@ -324,7 +329,7 @@ def read_bits(folder):
     return np.array([int(bit) for bit in text], dtype=np.uint8)
 
 
-def deck(header, netlist, codes, capture, farend, bits, includes=()):
+def deck(header, netlist, codes, capture, farend, bits, includes=(), pair=None):
     nodes, settings = farend
     lines = [
         "Guavel lane, idle exit then PRBS7",
@@ -387,11 +392,12 @@ def deck(header, netlist, codes, capture, farend, bits, includes=()):
         f".tran {STEP} {T_STOP} 0 {STEP} uic",
         ".control",
         "set numdgt=12",
+        "save all " + " ".join(pair_vectors(pair)),
         *[f"alter {name} = {value:.9g}" for name, value in settings.items()],
         "run",
         "rusage all",
         f"wrdata {capture} " + " ".join(f"v({name})" for name in PROBES) + " "
-        + " ".join(f"i(v{pin})" for pin in SUPPLIES) + " i(viref_src)",
+        + " ".join(f"i(v{pin})" for pin in SUPPLIES) + " i(viref_src) " + " ".join(transistor_vectors(pair)),
         ".endc",
         ".end",
     ]
@@ -399,6 +405,60 @@ def deck(header, netlist, codes, capture, farend, bits, includes=()):
 
 
 PROBES = ["pmw", "txp", "xslice.vbi", "xslice.vbn", "xslice.dp", "xslice.dn"]
+BIAS_PROBES = ["xslice.xbias.bon", "xslice.xbias.foff"]      # transistor bias only
+
+
+# -----------------------------------------------------------------------------
+# Main driver's pair
+# -----------------------------------------------------------------------------
+
+def pair_devices(netlist):
+    """Instance path and names of the main driver's devices that drain at TXP
+    or TXN, found by the ports the slice ties to txp and txn, so that a new
+    netlist of the driver is read without naming its devices here."""
+    top = _subcircuits(TOP.read_text()).get("guavel_tx")
+    if top is None:
+        raise LaneError(f"{TOP} defines no guavel_tx")
+    drivers = [line.split() for line in top if line.split()[0][0] in "Xx" and line.split()[-1].lower() == "main_driver"]
+    if len(drivers) != 1:
+        raise LaneError(f"the slice holds {len(drivers)} main drivers, not one")
+    instance, nets = drivers[0][0].lower(), [net.lower() for net in drivers[0][1:-1]]
+
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise LaneError(f"cannot read {netlist}: {error}") from None
+    body = _subcircuits(text).get("main_driver")
+    header = re.search(r"^\s*\.subckt\s+main_driver\s+(.*(?:\n\+.*)*)", text, re.IGNORECASE | re.MULTILINE)
+    if body is None or header is None:
+        raise LaneError(f"{netlist} defines no main_driver")
+    ports = [port.lower() for port in header.group(1).replace("\n+", " ").split() if "=" not in port]
+    if len(ports) != len(nets):
+        raise LaneError(f"main_driver has {len(ports)} ports, the slice ties {len(nets)}")
+    outputs = {port for port, net in zip(ports, nets) if net in ("txp", "txn")}
+    if len(outputs) != 2:
+        raise LaneError("the slice ties no two main_driver ports to txp and txn")
+
+    names = [words[0].lower() for words in (line.split() for line in body)
+             if words[0][0] in "Nn" and len(words) > 5 and words[1].lower() in outputs]
+    if not names:
+        raise LaneError("main_driver holds no device that drains at txp or txn")
+    return f"xslice.{instance}", names
+
+
+def pair_vectors(pair):
+    """ngspice vectors of the drain currents of the pair devices."""
+    if pair is None:
+        return []
+    path, names = pair
+    return [f"@{name[0]}.{path}.{name}[ids]" for name in names]
+
+
+def transistor_vectors(pair):
+    """Vectors written after the supplies in a transistor lane, none otherwise."""
+    if pair is None:
+        return []
+    return [f"v({name})" for name in BIAS_PROBES] + pair_vectors(pair)
 
 
 # -----------------------------------------------------------------------------
@@ -451,6 +511,94 @@ def bias_check(time, vbi, vbn, t_request):
         result[f"{name}_error_pct"] = abs(at / final - 1) * 100
     result["bias_error_pct"] = max(result["vbi_error_pct"], result["vbn_error_pct"])
     return result
+
+
+def startup_state(time, boost_on, filter_switch, vdd, t_request):
+    """Bias start-up at the request: whether the boost is released (its
+    amplifier off) and the vbi filter closed, and when each happened. Both
+    must have happened by the end of the run."""
+    result = {}
+    for name, values, done_high in (("boost_released", boost_on, False), ("filter_closed", filter_switch, True)):
+        values = np.asarray(values, dtype=float)
+        done = values > vdd / 2 if done_high else values < vdd / 2
+        if not done[-1]:
+            raise LaneError(f"the bias start-up never reached {name.replace('_', ' ')}")
+        first = int(np.flatnonzero(~done)[-1]) + 1 if not done.all() else 0
+        if first == 0:
+            raise LaneError(f"the bias start-up shows {name.replace('_', ' ')} from the first point")
+        t0, t1, v0, v1 = time[first - 1], time[first], values[first - 1], values[first]
+        at = t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
+        result[f"startup_{name}_ns"] = at * 1e9
+        result[f"startup_{name}"] = int(at <= t_request)
+    return result
+
+
+def wake_bias_move(time, vbi, t_request, window=WAKE_WINDOW):
+    """Largest move of vbi from its value at the request over the window
+    after it, as a share of its mean over the last nanosecond."""
+    if t_request < time[0] or t_request + window > time[-1] - 1e-9:
+        raise LaneError("the run does not hold the wake window and a last nanosecond after it")
+    final = measure._mean_over(time, vbi, time[-1] - 1e-9, time[-1])
+    if not final > 0:
+        raise LaneError(f"vbi ends at {final:.4g} V")
+    inside = (time > t_request) & (time < t_request + window)
+    at = float(np.interp(t_request, time, vbi))
+    span = np.concatenate(([at], vbi[inside], [np.interp(t_request + window, time, vbi)]))
+    return float(np.max(np.abs(span - at)) / final * 100)
+
+
+def txp_swing(time, txp, bits, figures, run=4):
+    """TXP's settled one-to-zero swing over the checked bits, zeros less ones.
+
+    Each level is the mean of TXP over the middle half of the last bit of
+    every run of `run` or more equal bits. TXP is aligned to the bits on its
+    own, a one pulling it low, and the last bit of a run ends at TXP's
+    mid-level crossing into the next bit."""
+    time, txp = np.asarray(time, dtype=float), np.asarray(txp, dtype=float)
+    bits = np.asarray(bits)
+    latency, phase, _ = measure.align(time, -txp, bits, 0.0, UI, max_latency=120)
+
+    # mid-level crossings over the checked bits
+    first = figures["lock_bit"] + run - 1
+    last = figures["lock_bit"] + figures["bits_checked"] - 2
+    begin, finish = (first - run + latency) * UI + phase, (last + 2 + latency) * UI + phase
+    inside = (time >= begin) & (time <= min(finish, time[-1]))
+    t, v = time[inside], txp[inside]
+    if t.size < 2:
+        raise measure.MeasureError("TXP holds no record over the checked bits")
+    mid = measure._mean_over(time, txp, t[0], t[-1])
+    swaps = np.flatnonzero(np.sign(v[1:] - mid) != np.sign(v[:-1] - mid))
+    crossings = t[swaps] + (mid - v[swaps]) * (t[swaps + 1] - t[swaps]) / (v[swaps + 1] - v[swaps])
+
+    levels = {0: [], 1: []}
+    for k in range(first, last + 1):
+        if bits[k + 1] == bits[k] or np.any(bits[k - run + 1:k] != bits[k]):
+            continue
+        sample = (k + latency) * UI + phase
+        later = crossings[crossings > sample - UI / 2]
+        if later.size == 0 or later[0] > sample + 1.5 * UI:
+            raise measure.MeasureError(f"TXP does not cross its mid-level after bit {k}")
+        end = later[0]
+        levels[int(bits[k])].append(measure._mean_over(time, txp, end - 0.75 * UI, end - 0.25 * UI))
+    if not levels[0] or not levels[1]:
+        raise measure.MeasureError(f"the checked bits hold no run of {run} ones and of {run} zeros")
+    one, zero = float(np.mean(levels[1])), float(np.mean(levels[0]))
+    if not zero > one:
+        raise measure.MeasureError(f"TXP sits at {one:.4g} V in ones and {zero:.4g} V in zeros")
+    return {"txp_one_v": one, "txp_zero_v": zero, "txp_swing_mv": (zero - one) * 1e3,
+            "txp_runs": len(levels[0]) + len(levels[1])}
+
+
+def tail_swing(time, currents, start, stop):
+    """Mean of the pair's summed drain currents over [start, stop], and that
+    current into the back-termination beside the far end."""
+    if not currents:
+        raise LaneError("no pair current was recorded")
+    total = np.sum(currents, axis=0)
+    tail = measure._mean_over(time, total, start, stop)
+    if not tail > 0:
+        raise LaneError(f"the main pair carries {tail:.4g} A")
+    return {"tail_ma": tail * 1e3, "tail_swing_mv": tail * TAIL_OHMS * 1e3}
 
 
 def oma_drift(time, power, bits, figures, window=OMA_WINDOW):
@@ -526,7 +674,7 @@ def crossing_spread(time, power, bits, figures):
     return result
 
 
-def lane_run(header, netlist, folder, vdd, rscale, codes_path, includes=()):
+def lane_run(header, netlist, folder, vdd, rscale, codes_path, includes=(), pair=None):
     """Deck text, sent bits and TXP's start for one lane run, with the far end
     at its DC state and the deck written to the run folder."""
     codes = read_codes(codes_path)
@@ -534,15 +682,18 @@ def lane_run(header, netlist, folder, vdd, rscale, codes_path, includes=()):
     txn_start = vdd - BACK_OHMS * rscale * DRIVER_TAIL / 2
     farend = farend_state(header, folder, txp_start, txn_start)
     bits = sent_bits(folder / "words")
-    text, bits = deck(header, netlist, codes, folder / "lane.txt", farend, bits, includes)
+    text, bits = deck(header, netlist, codes, folder / "lane.txt", farend, bits, includes, pair)
     path = folder / "lane.sp"
     path.write_text(text)
     return path, bits, txp_start
 
 
-def lane_figures(folder, bits, vdd, txp_start):
-    """Every figure of a finished run, in print order."""
-    data = measure.read_wrdata(folder / "lane.txt", [*PROBES, *SUPPLIES, "iref"])
+def lane_figures(folder, bits, vdd, txp_start, pair=None):
+    """Every figure of a finished run, in print order. The start-up state,
+    vbi's move at wake and TXP's swing against the tail are measured when the
+    pair devices of a transistor lane are given."""
+    extra = [*BIAS_PROBES, *pair_vectors(pair)] if pair is not None else []
+    data = measure.read_wrdata(folder / "lane.txt", [*PROBES, *SUPPLIES, "iref", *extra])
     time = data["time"]
     supplies = {pin: (vdd, data[pin]) for pin in [*SUPPLIES, "iref"]}
     # PRBS7 repeats every 127 bits, so a longer latency search would find two matches
@@ -555,7 +706,13 @@ def lane_figures(folder, bits, vdd, txp_start):
               ["bit_errors", "bits_checked", "eye_height_pct", "eye_width_ui", "oma_uw", "wake_ns", "energy_pj_bit"]}
     result |= {"oma_first_uw": early * 1e3, "oma_last_uw": late * 1e3, "oma_drift_pct": drift}
     result |= bias_check(time, data["xslice.vbi"], data["xslice.vbn"], T_REQUEST)
+    if pair is not None:
+        result |= startup_state(time, data["xslice.xbias.bon"], data["xslice.xbias.foff"], vdd, T_REQUEST)
+        result |= {"wake_bias_move_pct": wake_bias_move(time, data["xslice.vbi"], T_REQUEST)}
     result |= {"txp_start_v": txp_start, "txp_mean_v": mean, "txp_shift_mv": (mean - txp_start) * 1e3}
+    if pair is not None:
+        result |= txp_swing(time, data["txp"], bits, figures)
+        result |= tail_swing(time, [data[name] for name in pair_vectors(pair)], start, time[-1])
     result |= crossing_spread(time, data["pmw"], bits, figures)
     result |= {f"current_{pin}_ma": values["current_ma"] for pin, values in figures["pins"].items()}
     result |= {name: figures[name] for name in ["lock_bit", "latency_bits", "phase_ps", "eye_phase_ps", "p1_mw", "p0_mw"]}
@@ -635,10 +792,12 @@ def main():
     blocks, codes_path, search_figures = model_codes(corner, folder, Path(fixed) if fixed else None)
     codes = read_codes(codes_path)
 
-    path, bits, txp_start = lane_run(corner.header, corner.netlist, folder, corner.vdd, corner.rscale, codes_path)
+    pair = pair_devices(corner.netlist)
+    path, bits, txp_start = lane_run(corner.header, corner.netlist, folder, corner.vdd, corner.rscale, codes_path,
+                                     pair=pair)
     leaves = check_deck(path, corner.netlist)
     cost = run_ngspice(folder, path)
-    figures = lane_figures(folder, bits, corner.vdd, txp_start)
+    figures = lane_figures(folder, bits, corner.vdd, txp_start, pair)
     comparison = model_comparison(blocks, codes, bits, figures)
 
     print(f"transistor_blocks = {leaves}")

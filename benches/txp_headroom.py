@@ -81,14 +81,21 @@ LEAD_PAIRS  = 2
 # 43 ohm at ss_cold, not 57.5, so that estimate lands 6 mV past the steady
 # state, and the two runs' means and currents are taken to the point of no
 # current instead. The sweep starts the capacitor there, MEAN_MARGIN further
-# towards the stressed side, and fails if its own steady state lies further
-# still. The settle runs hold one phase and the sweep five, and with a 1 mV
-# margin the tail sweep at ff_hot settled 0.02 mV past its start. The current
+# towards the stressed side. The settle runs hold one phase and the sweep
+# five, and with a 2 mV margin the mirror sweep at ss_cold settled 1.23 mV
+# past its start, so a sweep that ends past its start runs once more from its
+# own steady state, and fails if it ends past its start again. The current
 # is taken where the far end meets TXP, because the bond-wire current misses
 # the trace's 1.6 pF, which charges as TXP's mean settles.
 SETTLE      = (PHASES[len(PHASES) // 2],)
 SETTLE_LEAD = 1
-MEAN_MARGIN = 2e-3
+MEAN_MARGIN = 4e-3
+
+# The main sink is the channel current of the pair device on TXP's side,
+# which leaves out the device's own charging currents. Its reference is the
+# same device in an operating point with D held at one and TXP held at the
+# rising clamp run's mean.
+SINK = "@n.xdrv.nsp[ids]"
 
 PROBES = {
     "txp": "v(txp)",
@@ -105,6 +112,7 @@ PROBES = {
     "i2f": "i(vm2f)",
     "vdd": "v(vdd)",
     "farend": "i(vfar)",
+    "sink": SINK,
 }
 
 GENERATORS = ("1r", "2r", "1f", "2f")
@@ -355,6 +363,7 @@ def deck(header, netlist, case, capture, gmin_stepping=False):
         ".options method=gear rshunt=1e9" + ("" if gmin_stepping else " gminsteps=0"),
         f".tran {STEP:.3g} {stop_time(case.bits):.7g} 0 {STEP:.3g}",
         ".control",
+        f"save all {SINK}",
         "run",
         "set wr_singlescale",
         f"wrdata {capture} {' '.join(PROBES.values())}",
@@ -362,6 +371,47 @@ def deck(header, netlist, case, capture, gmin_stepping=False):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def sink_deck(header, netlist, mean):
+    """Operating point of the main path with D at one and TXP held at `mean`."""
+    return "\n".join([
+        "Main sink with TXP held at the run's mean",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/farend/farend.sp",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vpd pd 0 0",
+        "Iref vdd iref 50u",
+        "Xbias iref vbn vbi vdd 0 bias",
+        "",
+        "* D at one through 50 ohm",
+        "Vdp dp_src 0 {vdd}",
+        "Vdn dn_src 0 {vdd-0.32}",
+        f"Rdp dp_src dp {CML_OHMS}",
+        f"Rdn dn_src dn {CML_OHMS}",
+        "",
+        "Xpre dp dn xp xn pd vbn vdd 0 predriver",
+        "Xdrv xp xn txp txn vbi vdd 0 main_driver",
+        f"Vtxp txp 0 {mean:.6g}",
+        "Xdum txn 0 farend_dummy",
+        "",
+        ".options rshunt=1e9",
+        ".control",
+        f"save all {SINK}",
+        "op",
+        f"print {SINK}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def sink_at_mean(header, netlist, folder, mean):
+    """Main sink in A with TXP held at `mean`."""
+    simulate(folder, "txp_sink_mean", sink_deck(header, netlist, mean))
+    report = (folder / "txp_sink_mean.log").read_text(errors="replace")
+    return hm.printed(report, SINK)
 
 
 def simulate(folder, name, text):
@@ -533,6 +583,21 @@ def clamp_figures(data, case, ohms):
     return out
 
 
+def sink_figures(data, case, at_mean):
+    """Main sink at TXP's lowest point after the first counted edge, against
+    `at_mean`, the same device's current with TXP held at the run's mean."""
+    time = data["time"]
+    first = min(start for start, _ in clamp_windows(case).values())
+    when, low = hm.at_least(time, data["txp"], data["sink"], first, time[-1])
+    return {
+        "main_sink_low_ma": 1e3 * low,
+        "main_sink_mean_ma": 1e3 * at_mean,
+        "main_sink_txp_low_mv": 1e3 * hm.least(time, data["txp"], first, time[-1]),
+        "main_sink_low_ps": 1e12 * when,
+        "sink_share_pct": hm.share(low, at_mean),
+    }
+
+
 def sweep_start(polarity, steady):
     """TXP mean to start the sweep from: the steady state, moved MEAN_MARGIN
     towards the stressed side (up for the mirror, down for the tails)."""
@@ -540,11 +605,17 @@ def sweep_start(polarity, steady):
     return steady + toward * MEAN_MARGIN
 
 
+def past_start(polarity, figures):
+    """How far (mV) a sweep's own steady state lies past its capacitor start
+    on the stressed side; zero or less is a sound start."""
+    toward = 1 if polarity == "f" else -1
+    return toward * (figures["txp_mean_steady_mv"] - figures["txp_mean_start_mv"])
+
+
 def check_start(polarity, figures):
     """Fail a sweep whose own steady state lies past its capacitor start on
     the stressed side, since its headroom would then read high."""
-    toward = 1 if polarity == "f" else -1
-    beyond = toward * (figures["txp_mean_steady_mv"] - figures["txp_mean_start_mv"])
+    beyond = past_start(polarity, figures)
     if not beyond <= 0:
         raise BenchError(f"sweep of polarity {polarity} settles {beyond:.2f} mV past its start on the stressed side")
 
@@ -593,6 +664,7 @@ def report(results, runs, hsum, idle_mean, retries):
     suffix = "" if hsum == HSUM_MAX else f"_hsum{hsum}"
     print(f"pmos_vsd_min{suffix}_mv = {mirror:.6g}")
     print(f"tail_vds_min{suffix}_mv = {tail:.6g}")
+    print(f"main_sink_share{suffix}_pct = {results['hsum_rise']['sink_share_pct']:.6g}")
 
 
 def hsum_setting():
@@ -637,8 +709,21 @@ def main():
         for polarity in ("f", "r"):
             steady, ohms = settle(polarity, hsum, idle_mean, TERMINATION * rscale, run)
             case = clamp_case(polarity, hsum, sweep_start(polarity, steady))
-            figures = clamp_figures(run(case), case, ohms)
+            data = run(case)
+            figures = clamp_figures(data, case, ohms)
+
+            # The sweep's five landings can settle further than the settle
+            # runs' one, so a sweep that ends past its start runs once more
+            # from its own steady state.
+            if not past_start(polarity, figures) <= 0:
+                restart = 1e-3 * figures["txp_mean_steady_mv"]
+                case = clamp_case(polarity, hsum, sweep_start(polarity, restart))
+                data = run(case)
+                figures = clamp_figures(data, case, ohms)
             check_start(polarity, figures)
+            if polarity == "r":
+                at_mean = sink_at_mean(header, netlist, folder, 1e-3 * figures["txp_mean_run_mv"])
+                figures.update(sink_figures(data, case, at_mean))
             figures["txp_mean_settle_mv"] = 1e3 * steady
             figures["txp_source_ohms"] = ohms
             results[case.name] = figures

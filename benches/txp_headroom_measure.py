@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 
@@ -79,6 +80,39 @@ def half_height_width(time, values, rest, start, stop):
     rise = first_crossing(time, values, level, start, stop, rising=True)
     fall = first_crossing(time, values, level, rise, stop, rising=False)
     return fall - rise
+
+
+def at_least(time, values, other, start, stop):
+    """Time of the least of `values` in [start, stop] and the value of `other`
+    at that time, both interpolated between samples."""
+    grid, window = _window(time, values, start, stop)
+    _, paired = _window(time, other, start, stop)
+    index = int(np.argmin(window))
+    return float(grid[index]), float(paired[index])
+
+
+# -----------------------------------------------------------------------------
+# Main sink
+# -----------------------------------------------------------------------------
+
+def share(part, whole):
+    """`part` in % of `whole`, both positive currents."""
+    part, whole = _finite(part, "part"), _finite(whole, "whole")
+    if not (part > 0 and whole > 0):
+        raise HeadroomError(f"currents must be positive: {part:g} of {whole:g}")
+    return 100 * part / whole
+
+
+def printed(report, name):
+    """Value of `name = number` printed exactly once in a simulator log."""
+    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", re.MULTILINE)
+    found = pattern.findall(report)
+    if len(found) != 1:
+        raise HeadroomError(f"{name} printed {len(found)} times, not once")
+    try:
+        return _finite(float(found[0]), name)
+    except ValueError:
+        raise HeadroomError(f"{name} is not a number: {found[0]!r}") from None
 
 
 # -----------------------------------------------------------------------------

@@ -108,15 +108,28 @@ Nyt    sy     vbt    vss    vss    nmos_lvt   l=20n  nfin=40
 Nswo   out    yp     sd     vss    nmos_slvt  l=20n  nfin=240
 Nswd   dump   yn     sd     vss    nmos_slvt  l=20n  nfin=240
 
-* Code steps of 11 or 12 fins. A 12-fin LSB put the code-15 pulse at
-* 2.58 mA at ff_cold in a zero.
-Nd0    sd     g0     vss    vss    nmos_lvt   l=20n  nfin=11     $ 140 uA
-Nd1    sd     g1     vss    vss    nmos_lvt   l=20n  nfin=23
-Nd2    sd     g2     vss    vss    nmos_lvt   l=20n  nfin=46
-Nd3    sd     g3     vss    vss    nmos_lvt   l=20n  nfin=92     $ 172 fins, 2.48 mA peak at ff_cold
+* Every leg is built from one 11-fin unit, one unit for bit 0 up to eight for
+* bit 3, interleaved in one array, so a threshold offset moves the code-15
+* current by one unit's share. A 12-fin unit put the code-15 pulse at 2.58 mA
+* at ff_cold in a zero.
+Nd00   sd     g0     vss    vss    nmos_lvt   l=20n  nfin=11       $ 140 uA a unit
+Nd10   sd     g1     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd11   sd     g1     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd20   sd     g2     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd21   sd     g2     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd22   sd     g2     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd23   sd     g2     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd30   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11       $ 165 fins in all
+Nd31   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd32   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd33   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd34   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd35   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd36   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11
+Nd37   sd     g3     vss    vss    nmos_lvt   l=20n  nfin=11
 
 * Leg gates follow the code alone and stay at vbi in idle. Switching them at
-* wake would charge 172 fins of gate from the shared vbi line and pull the
+* wake would charge 165 fins of gate from the shared vbi line and pull the
 * main driver's tail down for several nanoseconds. The pass gates scale with
 * their legs, because sd couples into each gate on every pulse and a 2-fin
 * pass gate left the largest leg's gate low for most of a pulse.

@@ -35,6 +35,9 @@ Xrx      light_rx rxp      rxn      0        farend_receiver
 Rrxp     rxp      0        50
 Rrxn     rxn      0        50
 
+* settled OMA of the tt lane
+.csparam lane_oma_mw = 1.57974               $ model bench oma_settled_uw at tt
+
 .control
 set num_threads=1
 
@@ -67,11 +70,12 @@ meas ac farend_bw_hz when farend_response=-3.0103 fall=1
 let laser_share = share[0]
 print laser_share
 
-* receiver gain, and swing at the OMA just measured
+* receiver gain, and swing at the OMA just measured and at the lane's
 ac lin 1 1e8 1e8
 let rx_gain_v_mw = mag(v(rxp) - v(rxn))
 let rx_vppd_mv = 1000 * rx_gain_v_mw * $oma_value
-print rx_gain_v_mw rx_vppd_mv
+let rx_lane_vppd_mv = 1000 * rx_gain_v_mw * lane_oma_mw
+print rx_gain_v_mw rx_vppd_mv rx_lane_vppd_mv
 
 * Ringing after each step, in % of the step's OMA. The windows hold the first and
 * second extremes of this laser's ringing at 6 mA and at 2 mA.

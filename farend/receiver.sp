@@ -2,12 +2,13 @@
 * receiver.sp  Linear photodiode and TIA model for the loopback
 * -----------------------------------------------------------------------------
 
-* The outputs swing 400 mVppd differential at the nominal OMA when each side is
-* loaded by 50 ohm, as at the sampler, and twice that when left open.
+* The outputs swing 400 mVppd differential at the settled OMA of the tt lane
+* when each side is loaded by 50 ohm, as at the sampler, and twice that when
+* left open.
 
 .subckt farend_receiver pmw rxp rxn vss
 
-.param rx_oma_mw  = 1.6                        $ 4 mA pp into the laser at 0.4 W/A, tt
+.param rx_oma_mw  = 1.57974                    $ settled tt OMA, model bench oma_settled_uw
 .param rx_vppd    = 0.4                        $ loaded by 50 ohm a side
 .param rx_gain    = {2 * rx_vppd / rx_oma_mw}  $ V/mW differential, open circuit
 

@@ -39,7 +39,7 @@ JUNCTION_TOLERANCE = 1e-9    # A
 # RIN's power density scales with the square of the light, so its rms is
 # taken at the settled one and zero levels separately. The TIA and sampler
 # noise are referred to light through the receiver's gain of 400 mVppd at
-# the nominal OMA of 1.6 mW, as farend/receiver.sp holds it. Each term is
+# the settled OMA of the tt lane, as farend/receiver.sp holds it. Each term is
 # also printed as the closure it would make alone. The width at 1e-12 is the
 # span where the worst one less its Q sigma and the worst zero plus its Q
 # sigma stay on their sides of the mid-level, less RJ (Q sigma at each
@@ -49,7 +49,8 @@ JUNCTION_TOLERANCE = 1e-9    # A
 Q           = 7.03          # 1e-12
 RIN_DB_HZ   = -140.0
 NOISE_BW    = 12e9          # Hz
-RX_GAIN     = 0.4 / 1.6     # V at the sampler per mW of light
+RX_OMA_MW   = 1.57974       # settled tt OMA, model bench oma_settled_uw
+RX_GAIN     = 0.4 / RX_OMA_MW   # V at the sampler per mW of light
 TIA_RMS     = 3e-3          # V at the sampler
 SAMPLER_RMS = 1e-3          # V
 RJ_RMS      = 0.3e-12       # s

@@ -278,12 +278,35 @@ def trim(run, codes, phase=0):
     return code
 
 
+def acquisition_centre(opened):
+    """Middle phase of the longest run of open acquisition points, taken as a
+    ring one UI round, the earliest run on a tie.
+
+    The lowest open point can sit on the eye's edge, and a cross centred on
+    a closed point never moves, so the cross starts in the middle instead.
+    """
+    flags = [phase in opened for phase in ACQUIRE]
+    count, spacing = len(ACQUIRE), ACQUIRE[1] - ACQUIRE[0]
+    if all(flags):
+        start, length = 0, count
+    else:
+        start, length = 0, 0
+        for first in range(count):
+            if flags[first] and not flags[first - 1]:
+                run = 0
+                while flags[(first + run) % count]:
+                    run += 1
+                if run > length:
+                    start, length = first, run
+    return (spacing * start + spacing // 2 * (length - 1)) % (spacing * count)
+
+
 def acquire(run, codes):
-    """Lowest open phase of the acquisition points, or a cause."""
+    """Middle of the open acquisition points, or a cause."""
     results = [(phase, run.probe(codes, phase, THR_ZERO)) for phase in ACQUIRE]
     opened = [phase for phase, result in results if result.open]
     if opened:
-        return opened[0], 0
+        return acquisition_centre(opened), 0
     results = [result for _, result in results]
     if all(result.lock_refused or result.ones < ONES_LOW for result in results):
         return None, CAUSE_STUCK_LOW

@@ -109,6 +109,39 @@ module trainer (
         endcase
     endfunction
 
+    // -------------------------------------------------------------------------
+    // Acquisition centre
+    // -------------------------------------------------------------------------
+    // Middle phase of the longest run of open acquisition points, the eight
+    // points taken as a ring one UI round, the earliest run on a tie. A cross
+    // centred on a closed point never moves, and the lowest open point can
+    // sit on the eye's edge.
+    function automatic logic [7:0] acquisition_centre(input logic [7:0] opened);
+        logic [3:0] length, run;
+        logic [2:0] origin;
+        logic       counting;
+        length = '0;
+        origin = '0;
+        if (&opened)
+            return 8'd14;
+        for (int first = 0; first < 8; first++) begin
+            if (opened[first] && !opened[(first + 7) % 8]) begin
+                run      = '0;
+                counting = 1'b1;
+                for (int k = 0; k < 8; k++) begin
+                    counting = counting && opened[(first + k) % 8];
+                    if (counting)
+                        run = run + 4'd1;
+                end
+                if (run > length) begin
+                    length = run;
+                    origin = 3'(first);
+                end
+            end
+        end
+        return ({3'd0, origin, 2'd0} + {3'd0, length, 1'b0} - 8'd2) & 8'd31;
+    endfunction
+
     // Returns {valid, codes}. A height step up past HSUM_MAX takes one code
     // from the partner pulse instead, and is refused when the partner is at 0.
     function automatic logic [44:0] move(input logic [43:0] codes, input logic [3:0] coord,
@@ -188,7 +221,7 @@ module trainer (
     logic [2:0]       counter;
     logic [4:0]       wake;
     logic             found, all_low, all_high, all_inverted;
-    logic [7:0]       winner;
+    logic [7:0]       opened;
     logic             sweep_f;
     logic [7:0]       best;
     logic [3:0]       coord;
@@ -284,7 +317,7 @@ module trainer (
             all_low      <= 1'b0;
             all_high     <= 1'b0;
             all_inverted <= 1'b0;
-            winner       <= '0;
+            opened       <= '0;
             sweep_f      <= 1'b0;
             best         <= '0;
             coord        <= '0;
@@ -334,6 +367,7 @@ module trainer (
                             end
                             JOB_TRAIN: begin
                                 found        <= 1'b0;
+                                opened       <= '0;
                                 all_low      <= 1'b1;
                                 all_high     <= 1'b1;
                                 all_inverted <= 1'b1;
@@ -389,9 +423,9 @@ module trainer (
                 end
                 T_ACQ_WAIT: begin
                     if (own_ran) begin
-                        if (point_open && !found) begin
-                            found  <= 1'b1;
-                            winner <= own_phase;
+                        if (point_open) begin
+                            found           <= 1'b1;
+                            opened[counter] <= 1'b1;
                         end
                         all_low      <= all_low && (lock_refused || ones < ONES_LOW);
                         all_high     <= all_high && (ones > ONES_HIGH);
@@ -407,7 +441,7 @@ module trainer (
                 T_ACQ_END: begin
                     if (found) begin
                         init    <= 1'b1;
-                        init_pc <= winner;
+                        init_pc <= acquisition_centre(opened);
                         sweep_f <= 1'b0;
                         counter <= '0;
                         now     <= T_SWEEP_CROSS;

@@ -2,6 +2,7 @@
 # test_farend.py  Trace, laser and receiver of the far end
 # -----------------------------------------------------------------------------
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -196,12 +197,18 @@ wrdata {tmp_path / 'far.txt'} v(txp) v(txn) v(pmw) v(rxp) v(rxn)
     rise = light[after].mean() - light[before].mean()
     assert rise > 0.3
     difference = rxp - rxn
-    assert difference[after].mean() - difference[before].mean() == pytest.approx(0.25 * rise, rel=0.05)
+    assert difference[after].mean() - difference[before].mean() == pytest.approx(0.4 / receiver_oma() * rise, rel=0.05)
     assert txn[after].mean() > txn[before].mean()
 
 
+def receiver_oma():
+    """OMA (mW) at which the receiver netlist gives 400 mVppd into 50 ohm."""
+    text = (ROOT / "farend" / "receiver.sp").read_text()
+    return float(re.search(r"rx_oma_mw\s*=\s*([\d.]+)", text).group(1))
+
+
 def test_receiver_swing_and_edge(tmp_path):
-    oma = 4 * 0.4
+    oma = receiver_oma()
     body = f"""
 Vlight light 0 pwl(0 1 0.2n 1 0.201n {1 + oma})
 Xrx light rxp rxn 0 farend_receiver

@@ -311,3 +311,193 @@ def test_run_bits_garbled_or_missing_are_refused(tmp_path, text):
     (tmp_path / "words" / "bits.txt").write_text(text)
     with pytest.raises(lane.LaneError):
         lane.read_bits(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# bias start-up at the request and vbi's move at wake
+# -----------------------------------------------------------------------------
+
+def _edge(time, at, rising, vdd=0.7, width=50e-12):
+    ramp = np.clip((time - at) / width + 0.5, 0, 1)
+    return vdd * (ramp if rising else 1 - ramp)
+
+
+def test_startup_state_reads_each_stage_at_the_request():
+    time = np.linspace(0, 12e-9, 2401)
+    boost_on = _edge(time, 5e-9, rising=False)
+    filter_switch = _edge(time, 7e-9, rising=True)
+    between = lane.startup_state(time, boost_on, filter_switch, 0.7, 6e-9)
+    assert between["startup_boost_released_ns"] == pytest.approx(5.0, abs=1e-3)
+    assert between["startup_filter_closed_ns"] == pytest.approx(7.0, abs=1e-3)
+    assert between["startup_boost_released"] == 1 and between["startup_filter_closed"] == 0
+    after = lane.startup_state(time, boost_on, filter_switch, 0.7, 8e-9)
+    assert after["startup_boost_released"] == 1 and after["startup_filter_closed"] == 1
+    before = lane.startup_state(time, boost_on, filter_switch, 0.7, 4e-9)
+    assert before["startup_boost_released"] == 0 and before["startup_filter_closed"] == 0
+
+
+def test_startup_state_refuses_swapped_or_unfinished_stages():
+    time = np.linspace(0, 12e-9, 2401)
+    boost_on = _edge(time, 5e-9, rising=False)
+    filter_switch = _edge(time, 7e-9, rising=True)
+    with pytest.raises(lane.LaneError, match="boost released"):
+        lane.startup_state(time, filter_switch, boost_on, 0.7, 8e-9)
+    with pytest.raises(lane.LaneError, match="filter closed"):
+        lane.startup_state(time, boost_on, np.zeros(time.size), 0.7, 8e-9)
+    with pytest.raises(lane.LaneError, match="first point"):
+        lane.startup_state(time, boost_on, np.full(time.size, 0.7), 0.7, 8e-9)
+
+
+def _vbi(time, events, final=0.44):
+    """vbi at `final` with a square bump of each (start, stop, size)."""
+    values = np.full(time.size, final)
+    for start, stop, size in events:
+        values[(time >= start) & (time < stop)] += size
+    return values
+
+
+def test_wake_bias_move_known_answer_in_both_orders():
+    time = np.linspace(0, 16e-9, 16001)
+    request = 10e-9
+    rise_first = _vbi(time, [(11e-9, 11.5e-9, 2e-3), (12e-9, 12.5e-9, -1e-3)])
+    assert lane.wake_bias_move(time, rise_first, request) == pytest.approx(2e-3 / 0.44 * 100, rel=1e-6)
+    dip_larger = _vbi(time, [(11e-9, 11.5e-9, 1e-3), (12e-9, 12.5e-9, -3e-3)])
+    assert lane.wake_bias_move(time, dip_larger, request) == pytest.approx(3e-3 / 0.44 * 100, rel=1e-6)
+    dip_first = _vbi(time, [(11e-9, 11.5e-9, -1e-3), (12e-9, 12.5e-9, 2.5e-3)])
+    assert lane.wake_bias_move(time, dip_first, request) == pytest.approx(2.5e-3 / 0.44 * 100, rel=1e-6)
+    rise_smaller = _vbi(time, [(11e-9, 11.5e-9, -2e-3), (12e-9, 12.5e-9, 0.5e-3)])
+    assert lane.wake_bias_move(time, rise_smaller, request) == pytest.approx(2e-3 / 0.44 * 100, rel=1e-6)
+
+
+def test_wake_bias_move_counts_from_the_request_over_three_nanoseconds():
+    time = np.linspace(0, 16e-9, 16001)
+    request = 10e-9
+
+    # vbi offset at the request: the move is from there, not from the final value
+    offset = _vbi(time, [(0, 11e-9, 1e-3)])
+    assert lane.wake_bias_move(time, offset, request) == pytest.approx(1e-3 / 0.44 * 100, rel=1e-6)
+
+    # a bump before the request or after the window does not count
+    outside = _vbi(time, [(8e-9, 9e-9, 5e-3), (13.5e-9, 14e-9, 5e-3), (11e-9, 11.2e-9, 0.5e-3)])
+    assert lane.wake_bias_move(time, outside, request) == pytest.approx(0.5e-3 / 0.44 * 100, rel=1e-6)
+
+
+def test_wake_bias_move_needs_its_window_and_a_live_line():
+    time = np.linspace(0, 12e-9, 12001)
+    with pytest.raises(lane.LaneError, match="window"):
+        lane.wake_bias_move(time, _vbi(time, []), 10e-9)
+    with pytest.raises(lane.LaneError, match="vbi ends"):
+        lane.wake_bias_move(time, np.zeros(time.size), 5e-9)
+
+
+# -----------------------------------------------------------------------------
+# TXP's settled swing and the tail current
+# -----------------------------------------------------------------------------
+
+def _txp(bits, one=0.25, zero=0.45, delay=5 * UI + 20e-12, edge=20e-12, overshoot=0.0, points=40):
+    """TXP low in ones, a linear edge centred on each bit boundary after
+    `delay`, and after each edge an overshoot of `overshoot` V that decays
+    with 30 ps."""
+    time = np.arange(bits.size * points) * UI / points
+    levels = np.where(bits == 1, one, zero)
+    values = np.full(time.size, float(levels[0]))
+    for k in range(1, bits.size):
+        if bits[k] == bits[k - 1]:
+            continue
+        at = delay + k * UI
+        step = levels[k] - levels[k - 1]
+        values += step * np.clip((time - at) / edge + 0.5, 0, 1)
+        after = time > at
+        values[after] += np.sign(step) * overshoot * np.exp(-(time[after] - at) / 30e-12)
+    return time, values
+
+
+def test_txp_swing_known_answer():
+    bits = prbs.prbs7(300)
+    time, txp = _txp(bits)
+    result = lane.txp_swing(time, txp, bits, {"lock_bit": 20, "bits_checked": 250})
+    assert result["txp_one_v"] == pytest.approx(0.25, abs=1e-3)
+    assert result["txp_zero_v"] == pytest.approx(0.45, abs=1e-3)
+    assert result["txp_swing_mv"] == pytest.approx(200, abs=1)
+    assert result["txp_runs"] > 10
+
+
+def test_txp_swing_takes_the_last_bit_of_long_runs():
+    # an overshoot lifts the first bits of a run; the last of four has settled
+    bits = prbs.prbs7(300)
+    time, txp = _txp(bits, overshoot=0.05)
+    assert lane.txp_swing(time, txp, bits, {"lock_bit": 20, "bits_checked": 250})["txp_swing_mv"] == \
+        pytest.approx(200, abs=1)
+
+    # the swing follows the levels, not a fixed scale
+    time, txp = _txp(bits, one=0.35, zero=0.45)
+    assert lane.txp_swing(time, txp, bits, {"lock_bit": 20, "bits_checked": 250})["txp_swing_mv"] == \
+        pytest.approx(100, abs=1)
+
+
+def test_txp_swing_refuses_inverted_or_runless_records():
+    bits = prbs.prbs7(300)
+    time, txp = _txp(bits, one=0.45, zero=0.25)
+    with pytest.raises(measure.MeasureError):
+        lane.txp_swing(time, txp, bits, {"lock_bit": 20, "bits_checked": 250})
+    time, txp = _txp(bits)
+    runs = [k for k in range(3, 300) if len(set(bits[k - 3:k + 1])) == 1]
+    start = next(k for k in range(20, 280) if not any(k <= r < k + 8 for r in runs))
+    with pytest.raises(measure.MeasureError, match="no run"):
+        lane.txp_swing(time, txp, bits, {"lock_bit": start, "bits_checked": 5})
+    with pytest.raises(measure.MeasureError):
+        lane.txp_swing(time, np.where(time > 5e-9, np.nan, txp), bits, {"lock_bit": 20, "bits_checked": 250})
+
+
+def test_tail_swing_sums_the_pair_over_the_window():
+    time = np.linspace(0, 10e-9, 1001)
+    result = lane.tail_swing(time, [np.full(time.size, 3e-3), np.full(time.size, 5e-3)], 2e-9, 10e-9)
+    assert result["tail_ma"] == pytest.approx(8.0)
+    assert result["tail_swing_mv"] == pytest.approx(200.0)
+
+    # half the window at 6 mA, half at 8 mA
+    stepped = np.where(time < 6e-9, 6e-3, 8e-3)
+    assert lane.tail_swing(time, [stepped], 2e-9, 10e-9)["tail_ma"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_tail_swing_refuses_no_or_dead_current():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(lane.LaneError):
+        lane.tail_swing(time, [], 2e-9, 10e-9)
+    with pytest.raises(lane.LaneError):
+        lane.tail_swing(time, [np.zeros(time.size)], 2e-9, 10e-9)
+
+
+def _driver(path, body):
+    path.write_text(".subckt main_driver inp inn txp txn vbi vdd vss\n" + body + "\n.ends main_driver\n")
+    return path
+
+
+def test_pair_devices_found_by_their_drains(tmp_path):
+    netlist = _driver(tmp_path / "cells.spice", "\n".join([
+        "Rtp vdd txp 50", "Rtn vdd txn 50",
+        "Ncp txp vb cp vss nmos_slvt l=20n nfin=64",
+        "Ncn txn vb cn vss nmos_slvt l=20n nfin=64",
+        "Nsp cp inp tail vss nmos_lvt l=20n nfin=64",
+        "Nsn cn inn tail vss nmos_lvt l=20n nfin=64",
+        "Ntail tail vbi vss vss nmos_lvt l=20n nfin=64"]))
+    path, names = lane.pair_devices(netlist)
+    assert path == "xslice.xdrv" and names == ["ncp", "ncn"]
+    assert lane.pair_vectors((path, names)) == ["@n.xslice.xdrv.ncp[ids]", "@n.xslice.xdrv.ncn[ids]"]
+    assert lane.pair_vectors(None) == []
+
+
+def test_pair_devices_refuse_a_driver_without_a_pair(tmp_path):
+    with pytest.raises(lane.LaneError, match="no device"):
+        lane.pair_devices(_driver(tmp_path / "a.spice", "Rtp vdd txp 50\nRtn vdd txn 50"))
+    other = tmp_path / "b.spice"
+    other.write_text(".subckt bias iref vbn vbi vdd vss\n.ends bias\n")
+    with pytest.raises(lane.LaneError, match="no main_driver"):
+        lane.pair_devices(other)
+    with pytest.raises(lane.LaneError, match="cannot read"):
+        lane.pair_devices(tmp_path / "nowhere.spice")
+
+
+def test_pair_devices_of_the_project_netlist():
+    path, names = lane.pair_devices(lane.ROOT / "circuits/main_driver.sp")
+    assert path == "xslice.xdrv" and names and all(name.startswith("n") for name in names)

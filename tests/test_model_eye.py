@@ -90,14 +90,15 @@ def test_budget_terms_of_an_ideal_eye():
     figures = eye.eye_at_1e12(flat, p0, p1, 62.5e-12)
 
     rin = np.sqrt(1e-14 * 12e9)
-    tia, sampler = 3e-3 / 0.25, 1e-3 / 0.25
+    gain = 0.4 / eye.RX_OMA_MW
+    tia, sampler = 3e-3 / gain, 1e-3 / gain
     sigma0 = np.sqrt((rin * p0) ** 2 + tia ** 2 + sampler ** 2)
     sigma1 = np.sqrt((rin * p1) ** 2 + tia ** 2 + sampler ** 2)
     assert figures["eye_height_1e12_pct"] == pytest.approx(100 - 7.03 * (sigma0 + sigma1) / 1.3 * 100)
     assert figures["noise_pct"] == pytest.approx(7.03 * (sigma0 + sigma1) / 1.3 * 100)
     assert figures["rin_pct"] == pytest.approx(7.03 * rin * 2.7 / 1.3 * 100)
-    assert figures["tia_pct"] == pytest.approx(7.03 * 2 * 0.012 / 1.3 * 100)
-    assert figures["sampler_pct"] == pytest.approx(7.03 * 2 * 0.004 / 1.3 * 100)
+    assert figures["tia_pct"] == pytest.approx(7.03 * 2 * tia / 1.3 * 100)
+    assert figures["sampler_pct"] == pytest.approx(7.03 * 2 * sampler / 1.3 * 100)
     assert figures["rj_ui"] == pytest.approx(2 * 7.03 * 0.3 / 62.5)
     assert figures["dcd_ui"] == pytest.approx(1.5 / 62.5)
     assert figures["eye_width_1e12_ui"] == pytest.approx(1 - 2 * 7.03 * 0.3 / 62.5 - 1.5 / 62.5)

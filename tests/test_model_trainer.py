@@ -315,13 +315,28 @@ def test_trim_takes_a_bit_only_above_half_ones(ones, code):
     assert trainer.trim(trainer.Run(point), trainer.PROBE) == code
 
 
-def test_acquisition_takes_the_lowest_open_phase():
+def test_acquisition_takes_the_middle_of_the_open_phases():
     def point(codes, phase, thr, trim):
-        return OPEN if phase in (12, 20) else CLOSED
+        return OPEN if phase in (12, 16, 20) else CLOSED
     run = trainer.Run(point)
-    assert trainer.acquire(run, trainer.PROBE) == (12, 0)
+    assert trainer.acquire(run, trainer.PROBE) == (16, 0)
     assert [entry["phase"] for entry in run.points] == list(range(0, 32, 4))
     assert {entry["thr"] for entry in run.points} == {32}
+
+
+@pytest.mark.parametrize("opened, centre", [
+    ((8, 12, 16, 20, 24, 28), 18),          # an even run, between its middle points
+    ((0, 4, 24, 28), 30),                   # the run wraps round the UI
+    ((0, 4, 28), 0),
+    ((4, 16, 20, 24), 20),                  # the longer of two runs
+    ((16, 20, 24), 20),
+    ((4, 8, 20, 24), 6),                    # equal runs, the earlier
+    ((20, 24, 4, 8), 6),                    # the same, listed in the other order
+    (tuple(range(0, 32, 4)), 14),
+    ((12,), 12),
+])
+def test_acquisition_centre(opened, centre):
+    assert trainer.acquisition_centre(opened) == centre
 
 
 @pytest.mark.parametrize("stream, cause", [

@@ -112,7 +112,7 @@ def test_only_the_code_runs_that_count_are_made(hsum, codes):
     assert bench.counted_codes(hsum) == codes
 
 
-@pytest.mark.parametrize("polarity, start", [("f", 0.392), ("r", 0.388)])
+@pytest.mark.parametrize("polarity, start", [("f", 0.394), ("r", 0.386)])
 def test_sweep_starts_past_the_settled_state_on_the_stressed_side(polarity, start):
     assert bench.sweep_start(polarity, 0.390) == pytest.approx(start)
 
@@ -127,6 +127,13 @@ def test_sweep_started_on_the_stressed_side_passes(polarity, start, steady):
 def test_sweep_that_settles_past_its_start_fails(polarity, start, steady):
     with pytest.raises(bench.BenchError):
         bench.check_start(polarity, {"txp_mean_start_mv": start, "txp_mean_steady_mv": steady})
+
+
+@pytest.mark.parametrize("polarity, start, steady, beyond", [("f", 406.4, 407.6, 1.2), ("f", 407.6, 406.4, -1.2),
+                                                             ("r", 332.7, 331.4, 1.3), ("r", 331.4, 332.7, -1.3)])
+def test_distance_past_the_start_counts_towards_the_stressed_side(polarity, start, steady, beyond):
+    figures = {"txp_mean_start_mv": start, "txp_mean_steady_mv": steady}
+    assert bench.past_start(polarity, figures) == pytest.approx(beyond)
 
 
 def source_runs(steady, ohms, follow=0.6):
@@ -497,7 +504,7 @@ def test_failed_simulation_ends_the_bench_with_an_error(monkeypatch, tmp_path, c
 def report_inputs(hsum):
     results = {f"code{code}": {"pmos_vsd_mv": 150.0 - code, "tail_vds_mv": 140.0 - code} for code in bench.CODES}
     results["hsum_fall"] = {"pmos_vsd_mv": 101.5, "tail_vds_mv": 142.0}
-    results["hsum_rise"] = {"pmos_vsd_mv": 163.0, "tail_vds_mv": 128.5}
+    results["hsum_rise"] = {"pmos_vsd_mv": 163.0, "tail_vds_mv": 128.5, "sink_share_pct": 98.25}
     runs = {name: (2 * int(name[4:]) if name.startswith("code") else hsum, figures)
             for name, figures in results.items()}
     return results, runs
@@ -509,6 +516,7 @@ def test_report_gives_the_rows_their_figures_at_the_clamp(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "pmos_vsd_min_mv = 101.5" in lines
     assert "tail_vds_min_mv = 128.5" in lines
+    assert "main_sink_share_pct = 98.25" in lines
     assert f"hsum_max = {bench.HSUM_MAX}" in lines
     assert "code15_counted = 0" in lines and "code0_counted = 1" in lines
 
@@ -519,7 +527,9 @@ def test_report_at_another_sum_leaves_the_rows_unread(capsys):
     bench.report(results, runs, other, 0.372, ["code8"])
     text = capsys.readouterr().out
     assert "pmos_vsd_min_mv" not in text and "tail_vds_min_mv" not in text
+    assert "main_sink_share_pct" not in text
     assert f"pmos_vsd_min_hsum{other}_mv = 101.5" in text
+    assert f"main_sink_share_hsum{other}_pct = 98.25" in text
     assert "op_retries = 1" in text
 
 
@@ -537,3 +547,69 @@ def test_failure_kind_retries_only_a_lost_start(report, kind):
     found = bench.failure_kind(report)
     assert (found is bench.OperatingPointError) == (kind == "op")
     assert issubclass(found, bench.BenchError)
+
+
+# -----------------------------------------------------------------------------
+# Main sink
+# -----------------------------------------------------------------------------
+
+def sink_run(low_at, other_at, sink_low, sink_rest=8.1e-3):
+    """Rising clamp run whose TXP dips to 0.20 V at `low_at`, where the sink
+    reads `sink_low`, and to 0.25 V at `other_at`."""
+    case = bench.clamp_case("r", bench.HSUM_MAX, 0.34)
+    data = flat_run(case.bits, txp=0.34)
+    time = data["time"]
+    data["txp"] = (0.34 - trapezoid_pulse(time, low_at, 2e-12, 0.14, 10e-12)
+                   - trapezoid_pulse(time, other_at, 2e-12, 0.09, 10e-12))
+    data["sink"] = sink_rest - trapezoid_pulse(time, low_at, 2e-12, sink_rest - sink_low, 10e-12)
+    return data, case
+
+
+def first_counted(case):
+    return min(start for start, _ in bench.clamp_windows(case).values())
+
+
+@pytest.mark.parametrize("low, other", [(100e-12, 400e-12), (400e-12, 100e-12)])
+def test_sink_is_read_at_txp_lowest_point(low, other):
+    start = first_counted(bench.clamp_case("r", bench.HSUM_MAX, 0.34))
+    data, case = sink_run(start + low, start + other, 7.9e-3)
+    figures = bench.sink_figures(data, case, 8.0e-3)
+    assert figures["main_sink_low_ma"] == pytest.approx(7.9, abs=1e-6)
+    assert figures["sink_share_pct"] == pytest.approx(98.75, abs=1e-6)
+    assert figures["main_sink_txp_low_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["main_sink_low_ps"] == pytest.approx(1e12 * (start + low), abs=2.0)
+
+
+def test_sink_ahead_of_the_counted_edges_is_not_read():
+    start = first_counted(bench.clamp_case("r", bench.HSUM_MAX, 0.34))
+    data, case = sink_run(start - 100e-12, start + 300e-12, 6.0e-3)
+    figures = bench.sink_figures(data, case, 8.0e-3)
+    assert figures["main_sink_txp_low_mv"] == pytest.approx(250.0, abs=1e-6)
+    assert figures["sink_share_pct"] == pytest.approx(101.25, abs=1e-6)
+
+
+def test_sink_deck_holds_txp_at_the_mean_with_d_at_one(tmp_path):
+    text = bench.sink_deck(tmp_path / "h", tmp_path / "c", 0.3312)
+    lines = text.splitlines()
+    assert "Vtxp txp 0 0.3312" in lines
+    assert "Vdp dp_src 0 {vdd}" in lines and "Vdn dn_src 0 {vdd-0.32}" in lines
+    assert "Xdrv xp xn txp txn vbi vdd 0 main_driver" in lines
+    assert f"print {bench.SINK}" in lines and bench.PROBES["sink"] == bench.SINK
+
+
+def test_sink_at_mean_reads_the_printed_current(monkeypatch, tmp_path):
+    def simulate(folder, name, text):
+        (folder / f"{name}.log").write_text(f"Doing analysis\n{bench.SINK} = 8.125e-03\n")
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert bench.sink_at_mean(tmp_path, tmp_path, tmp_path, 0.33) == pytest.approx(8.125e-3)
+
+
+@pytest.mark.parametrize("log", ["Doing analysis\n", f"{bench.SINK} = nan\n", f"{bench.SINK} = 8e-3\n{bench.SINK} = 8e-3\n"])
+def test_sink_at_mean_without_one_clean_value_fails(monkeypatch, tmp_path, log):
+    def simulate(folder, name, text):
+        (folder / f"{name}.log").write_text(log)
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(hm.HeadroomError):
+        bench.sink_at_mean(tmp_path, tmp_path, tmp_path, 0.33)

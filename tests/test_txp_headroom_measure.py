@@ -148,6 +148,57 @@ def test_garbled_waveforms_fail():
 
 
 # -----------------------------------------------------------------------------
+# Value at the least level, share and printed values
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deep, shallow", [(300e-12, 700e-12), (700e-12, 300e-12)])
+def test_value_is_read_where_the_deeper_dip_lies(deep, shallow):
+    time = uneven_time(1000e-12)
+    values = 0.34 - trapezoid_pulse(time, deep, 4e-12, 0.12, 6e-12) - trapezoid_pulse(time, shallow, 4e-12, 0.08, 6e-12)
+    other = 1e-3 + 4.0 * time
+    when, paired = hm.at_least(time, values, other, 0.0, 1000e-12)
+    assert deep <= when <= deep + 4e-12
+    assert paired == pytest.approx(1e-3 + 4.0 * when, rel=1e-9)
+
+
+def test_value_at_least_keeps_to_its_window():
+    time = uneven_time(1000e-12)
+    values = 0.34 - trapezoid_pulse(time, 300e-12, 4e-12, 0.12, 6e-12) - trapezoid_pulse(time, 700e-12, 4e-12, 0.08, 6e-12)
+    when, _ = hm.at_least(time, values, values, 500e-12, 1000e-12)
+    assert 700e-12 <= when <= 704e-12
+
+
+def test_value_at_least_of_unequal_waveforms_fails():
+    time = uneven_time(1000e-12)
+    with pytest.raises(hm.HeadroomError):
+        hm.at_least(time, np.zeros_like(time), np.zeros(time.size - 1), 0.0, 1000e-12)
+
+
+@pytest.mark.parametrize("part, whole, percent", [(7.84e-3, 8.0e-3, 98.0), (8.0e-3, 7.84e-3, 102.0408163)])
+def test_share_in_either_order(part, whole, percent):
+    assert hm.share(part, whole) == pytest.approx(percent, rel=1e-7)
+
+
+@pytest.mark.parametrize("part, whole", [(8e-3, 0.0), (-8e-3, 8e-3), (8e-3, -8e-3), (float("nan"), 8e-3), (None, 8e-3)])
+def test_share_refuses_what_is_not_a_positive_current(part, whole):
+    with pytest.raises(hm.HeadroomError):
+        hm.share(part, whole)
+
+
+def test_printed_value_is_read_once():
+    report = "Doing analysis at TEMP = 0\n@n.xdrv.nsp[ids] = 8.135172e-03\n"
+    assert hm.printed(report, "@n.xdrv.nsp[ids]") == pytest.approx(8.135172e-3)
+
+
+@pytest.mark.parametrize("report", ["", "@n.xdrv.nsp[ids] = \n", "@n.xdrv.nsp[ids] = 8e-3x\n",
+                                    "@n.xdrv.nsp[ids] = 8e-3\n@n.xdrv.nsp[ids] = 8e-3\n",
+                                    "@n.xdrv.nsn[ids] = 8e-3\n", "@n.xdrv.nsp[ids] = inf\n"])
+def test_printed_value_missing_or_garbled_fails(report):
+    with pytest.raises(hm.HeadroomError):
+        hm.printed(report, "@n.xdrv.nsp[ids]")
+
+
+# -----------------------------------------------------------------------------
 # Worst case
 # -----------------------------------------------------------------------------
 

@@ -40,8 +40,8 @@ COPIES    = {"pulse_switch": SINKING + SOURCING, "pmos_mirror": SOURCING}
 
 LEVELS = {
     #            high      low       one       zero
-    "ss_cold": (186.428, -179.489, -118.019,  88.528),
-    "ff_cold": (168.976, -149.020, -111.139,  84.633),
+    "ss_cold": (179.657, -171.564,  -99.133,  84.038),
+    "ff_cold": (170.219, -149.891,  -93.923,  86.707),
 }
 
 # inner nodes probed in the driver and the pulse switches

@@ -23,12 +23,12 @@ N1p   m1n   inp   t1    vss   nmos_slvt  l=20n  nfin=60    $ pair at 1.5x tail f
 N1n   m1p   inn   t1    vss   nmos_slvt  l=20n  nfin=60
 N1t   t1    vbt   vss   vss   nmos_lvt   l=20n  nfin=40    $ 12.5 uA/fin
 
-* stage 2, 2.5 mA into the driver's gate divider
-R2p   vdd   outn  {128*rscale}
-R2n   vdd   outp  {128*rscale}
+* stage 2, 2 mA into the driver pair
+R2p   vdd   outn  {160*rscale}
+R2n   vdd   outp  {160*rscale}
 N2p   outn  m1p   t2    vss   nmos_slvt  l=20n  nfin=240
 N2n   outp  m1n   t2    vss   nmos_slvt  l=20n  nfin=240
-N2t   t2    vbt   vss   vss   nmos_lvt   l=20n  nfin=200   $ taper of 5
+N2t   t2    vbt   vss   vss   nmos_lvt   l=20n  nfin=160   $ taper of 4, TXP 20-80 of 11 ps at ss_hot
 
 * wire load
 Cw1   pdb   vss   {0.15f*wire}

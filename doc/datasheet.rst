@@ -33,14 +33,14 @@ Block               Function
 ``ck8_buffer``      two-stage CML clock buffer, pairs drawn as ten 3-fin units
 ``main_replica``    four CML delay stages and an output stage that align the main edge with PG1 at TXP
 ``predriver``       two tapered CML stages
-``main_driver``     8 mA differential pair, 50 ohm back-termination on each side
+``main_driver``     8 mA differential pair on a 16-unit tail, 50 ohm back-termination on each side
 ``bleed``           servoed DC sink that holds TXP's mean, on in idle
 ``bias``            IREF mirror (vbi), constant-swing replica loop (vbn) and their start-up
 ``edge_detector``   CML divide-by-two clocked by the data (RED on D, FED on D swapped)
 ``delayer``         three CML buffers and a 4:1 CML selector with disable
 ``pg_offset``       PG2's coarse offset, a lead buffer, seven steps and an 8:1 selector
-``pulse_switch``    CML XOR, switch driver and a current switch on a 4-bit DAC
-``pmos_mirror``     PMOS mirror for the falling-edge pulses, 0.88 times, 50 uA standing current
+``pulse_switch``    CML XOR, switch driver and a current switch on a 4-bit DAC of 11-fin units
+``pmos_mirror``     PMOS mirror for the falling-edge pulses, 20 of 25 16-fin units, 50 uA standing current
 ``sampler``         loopback StrongARM with threshold and trim DACs and a register on CKS
 ==================  ====================================================================
 
@@ -56,14 +56,21 @@ at least 300 mV at the slow supply. The main driver, the bleed and the DACs
 take ``vbi`` from IREF (50 uA), so OMA does not follow the resistor spread.
 
 At power-up the bias block opens the vbi filter and drives vbi from a
-72 times copy of the IREF diode, whose gate an amplifier sets from a 1 times
-copy, until a timer of 3 to 5.5 ns releases it. vbn has a PMOS kick. In idle
+216 times copy of the IREF diode, whose gate an amplifier sets from a 1 times
+copy, until a timer of 3 to 5.5 ns releases it. The filter closes 0.5 ns
+later (4.5 to 8.7 ns over corners). vbi carries 1.5 pF, which holds it within
+0.5 % when the DAC legs' common drains rise at wake. vbn has a PMOS kick. In idle
 (``pd`` high) every CML tail is switched off at its gate, the DAC legs stay
 at vbi with the switch pair held off, and the main driver's tail, the bleed
 and both bias lines stay on. ``pd`` drives one small inverter in each block,
 and the block's idle switches take a local copy from a second inverter, so the
 PD register sees 60 fins of gate and every block wakes on one sharp edge. The
 bleed holds TXP's mean at 0.476 times VDD below VDD (333 mV at tt).
+
+Every current that sets OMA or a pulse height is drawn as unit arrays, so
+that the threshold offset of one unit moves it by that unit's share: the IREF
+diode, the main tail, the bleed's sink, replica and amplifier pair, the DAC
+legs and both sides of the PMOS mirror.
 
 4 Block characteristics
 =======================
@@ -203,8 +210,11 @@ supplies and IREF (behind 1 Mohm) ramp up in 100 ps, one CK2 edge loads IDLE,
 and the clocks stay static while the bias settles. The far end starts at its
 DC state from an operating point of the far end alone with TXP at its
 mission mean for the codes. The static codes come through 1 kohm. The clocks
-restart at 1.75 ns, the idle exit is requested at 3.75 ns, and PRBS7 runs to
-14.75 ns at a 2 ps step. Last, it measures the model's waveform of the same
+restart at 8.25 ns, the idle exit is requested at 10.25 ns, after the bias
+block's start-up sequence has ended at every corner (its filter closes by
+8.74 ns at ss_hot), and PRBS7 runs to 21.25 ns at a 2 ps step. The bench
+prints the state of the start-up sequence at the request and vbi's largest
+move in the 3 ns after it. Last, it measures the model's waveform of the same
 checked bits, with 16 bits of history, as it measures the transistor light.
 The figures below are from the sign-off run of commit 30360ef, with the
 codes of section 5. The model rows are from the model, the training rows
@@ -572,8 +582,11 @@ is recentred before the threshold arm is measured. A code set scores 2H + V,
 with H and V the open phase and threshold codes, so that both are in 64ths
 of their arm, and 0 when the centre or a threshold edge is closed.
 
-Training first finds the eye at threshold 32 among phases 0, 4, ..., 28.
-With none open it fails with the cause that the eight points share: every
+Training first finds the eye at threshold 32 among phases 0, 4, ..., 28,
+and the first cross is centred in the middle of the longest run of open
+points, the eight points taken as a ring one UI round. A cross centred on a
+closed point cannot move, and the lowest open point can lie on the eye's
+edge. With none open it fails with the cause that the eight points share: every
 seed refused or too few ones (stuck low), too many ones (stuck high), every
 point inverted, or otherwise no eye. PG2's coarse offset is then swept at its
 start height, PG2R before PG2F, ties to the lowest offset. Two rounds

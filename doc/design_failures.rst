@@ -908,3 +908,167 @@ on. The loop now runs inside the clocked block, once an edge.
 The Python reference checker summed decisions that came as numpy uint8, so
 its counts of ones and of the inverted recurrence wrapped at 256 and a
 stuck-high stream read as no ones. It now takes plain integers.
+
+13.5 A cross started on the eye's edge
+--------------------------------------
+
+Acquisition took the lowest open phase of its eight points as the first
+cross's centre. On the block figures of the lane bench at ss_hot with the
+divided-gate main driver of section 14.1, the lowest open point (phase 8)
+sat on the eye's left edge. With the loopback's noise the first cross found its centre closed,
+and a cross with a closed centre measures no edge, so it never moves. Every
+later cross scored 0 and the RTL ended in FAIL with cause 6 after 24.8 us,
+while the Python reference with its own noise draw recovered. Acquisition
+now takes the middle of the longest run of open points, the eight points
+taken as a ring one UI round, in the RTL and the Python reference alike. The
+same blocks then trained in 73.1 us and 37 crosses (training runner on the
+working tree of commit 7fae68c).
+
+14 Circuit repairs of the fourth review round
+=============================================
+
+14.1 Main driver out of triode
+------------------------------
+
+The main pair took its gate from the predriver at VDD, so its common source
+sat at VDD less the pair's Vgs, 0.26 V at tt and 0.33 V at ff_hot, and the
+pair left saturation as TXP fell. In DC sweeps of the driver alone the sink
+was 8.38 mA at TXP 0.55 V, 7.64 mA at 0.28 V and 6.77 mA at 0.22 V (tt). The
+``txp_headroom`` bench, with a new measurement of the pair's channel current
+at TXP's lowest point against the same device with TXP held at the run's
+mean, gave 82.9 % at tt on the design before this change. DC sweeps bound the
+choices: a single 20 nm device keeps only 91 to 93 % of its current from
+0.35 V down to 0.20 V, and two in series 94 to 96 %, so a tail-less pair
+cannot hold 98 %. A pair over a tail can, but only with its gate near 0.36 to
+0.40 V, a pair of 2560 slvt fins and a tail near 2 uA/fin.
+
+Three attempts were run, each in ``txp_headroom`` on the working tree.
+
+* A divider at 0.55 of the predriver's levels, compensated by 150 fF, under
+  a 3840-fin slvt pair and a 16-unit tail at 1.6 uA/fin gave 98.96 % at
+  ss_cold, but the tail node fell to 39 mV against the 100 mV row. Both
+  gates pass their mid level together at every data crossing, where each
+  device carries half the current at 0.11 V under the high level, and the
+  tail node dips about 85 mV.
+* Gates pulled up to a shunt rail by a switch and down by a resistor, meant
+  to cross near their high level, left the tail at 28 mV, because the switch
+  is a source follower while it charges the gate.
+* A divider at 0.68, then 0.70 (5 k over 11.5 k, 155 fF), under a 2560-fin
+  pair kept the tail at 0.1 V through the crossing dip. It gave 88.9 % at tt,
+  87.2 % at ss_cold, 83.0 % at ff_cold and 77.2 % at ff_hot. The 3840-fin
+  pair of the first drawing had loaded the predriver to 286.9 mV of swing at
+  ss_hot, so the predriver's second stage went to 2.5 mA into 128 ohm
+  (301.0 mV at ss_hot).
+
+The third went through a whole sign-off run (commit 7fae68c). It raised the
+model bench's settled OMA at tt from 1499 to 1579 uW and carried PRBS7
+without error at every corner, but the model's eye at 1e-12 fell to 25.0 %
+at ff_cold and 23.9 % at ff_hot, under the 30 % row, and the search itself
+found only 29.3 at ff_cold against 42.6 before. The divider's compensation
+capacitor follows the corner's capacitor spread, while the pair's gate
+capacitance does not. In a deck of the bias block and the driver alone, the
+gate's level after an edge crept by 19 mV over 5 ns at ff_cold, fell back by
+11 mV at ss_cold and moved 3 mV at tt, and that slow tail of the main current
+closed the eye where the spread is largest. The main driver and the
+predriver went back to the design before, with the tail drawn as 16 units of
+40 fins, and ``main_sink_share`` stays on the pending list with that
+design's figures. Two failures of the divided-gate design remain recorded
+here because they bear on any later attempt.
+
+In the first lane run of the divided-gate stack at ss_hot the checker locked
+late and the run found no window of 32 bits with its repeat, because only a
+100 uA reference charged the tail gate's 1 pF at power-up, and the tail
+carried 38 % of its current 3.75 ns after power-up. A 200 uA reference and a
+500 ohm and 100 fF filter gave 99.8 % at 3.75 ns. That change moved the
+headroom bench's coupling-capacitor start, and its sweep at ff_cold settled
+0.46 mV past its start on the stressed side. The margin went from 2 to 4 mV,
+and a sweep that still ends past its start now runs once more from its own
+steady state, which reads the headroom lower, never higher. That bench change
+stays.
+
+14.2 Matched arrays and the mismatch bench
+------------------------------------------
+
+The ``mismatch`` bench draws a 15 mV sigma threshold offset on every device
+of the bias block, the main driver, the bleed, the four pulse switches and
+the two mirrors (each instance its own copy), for 20 seeds, and holds TXP in
+DC at the seed's own idle mean plus the nominal excursions of the
+``txp_headroom`` and ``mirror_pulse`` benches. One device at +15 mV on the
+design before this change moved the idle mean by up to 22 mV (the bleed's
+error amplifier), the code-15 pulse by 7.3 % (the IREF diode) and the
+sourced pulse's gain by 19.6 points (the mirror's output), and over 20 seeds
+at ss_cold the mirror gain reached 161 % and the mirror headroom fell to
+5.8 mV.
+
+The DAC legs became 1, 2, 4 and 8 units of 11 fins, the bleed's sink, replica
+and amplifier pair became unit arrays with the replica at 1/64, and the IREF
+diode four 1-fin units. Three attempts at the mirror were run with the main
+driver and bias before this change, at ss_cold and ff_cold:
+
+* 25 input and 22 output units of 32 fins: the worst gain 106.7 % at ss_cold;
+* the same count of 16-fin units: 100.1 % at ss_cold and 107.8 % at ff_cold;
+* 8-fin units: 100.3 % at ff_cold, with the input's higher density taking
+  the DAC's drain from 240 to 192 mV at ss_cold.
+
+The kept mirror has 25 input and 20 output units of 16 fins, a ratio of 0.8,
+whose worst seed gives 99.5 % at ff_cold and 93.1 % at ss_cold on the
+committed blocks, at the cost of 9 % of the sourced pulse. A fourth trial
+with 10-fin DAC units brought the worst code-15 pulse under 2.5 mA at
+ff_cold (2.478 mA) but the mirror gain to 100.5 %. The pulse row is set by
+the bias block, whose offsets move every DAC leg together (17 to 22 % above
+nominal in the worst seed), and the headroom rows by the bleed's replica
+servo, which moves TXP's mean by about 40 mV, and by the main driver's two
+single pair devices, which split unequally in idle. The pulse, headroom and
+share rows stay on the pending list with the figures of the sign-off run.
+
+14.3 The wake kicked vbi
+------------------------
+
+With the idle-exit request moved after the bias start-up (10.25 ns against
+the filter's close at 8.74 ns at ss_hot, the latest corner), vbi still moved
+0.886 % within 0.1 ns of the request at ff_hot (lane bench, working tree).
+A deck of the bias block with the lane's loads, each load taken out in turn,
+placed the kick in the four pulse switches: their DAC leg gates sit on vbi
+through the pass gates, and the legs' common drain rises from 0 V at wake.
+vbi's capacitor went from 0.5 to 1.5 pF, which gave 0.296 % at ff_hot and
+0.177 % at ss_hot in the lane. The larger capacitor slowed the start-up
+(2.495 ns with 1 pF at ss_hot, 3.275 ns with 2.5 pF), so the boost's copy went
+from 72x to 216x, its amplifier to 4x, and the switches' gate resistors got
+bypass devices. ``bias_startup_ns`` moved from 2.24 to 2.19 ns at ss_hot and
+from 2.30 to 2.27 ns at ss_cold, still over 2 ns. Holding the legs' common
+drain at its mission level in idle would remove the kick at its source.
+
+The later request also closed ``lane_oma_drift``: the drift was the start-up
+still moving vbi during the data, and it fell to 0.19 % at ff_hot and 1.13 %
+at ss_hot in the same runs. A 10 ps step through the static settle, with two
+pacing sines from the clocks' restart, saved about 3,000 time points but
+brought 1,901 rejected ones and a 1.34 ps mean step in the data, so the lane
+keeps its 2 ps step throughout.
+
+The larger boost copy, its faster amplifier, the switches' bypass devices and
+the IREF diode's units each, on its own, took the operating point of the edge
+detector's swing bench and of the pulse-timing bench at ss_cold off the
+Newton path that had reached it (sign-off run of commit 7fae68c, "Transient
+op failed, timestep too small"). Putting back any one of the four restored
+it, which is the fragility that the bench was known for. Both decks now start
+Newton from a nodeset near the bias lines' levels (vbi 0.45 V, vbn 0.44 V),
+with which the swing bench gives the same 335.5 mV at ss_cold as the converged
+variants and every other corner its figure as before.
+
+14.4 PG1 alignment at its trained heights
+-----------------------------------------
+
+At height 4 PG1f started 3.59 ps after the main edge at ss_hot on the blocks
+before this change (``main_align`` with three heights in one run, against a
+0.4 ps reference run), outside 3 ps. The bench now runs heights 15, 8 and 4
+in one measured run, 1.4 ns apart, with the height code changed between the
+pairs and the pacing sines gated on around each edge, in 78 to 120 CPU-s.
+With the divided-gate driver of section 14.1 the falling TXP edge came 2.5 to
+5.2 ps after the rising one, and only a replica skewed the other way held
+both rows. With the driver as before and the mirror of section 14.2, whose
+16-fin units start PG1f earlier, both rows held at every corner and height
+with PG1r at -1.65 to -2.42 ps and PG1f at +1.14 to +1.80 ps. The replica's
+delay capacitors went from 3.48 to 3.40 fF, which moves the main edge about
+0.3 ps earlier and leaves PG1r at -1.46 to -2.07 ps and PG1f at +1.32 to
++2.02 ps, at least 0.93 ps inside each limit (``main_align`` at every corner
+on the working tree).

@@ -383,34 +383,47 @@ commit that the datasheet names.
      - The main driver works in triode at TXP's one level, losing 9 to 21 %
        of its current.
      - serious
-     - The output stack is redesigned so that the sink at TXP's lowest point
-       keeps 98 % of its value at the mean.
-     - Not covered yet: the repair is not built.
+     - Three redesigns of the output stack with the pair's gate lowered
+       reached 77 to 89 % while holding the tail row, and the third closed
+       the model's eye at the fast corners through its divider's
+       compensation, so the stack is as before, with its tail as 16 units.
+     - Row ``main_sink_share`` (``txp_headroom``, every corner), on the
+       pending list after three recorded attempts (design failures, 14.1).
+       The lane prints ``txp_swing_mv`` against ``tail_swing_mv``.
    * - R38
      - No mismatch run covers the currents that set OMA and the pulse
        heights.
      - serious
-     - Interleaved unit arrays, and a 20-seed mismatch bench at ss_cold and
-       ff_cold held to the pulse, headroom and mirror-gain rows.
-     - Not covered yet: the repair is not built.
+     - The IREF diode, the main tail, the bleed, the DAC legs and the PMOS
+       mirror are unit arrays, and the mirror's ratio went from 0.88 to 0.8.
+     - Bench ``mismatch`` (20 seeds, ss_cold and ff_cold) and its rows. The
+       mirror-gain and seed rows are met. The pulse, headroom and share rows
+       are on the pending list after three recorded attempts (design
+       failures, 14.2).
    * - R39
      - PG1f starts 3.07 ps after the main edge at ss_hot at its trained
        height 6, outside 3 ps.
      - moderate
-     - PG1's delay recentred, with ``main_align`` at heights 4, 8 and 15.
-     - Not covered yet: the repair is not built (``signoff/pending``,
-       ``pg1f_alignment_margin``).
+     - ``main_align`` runs heights 4, 8 and 15 in one run. The mirror's
+       16-fin units start PG1f earlier, and the main replica's delay
+       capacitors went from 3.48 to 3.40 fF, which recentres PG1r and PG1f.
+     - Rows ``align_pg1r_ps`` and ``align_pg1f_ps`` on the worst height,
+       every corner.
    * - R40
      - The lane's idle exit comes while the bias start-up is still running.
      - moderate
-     - The request comes after start-up ends, or start-up ends before it.
-     - Not covered yet: the repair is not built.
+     - The request comes at 10.25 ns, after the start-up sequence ends at
+       every corner, and vbi carries 1.5 pF against the kick of the DAC legs
+       at wake.
+     - Row ``wake_bias_move`` (lane, every corner), and the lane's print of
+       the start-up state at the request.
    * - R41
      - The loopback's gain assumes 1.6 mW of OMA, so the sampler sees 310 to
        374 mVppd.
      - moderate
-     - The gain follows from the tt lane's settled OMA.
-     - Not covered yet: the repair is not built.
+     - The receiver's gain is set at the tt lane's settled OMA, the model
+       bench's ``oma_settled_uw`` at tt (1498.47 uW).
+     - Row ``rx_swing_lane_oma`` (``farend``, tt).
    * - R42
      - Planted slips in the code under the agreement rows and the search
        passed every test.

@@ -36,7 +36,7 @@ Rrxp     rxp      0        50
 Rrxn     rxn      0        50
 
 * settled OMA of the tt lane
-.csparam lane_oma_mw = 1.57974               $ model bench oma_settled_uw at tt
+.csparam lane_oma_mw = 1.49847               $ model bench oma_settled_uw at tt
 
 .control
 set num_threads=1

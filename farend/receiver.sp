@@ -8,7 +8,7 @@
 
 .subckt farend_receiver pmw rxp rxn vss
 
-.param rx_oma_mw  = 1.57974                    $ settled tt OMA, model bench oma_settled_uw
+.param rx_oma_mw  = 1.49847                    $ settled tt OMA, model bench oma_settled_uw
 .param rx_vppd    = 0.4                        $ loaded by 50 ohm a side
 .param rx_gain    = {2 * rx_vppd / rx_oma_mw}  $ V/mW differential, open circuit
 

@@ -234,10 +234,6 @@ def preamble(title, header, netlist):
         "Iref vdd iref 50u",
         "Xbias iref vbn vbi vdd 0 bias",
         "",
-        "* Newton loses the ideal IREF source into the bias diodes at ss_cold",
-        "* unless it starts near the bias lines' levels.",
-        ".nodeset v(vbi)=0.45 v(vbn)=0.44",
-        "",
     ]
 
 

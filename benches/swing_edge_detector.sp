@@ -14,10 +14,6 @@ Iref  vdd   iref  50u
 .option rshunt=1e12
 Xbias iref  vbn   vbi   vdd   0     bias
 
-* Newton still lost the source at ss_cold with some sizes of the bias block,
-* so the operating point starts near the bias lines' levels.
-.nodeset v(vbi)=0.45 v(vbn)=0.44
-
 * data at CML levels, 50 ohm and 15 ps edges, rising every 1 ns
 Vsp   sp    0     pulse({vdd-0.32} {vdd} 300p 15p 15p 485p 1n)
 Vsn   sn    0     pulse({vdd} {vdd-0.32} 300p 15p 15p 485p 1n)

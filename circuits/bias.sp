@@ -7,14 +7,7 @@
 * IREF diode. The series slvt device holds the diode's drain near 0.2 V rather
 * than at its gate level, so a tail at vbi with 0.15 to 0.4 V across it carries
 * the diode's current per fin within about 10%.
-
-* The diode and the copies of vbi in this block (Natl, Nopd) are drawn as
-* 1-fin units of one interleaved array, so that a threshold offset drawn for a
-* unit moves the diode and its copies by its share of fins only.
-Nref0 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1      $ 4 units, 50 uA at 12.5 uA/fin
-Nref1 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1
-Nref2 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1
-Nref3 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1
+Nref  rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=4      $ 50 uA at 12.5 uA/fin
 Ncas  iref  iref  rdrn  vss   nmos_slvt  l=20n  nfin=24     $ about 2 uA/fin
 Cref  iref  vss   {20f*cscale}                              $ damps the stiff diode node under a current source
 
@@ -42,8 +35,7 @@ Rrf1  vdd   ftap  {25.1k*rscale}
 Rrf2  ftap  vss   {44.9k*rscale}
 
 * error amplifier
-Natl0 atail vbi   vss   vss   nmos_lvt   l=20n  nfin=1      $ 2 units, 25 uA
-Natl1 atail vbi   vss   vss   nmos_lvt   l=20n  nfin=1
+Natl  atail vbi   vss   vss   nmos_lvt   l=20n  nfin=2      $ 25 uA
 Nain  adio  ftap  atail vss   nmos_slvt  l=20n  nfin=4
 Naip  ctl   rtap  atail vss   nmos_slvt  l=20n  nfin=4
 Nlda  adio  adio  vdd   vdd   pmos_slvt  l=20n  nfin=6
@@ -51,12 +43,7 @@ Nldb  ctl   adio  vdd   vdd   pmos_slvt  l=20n  nfin=6
 
 * output stage
 Nopu  vbn   ctl   vdd   vdd   pmos_slvt  l=20n  nfin=36     $ same density as Nldb, 3x slew
-Nopd0 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1      $ 6 units, 75 uA
-Nopd1 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
-Nopd2 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
-Nopd3 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
-Nopd4 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
-Nopd5 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
+Nopd  vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=6      $ 75 uA
 Cvbn  vbn   vss   {3p*cscale}
 
 * vbn start-up, pulls vbn up until it passes the inverter's threshold
@@ -89,11 +76,6 @@ Nt2p  subs  sus   vdd   vdd   pmos_lvt   l=20n  nfin=2
 Rsu   sus   su    {50k*rscale}
 Rsb   subs  sub   {50k*rscale}
 
-* Diodes across the gate resistors close the switch fast at power-up and are
-* off while it opens.
-Nsuf  su    su    sus   vdd   pmos_lvt   l=20n  nfin=4
-Nsbf  sub   sub   subs  vss   nmos_lvt   l=20n  nfin=4
-
 * The boost turns off 2.5 ns later, once vbi is cut from it.
 Nt3n  sd1   subs  vss   vss   nmos_lvt   l=20n  nfin=1
 Nt3p  sd1   subs  vdd   vdd   pmos_lvt   l=20n  nfin=1
@@ -116,18 +98,17 @@ Nt8n  foff  fon   vss   vss   nmos_lvt   l=20n  nfin=1
 Nt8p  foff  fon   vdd   vdd   pmos_lvt   l=20n  nfin=1
 
 * The amplifier sets the PMOS gate so that a copy of the IREF diode at 1x sits
-* at the diode's own voltage. The 216x copy then sits there too, because both
-* PMOS devices see the same gate and nearly the same drain. The 216x copy
-* carries 10.8 mA while it runs, to charge the 1.5 pF on vbi. The main driver's
-* own 2 kohm gate filter still draws about 20 uA from vbi at 2 ns at the slow
-* corners, and the copy's low impedance keeps the drop that this leaves small.
+* at the diode's own voltage. The 72x copy then sits there too, because both
+* PMOS devices see the same gate and nearly the same drain. The 72x copy
+* carries 3.6 mA while it runs. The main driver's own 2 kohm gate filter still
+* draws about 20 uA from vbi at 2 ns at the slow corners, which sets the margin.
 Risl  iref  ir2   {20k*rscale}                              $ keeps switching off the IREF node
-Nla   ad    ad    vdd   vdd   pmos_lvt   l=20n  nfin=32
-Nlb   bpd   ad    vdd   vdd   pmos_lvt   l=20n  nfin=32
-Noap  bpd   ir2   ot    vss   nmos_lvt   l=20n  nfin=32
-Noan  ad    rep   ot    vss   nmos_lvt   l=20n  nfin=32
-Not   ot    ir2   ots   vss   nmos_lvt   l=20n  nfin=16     $ 200 uA, settles the copy's gate by 0.75 ns at ss_hot
-Nots  ots   bon   vss   vss   nmos_lvt   l=20n  nfin=32
+Nla   ad    ad    vdd   vdd   pmos_lvt   l=20n  nfin=8
+Nlb   bpd   ad    vdd   vdd   pmos_lvt   l=20n  nfin=8
+Noap  bpd   ir2   ot    vss   nmos_lvt   l=20n  nfin=8
+Noan  ad    rep   ot    vss   nmos_lvt   l=20n  nfin=8
+Not   ot    ir2   ots   vss   nmos_lvt   l=20n  nfin=4      $ 50 uA
+Nots  ots   bon   vss   vss   nmos_lvt   l=20n  nfin=8
 Ngpu  bpd   bon   vdd   vdd   pmos_lvt   l=20n  nfin=2
 
 * 1x copy, 50 uA
@@ -135,10 +116,10 @@ Npbd  rep   bpd   vdd   vdd   pmos_lvt   l=20n  nfin=24     $ gate near ad at 50
 Nrc   rep   rep   rd2   vss   nmos_slvt  l=20n  nfin=24
 Nrr   rd2   rep   vss   vss   nmos_lvt   l=20n  nfin=4
 
-* 216x copy, switched onto vbi
-Npbo  bdt   bpd   vdd   vdd   pmos_lvt   l=20n  nfin=5184
-Nbdc  bdt   bdt   bdd   vss   nmos_slvt  l=20n  nfin=5184
-Nbdr  bdd   bdt   vss   vss   nmos_lvt   l=20n  nfin=864
+* 72x copy, switched onto vbi
+Npbo  bdt   bpd   vdd   vdd   pmos_lvt   l=20n  nfin=1728
+Nbdc  bdt   bdt   bdd   vss   nmos_slvt  l=20n  nfin=1728
+Nbdr  bdd   bdt   vss   vss   nmos_lvt   l=20n  nfin=288
 Nbdz  bdt   boff  vss   vss   nmos_lvt   l=20n  nfin=2
 Nbtn  bdt   su    btm   vss   nmos_lvt   l=20n  nfin=288
 Nbtr  btm   su    vbi   vss   nmos_rvt   l=20n  nfin=288    $ in series, an lvt alone leaked 1.3 mV off vbi at ff_hot

@@ -33,7 +33,7 @@ Block               Function
 ``ck8_buffer``      two-stage CML clock buffer, pairs drawn as ten 3-fin units
 ``main_replica``    four CML delay stages and an output stage that align the main edge with PG1 at TXP
 ``predriver``       two tapered CML stages
-``main_driver``     8 mA differential pair on a 16-unit tail, 50 ohm back-termination on each side
+``main_driver``     8 mA differential pair, 50 ohm back-termination on each side
 ``bleed``           servoed DC sink that holds TXP's mean, on in idle
 ``bias``            IREF mirror (vbi), constant-swing replica loop (vbn) and their start-up
 ``edge_detector``   CML divide-by-two clocked by the data (RED on D, FED on D swapped)
@@ -56,7 +56,7 @@ at least 300 mV at the slow supply. The main driver, the bleed and the DACs
 take ``vbi`` from IREF (50 uA), so OMA does not follow the resistor spread.
 
 At power-up the bias block opens the vbi filter and drives vbi from a
-216 times copy of the IREF diode, whose gate an amplifier sets from a 1 times
+72 times copy of the IREF diode, whose gate an amplifier sets from a 1 times
 copy, until a timer of 3 to 5.5 ns releases it. The filter closes 0.5 ns
 later (4.5 to 8.7 ns over corners). vbi carries 1.5 pF, which holds it within
 0.5 % when the DAC legs' common drains rise at wake. vbn has a PMOS kick. In idle
@@ -67,46 +67,50 @@ and the block's idle switches take a local copy from a second inverter, so the
 PD register sees 60 fins of gate and every block wakes on one sharp edge. The
 bleed holds TXP's mean at 0.476 times VDD below VDD (333 mV at tt).
 
-Every current that sets OMA or a pulse height is drawn as unit arrays, so
-that the threshold offset of one unit moves it by that unit's share: the IREF
-diode, the main tail, the bleed's sink, replica and amplifier pair, the DAC
-legs and both sides of the PMOS mirror.
+The bleed's sink, replica and amplifier pair, the DAC legs and both sides of
+the PMOS mirror are drawn as unit arrays, so that the threshold offset of one
+unit moves each by that unit's share. The IREF diode and the main tail are
+still single devices (design failures, 14.3).
 
 4 Block characteristics
 =======================
 
-The figures below are from the whole sign-off run of commit b0fc64c
-(``.ci/run`` in a fresh clone, which runs ``signoff run signoff/guavel.toml``)
-on the transistor schematic. The delayer rows are the specification's; every
+The figures below are from the whole sign-off run of commit 5e51bfd (``.ci/run`` in a fresh clone)
+on the transistor schematic. That run drew the IREF diode as four units, the
+main tail as 16 units and the bias block's boost at 216 times. These went
+back to single devices and the 72 times boost after it, because they broke
+Newton's start at ss_cold in the decks marked n/a (design failures, 14.3),
+and no whole run of the landed netlists was made. The delayer rows are the specification's; every
 other row with a limit is a binding row of the project's own.
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
-Delayer step, largest of three (ps)             <= 16      10.03    13.30    13.02    7.65     7.74
+Delayer step, largest of three (ps)             <= 16      9.88     13.30    13.02    7.14     7.26
 Delayer span (ps)                               >= 12      29.73    39.25    38.37    22.12    22.39
-Bias start-up, idle (ns)                        <= 2       1.80     2.24     2.30     1.42     1.33
-Bias start-up, mission (ns)                     <= 2       1.80     2.25     2.31     1.42     1.33
+Bias start-up, idle (ns)                        <= 2       1.68     2.19     2.27     1.26     1.40
+Bias start-up, mission (ns)                     <= 2       1.68     2.19     2.27     n/a      1.37
 CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
 CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.2    363.7    355.5
 CML swing, retimer and mux (mV)                 >= 300     365.9    338.1    332.9    394.8    401.9
-CML swing, main replica (mV)                    >= 300     333.7    314.4    316.6    351.1    350.5
+CML swing, main replica (mV)                    >= 300     333.7    314.6    316.5    351.1    350.5
 CML swing, predriver (mV)                       >= 300     333.7    314.9    316.5    351.3    350.5
 CML swing, edge detector (mV)                   >= 300     357.9    318.5    335.5    385.0    352.7
 CML swing, delayer (mV)                         >= 300     336.0    315.6    318.3    354.8    350.2
 CML swing, PG2 offset (mV)                      >= 300     333.3    313.0    316.2    350.8    347.1
 CML swing, pulse switch XOR (mV)                >= 300     362.7    313.4    346.3    379.9    330.8
 CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     1.11     1.17     1.13     1.07     1.12
-Least mirror headroom at HSUM_MAX (mV)          >= 100     133.6    107.8    100.2    171.9    180.6
-Least tail headroom at HSUM_MAX (mV)            >= 100     145.4    127.8    119.3    172.9    180.0
-Largest pulse current at code 15 (mA)           <= 2.5     2.361    2.202    2.265    2.490    2.414
-Mirror gain in a one (%)                        <= 100     93.4     92.1     90.4     95.7     98.2
+Least mirror headroom at HSUM_MAX (mV)          >= 100     144.5    121.0    n/a      180.8    n/a
+Least tail headroom at HSUM_MAX (mV)            >= 100     144.7    127.1    n/a      172.1    n/a
+Main sink at TXP's lowest point (% of mean)     >= 98      82.6     79.7     n/a      86.5     n/a
+Largest pulse current at code 15 (mA)           <= 2.5     2.271    2.122    2.178    2.393    2.323
+Mirror gain in a one (%)                        <= 100     82.6     81.0     80.2     84.3     86.2
 Non-rising charge steps, codes 0 to 15          0          0        0        0        0        0
-PG1r start less main edge at TXP (ps)           +/- 3      -1.75    -2.00    -2.03    -1.77    -1.27
-PG1f start less main edge at TXP (ps)           +/- 3      1.73     2.54     2.15     1.09     1.90
-Main edge delay, D to TXP (ps)                             40.21    46.78    45.60    35.07    35.58
+PG1r start less main edge, worst height (ps)    +/- 3      -1.92    -1.86    -2.06    -1.92    -1.46
+PG1f start less main edge, worst height (ps)    +/- 3      1.69     2.01     1.65     1.32     2.02
+Main edge delay, D to TXP (ps)                             39.91    46.40    45.22    34.87    35.39
 Distinct PG1 tap pairs                          >= 16      16       16       16       16       16
-PG2 start at offset 7, tap A 3 (ps)             >= 150     228.1    300.8    294.5    169.4    171.4
+PG2 start at offset 7, tap A 3 (ps)             >= 150     228.4    301.2    294.9    169.6    171.6
 Serializer bit errors over 72 bits              0          0        0        0        0        0
 Edge detector toggle errors                     0          0        0        0        0        0
 ==============================================  =========  =======  =======  =======  =======  =======
@@ -124,6 +128,24 @@ offset a device in netlist order, and the two inverters that now buffer pd
 come first in the CK8 buffer, so every later device draws a new offset.
 With them moved to the end of the subcircuit the bench gave 0.646 ps at tt
 again (design failures, 8.7).
+
+The ``mismatch`` bench draws a 15 mV sigma threshold offset on every device of
+the bias block, the main driver, the bleed, the pulse switches and the
+mirrors for 20 fixed seeds, and holds TXP in DC at each seed's own idle mean
+plus the nominal excursions. The table below gives the nominal design and
+the worst seed from the sign-off run of commit 5e51bfd, whose IREF diode and
+main tail were drawn in units (section 4). The pulse, headroom and share rows
+are on the pending list (design failures, 14.2).
+
+==============================================  =======  ========  ========  ========  ========
+Figure (nominal and worst of 20 seeds)          Limit    ss_cold   worst     ff_cold   worst
+==============================================  =======  ========  ========  ========  ========
+Largest code-15 pulse (mA)                      <= 2.5   2.170     2.420     2.315     2.713
+Least mirror headroom (mV)                      >= 100   112.5     67.2      180.8     137.9
+Least tail headroom (mV)                        >= 100   119.8     76.2      171.5     111.6
+Mirror gain in a one (%)                        <= 100   81.9      90.0      86.4      96.2
+Main sink at TXP's lowest point (% of mean)     >= 98    80.5      52.9      88.8      67.2
+==============================================  =======  ========  ========  ========  ========
 
 5 Emphasis and codes
 ====================
@@ -184,7 +206,8 @@ VCSEL 3 dB bandwidth at 4 mA                8.997 GHz
 VCSEL series resistance, parasitic          37 ohm, 1 pF
 Overshoot after a 2 to 6 mA step            42.3 % of OMA
 Undershoot after it                         7.3 % of OMA
-TIA output at 1.6 mW OMA                    399.6 mVppd
+TIA output at 1.6 mW OMA                    426.6 mVppd
+TIA output at the tt lane's OMA (1.498 mW)  400.0 mVppd
 ==========================================  ================
 
 The trace is 12 mm, a ladder of 55 sections with skin and dielectric
@@ -216,38 +239,43 @@ block's start-up sequence has ended at every corner (its filter closes by
 prints the state of the start-up sequence at the request and vbi's largest
 move in the 3 ns after it. Last, it measures the model's waveform of the same
 checked bits, with 16 bits of history, as it measures the transistor light.
-The figures below are from the sign-off run of commit 30360ef, with the
-codes of section 5. The model rows are from the model, the training rows
+The figures below are from the sign-off run of commit 5e51bfd (section 4
+says how its netlists differ from the landed ones), with the codes that the
+RTL trained at each corner there; the ss_cold run failed at its block run's
+operating point. The model rows are from the model, the training rows
 from the RTL in Icarus on the model, and every other row from the transistor
 schematic.
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
-Bit errors                                      0          0        0        0        0        0
-Bits checked                                    >= 127     164      164      164      164      164
-Eye height (% of OMA)                           >= 45      64.7     68.1     65.7     62.8     63.0
-Eye width (UI)                                  >= 0.55    0.688    0.713    0.682    0.695    0.655
-OMA (uW)                                                   1201     1091     1201     1193     1148
-Wake (ns)                                       <= 3       0.73     0.74     0.74     0.72     0.73
-Energy less laser bias (pJ/bit)                 <= 5 tt    1.75     1.47     1.44     2.20     2.23
-OMA drift after wake (%)                        <= 2       3.20     2.36     2.17     3.69     3.52
-vbi and vbn error at the request (%)            <= 0.5     0.073    0.037    0.063    0.076    0.315
-TXP's mean less its start (mV)                             4.0      11.1     8.3      -1.3     -2.5
-Optical crossing spread (ps)                               19.5     17.9     19.9     19.0     21.6
-Rising less falling crossing mean (ps)                     6.0      5.2      5.0      5.8      6.6
-Transistor leaves                               13         13       13       13       13       13
-Time points                                                9513     9507     9512     9575     9544
-Newton iterations                                          33277    32387    32875    33813    33272
-CPU time (s)                                               643      622      640      637      643
-Block run CPU (s)                                          293      321      345      367      334
-Training (us)                                              118.4    120.6    123.2    102.4    76.9
-Training crosses                                           60       61       61       58       38
-Training CPU (s)                                           50       46       54       52       39
-Model eye height, same bits (% of OMA)                     66.5     70.9     67.7     63.4     64.7
-Model eye width, same bits (UI)                            0.711    0.762    0.714    0.703    0.689
-Model error, eye height (%)                     <= 20      2.7      4.1      3.0      0.9      2.8
-Model error, eye width (%)                      <= 20      3.4      6.8      4.8      1.0      5.3
+Bit errors                                      0          0        0        n/a      0        0
+Bits checked                                    >= 127     164      164      n/a      164      164
+Eye height (% of OMA)                           >= 45      67.3     64.5     n/a      62.6     58.7
+Eye width (UI)                                  >= 0.55    0.698    0.711    n/a      0.698    0.634
+OMA (uW)                                                   1219     1094     n/a      1205     1152
+Wake (ns)                                       <= 3       0.73     0.74     n/a      0.72     0.72
+Energy less laser bias (pJ/bit)                 <= 5 tt    1.74     1.39     n/a      2.19     2.23
+OMA drift after wake (%)                        <= 2       0.73     1.07     n/a      0.02     0.30
+vbi and vbn error at the request (%)            <= 0.5     0.023    0.036    n/a      0.008    0.089
+vbi's largest move after the request (%)        <= 0.5     0.218    0.154    n/a      0.288    0.298
+TXP's settled swing (mV)                                   176.8    161.2    n/a      173.6    164.3
+Main tail current times 25 ohm (mV)                        199.0    173.7    n/a      212.9    208.3
+TXP's mean less its start (mV)                             1.5      9.1      n/a      -3.7     -4.6
+Optical crossing spread (ps)                               18.9     18.0     n/a      18.9     22.9
+Rising less falling crossing mean (ps)                     5.7      4.8      n/a      5.2      5.5
+Transistor leaves                               13         13       13       n/a      13       13
+Time points                                                12841    12836    n/a      12897    12868
+Newton iterations                                          41102    39439    n/a      41896    40179
+CPU time (s)                                               912      902      n/a      970      954
+Block run CPU (s)                                          394      377      n/a      395      344
+Training (us)                                              104.9    114.6    n/a      71.5     70.1
+Training crosses                                           60       62       n/a      38       38
+Training CPU (s)                                           52       52       n/a      42       41
+Model eye height, same bits (% of OMA)                     70.2     68.8     n/a      65.0     61.9
+Model eye width, same bits (UI)                            0.734    0.749    n/a      0.712    0.664
+Model error, eye height (%)                     <= 20      4.3      6.6      n/a      3.9      5.5
+Model error, eye width (%)                      <= 20      5.1      5.3      n/a      2.1      4.7
 ==============================================  =========  =======  =======  =======  =======  =======
 
 A bit counts as correct only where it clears the mid-level by 10 % of OMA.
@@ -343,65 +371,66 @@ the reference that the trained codes are held to (row
 ``training_vs_search``, at least 90 % of its score).
 
 The table below gives the ``model`` bench's figures from the sign-off run of
-commit 30360ef, at the codes that the RTL trained on the model at each corner
+commit 5e51bfd (ss_cold failed at its block run's operating point), at the codes that the RTL trained on the model at each corner
 (section 10.4), beside the other block rows of that run. The block figures
 are from the transistor schematic, the training figures from the RTL in
 Icarus, and every eye figure is from the model. The trained score is the
 model's score at 1e-12 (the smaller of the height in % and the width in
 hundredths of a UI) at the trained codes, as a share of the model's own
-search on the same figures. It misses 90 % at four corners and is on the
-pending list (design failures, section 13.1).
+search on the same figures. It misses 90 % at every corner run and is on
+the pending list (design failures, section 13.1).
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
-Eye height at 1e-12 (% of OMA)                  >= 30      43.3     45.4     47.2     40.7     39.5
-Eye width at 1e-12 (UI)                                    0.356    0.431    0.432    0.338    0.317
-ISI eye height, peak distortion (%)                        65.5     69.5     69.1     63.4     63.1
-ISI eye width, peak distortion (UI)                        0.677    0.775    0.757    0.667    0.654
-RIN closure (% of OMA)                                     16.4     17.9     16.1     16.8     17.6
-TIA noise closure (% of OMA)                               13.3     14.5     13.1     13.7     14.2
-Sampler noise closure (% of OMA)                           4.4      4.8      4.4      4.6      4.7
-All noise, rms sum (% of OMA)                              22.2     24.1     21.9     22.7     23.7
-Noise closure of width (UI)                                0.230    0.253    0.233    0.237    0.246
-RJ closure (UI)                                            0.067    0.067    0.067    0.067    0.067
-DCD closure (UI)                                           0.024    0.024    0.024    0.024    0.024
-OMA, model (uW)                                            1266     1161     1284     1235     1188
-Full codes against the sum (ps)                 <= 2       n/a      1.46     1.32     0.71     0.80
-Training from reset (us)                        <= 200     118.4    120.6    123.2    102.4    76.9
-Retraining after idle (us)                      goal 20    12.4     11.5     13.8     11.8     12.7
-Training crosses                                <= 64      60       61       61       58       38
-Retraining crosses                              <= 9       8        7        8        8        7
-Training points                                            798      813      831      689      516
-Trained score against the search (%)            >= 90      75.1     91.2     89.4     79.3     77.1
-Search evaluations                                         78       80       44       71       83
-Block run CPU (s)                                          277      312      327      309      291
-Training CPU (s)                                           60       49       51       34       29
-Model CPU (s)                                              21       21       12       13       14
-Delayer step, largest of three (ps)             <= 16      10.03    13.30    13.02    7.65     7.74
+Eye height at 1e-12 (% of OMA)                  >= 30      45.8     43.0     n/a      41.1     39.2
+Eye width at 1e-12 (UI)                                    0.377    0.372    n/a      0.333    0.299
+ISI eye height, peak distortion (%)                        67.1     66.8     n/a      63.2     62.3
+ISI eye width, peak distortion (UI)                        0.693    0.706    n/a      0.661    0.633
+RIN closure (% of OMA)                                     16.2     18.2     n/a      16.8     17.6
+TIA noise closure (% of OMA)                               12.3     13.8     n/a      12.8     13.3
+Sampler noise closure (% of OMA)                           4.1      4.6      n/a      4.3      4.4
+All noise, rms sum (% of OMA)                              21.4     23.8     n/a      22.1     23.0
+Noise closure of width (UI)                                0.225    0.242    n/a      0.236    0.242
+RJ closure (UI)                                            0.067    0.067    n/a      0.067    0.067
+DCD closure (UI)                                           0.024    0.024    n/a      0.024    0.024
+OMA, model (uW)                                            1286     1145     n/a      1239     1190
+Full codes against the sum (ps)                 <= 2       n/a      1.42     n/a      0.89     0.82
+Training from reset (us)                        <= 200     104.9    114.6    n/a      71.5     70.1
+Retraining after idle (us)                      goal 20    12.8     13.6     n/a      11.8     14.1
+Training crosses                                <= 64      60       62       n/a      38       38
+Retraining crosses                              <= 9       8        8        n/a      8        8
+Training points                                            706      772      n/a      479      470
+Trained score against the search (%)            >= 90      78.3     79.7     n/a      75.7     71.3
+Search evaluations                                         85       56       n/a      71       66
+Block run CPU (s)                                          401      376      n/a      409      375
+Training CPU (s)                                           52       55       n/a      35       35
+Model CPU (s)                                              19       16       n/a      20       13
+Delayer step, largest of three (ps)             <= 16      9.88     13.30    13.02    7.14     7.26
 Delayer span (ps)                               >= 12      29.73    39.25    38.37    22.12    22.39
-Bias start-up, idle (ns)                        <= 2       1.80     2.24     2.30     1.42     1.33
-Bias start-up, mission (ns)                     <= 2       1.80     2.25     2.31     1.42     1.33
+Bias start-up, idle (ns)                        <= 2       1.68     2.19     2.27     1.26     1.40
+Bias start-up, mission (ns)                     <= 2       1.68     2.19     2.27     n/a      1.37
 CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
 CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.2    363.7    355.5
 CML swing, retimer and mux (mV)                 >= 300     365.9    338.1    332.9    394.8    401.9
-CML swing, main replica (mV)                    >= 300     333.7    314.4    316.6    351.1    350.5
+CML swing, main replica (mV)                    >= 300     333.7    314.6    316.5    351.1    350.5
 CML swing, predriver (mV)                       >= 300     333.7    314.9    316.5    351.3    350.5
 CML swing, edge detector (mV)                   >= 300     357.9    318.5    335.5    385.0    352.7
 CML swing, delayer (mV)                         >= 300     336.0    315.6    318.3    354.8    350.2
 CML swing, PG2 offset (mV)                      >= 300     333.3    313.0    316.2    350.8    347.1
 CML swing, pulse switch XOR (mV)                >= 300     362.7    313.4    346.3    379.9    330.8
 CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     1.11     1.17     1.13     1.07     1.12
-Least mirror headroom at HSUM_MAX (mV)          >= 100     133.6    107.8    100.2    171.9    180.6
-Least tail headroom at HSUM_MAX (mV)            >= 100     145.4    127.8    119.3    172.9    180.0
-Largest pulse current at code 15 (mA)           <= 2.5     2.361    2.202    2.265    2.490    2.414
-Mirror gain in a one (%)                        <= 100     93.4     92.1     90.4     95.7     98.2
+Least mirror headroom at HSUM_MAX (mV)          >= 100     144.5    121.0    n/a      180.8    n/a
+Least tail headroom at HSUM_MAX (mV)            >= 100     144.7    127.1    n/a      172.1    n/a
+Main sink at TXP's lowest point (% of mean)     >= 98      82.6     79.7     n/a      86.5     n/a
+Largest pulse current at code 15 (mA)           <= 2.5     2.271    2.122    2.178    2.393    2.323
+Mirror gain in a one (%)                        <= 100     82.6     81.0     80.2     84.3     86.2
 Non-rising charge steps, codes 0 to 15          0          0        0        0        0        0
-PG1r start less main edge at TXP (ps)           +/- 3      -1.75    -2.00    -2.03    -1.77    -1.27
-PG1f start less main edge at TXP (ps)           +/- 3      1.73     2.54     2.15     1.09     1.90
-Main edge delay, D to TXP (ps)                             40.21    46.78    45.60    35.07    35.58
+PG1r start less main edge, worst height (ps)    +/- 3      -1.92    -1.86    -2.06    -1.92    -1.46
+PG1f start less main edge, worst height (ps)    +/- 3      1.69     2.01     1.65     1.32     2.02
+Main edge delay, D to TXP (ps)                             39.91    46.40    45.22    34.87    35.39
 Distinct PG1 tap pairs                          >= 16      16       16       16       16       16
-PG2 start at offset 7, tap A 3 (ps)             >= 150     228.1    300.8    294.5    169.4    171.4
+PG2 start at offset 7, tap A 3 (ps)             >= 150     228.4    301.2    294.9    169.6    171.6
 Serializer bit errors over 72 bits              0          0        0        0        0        0
 Edge detector toggle errors                     0          0        0        0        0        0
 ==============================================  =========  =======  =======  =======  =======  =======
@@ -615,36 +644,40 @@ of ``tb/eyes.py``. The full training runs once, on block figures recorded
 from the model bench at ss_hot (``tests/cases/blocks_ss_hot.json``), and the
 per-corner training runs in the model bench (section 9). The table below
 gives the cases, each with its CPU time, from the logic bench in the
-sign-off run of commit 30360ef. Every case passed.
+sign-off run of commit 5e51bfd. Every case passed but ``train_recorded``,
+whose trained codes scored 81.5 % of the search once the receiver's gain was
+set at the tt lane's OMA (91.2 % at the former gain). It stays in as a listed
+miss on the pending list.
 
 =====================  ==========================================================================  =======
 Case                   Expected outcome                                                            CPU (s)
 =====================  ==========================================================================  =======
-``train_recorded``     MISSION, with a model score at least 90 % of the model search's (91.2 %)    60.3
-``dark_laser``         no light: FAIL, cause 6                                                     0.5
-``no_eye``             an eye that no code opens: FAIL, cause 6                                    0.5
-``stuck_low``          loopback stuck at 0: FAIL, cause 7                                          0.6
-``stuck_high``         loopback stuck at 1: FAIL, cause 8                                          0.7
-``inverted``           inverted PRBS7: FAIL, cause 9                                               0.6
-``count_256``          a map point with every counted decision wrong reads 256                     16.2
-``edge_jump``          a code moves an edge by 5 codes: every score exact, the best found          13.6
-``pg2_offset``         start at PG2 offset 3: the good offsets of both polarities found            15.9
-``scan_map``           SCAN returns to MISSION, the map read 200 us later is whole and right       45.6
-``retrain``            RETRAIN from IDLE: MISSION in at most 9 crosses (10.6 us, 9 crosses)        10.8
+``train_recorded``     MISSION, with a model score at least 90 % of the model search's (81.5 %)    40.4
+``dark_laser``         no light: FAIL, cause 6                                                     0.4
+``no_eye``             an eye that no code opens: FAIL, cause 6                                    0.4
+``stuck_low``          loopback stuck at 0: FAIL, cause 7                                          0.4
+``stuck_high``         loopback stuck at 1: FAIL, cause 8                                          0.4
+``inverted``           inverted PRBS7: FAIL, cause 9                                               0.7
+``count_256``          a map point with every counted decision wrong reads 256                     12.6
+``edge_jump``          a code moves an edge by 5 codes: every score exact, the best found          8.4
+``pg2_offset``         start at PG2 offset 3: the good offsets of both polarities found            12.3
+``scan_map``           SCAN returns to MISSION, the map read 200 us later is whole and right       39.3
+``retrain``            RETRAIN from IDLE: MISSION in at most 9 crosses (10.6 us, 9 crosses)        13.1
 ``hsum_clamp``         heights written above HSUM_MAX in both orders: clamped and flagged          0.0
-``clamp_split``        the best rising split on the clamp, away from the start: found              10.0
-``codes_idle``         codes written, IDLE and back: unchanged, reset only by rst_n                6.6
-``same_as_python``     RTL and Python reference: the same points, code sets and scores             12.3
-``bias_timeout``       bias_ready held low: FAIL, cause 1, at 2 us                                 0.2
-``capture_sweep``      CKS over the whole CK2 period, 271 and 286 ps clock-to-q: no error          5.0
+``clamp_split``        the best rising split on the clamp, away from the start: found              14.9
+``codes_idle``         codes written, IDLE and back: unchanged, reset only by rst_n                10.5
+``same_as_python``     RTL and Python reference: the same points, code sets and scores             22.0
+``bias_timeout``       bias_ready held low: FAIL, cause 1, at 2 us                                 0.3
+``capture_sweep``      CKS over the whole CK2 period, 271 and 286 ps clock-to-q: no error          7.5
 =====================  ==========================================================================  =======
 
-The bench took 207.7 CPU-s in all, against 300, with the reset test. The
+The bench took 193.9 CPU-s in all, against 300, with the reset test. The
 reset test (``tb/reset_tb.sv``) holds ``rst_n`` low from power-up and checks
 every output of ``guavel_logic`` at every CK2 and CKW edge through 3 us after
-release, and found no unknown bit. Training on the recorded ss_hot figures
-took 120.6 us of the RTL's own time, 61 crosses and 813 points, and
-retraining 10.6 us in 9 crosses.
+release, and found no unknown bit. The figures of the training on the
+recorded ss_hot figures in that run are in the bench's log; at the receiver's
+former gain it took 120.6 us of the RTL's own time and 61 crosses (sign-off
+run of commit 30360ef).
 
 The plot below shows the training at ss_hot in the model bench of the
 sign-off run of commit 30360ef (the RTL in Icarus on the model of schematic

@@ -970,8 +970,8 @@ capacitance does not. In a deck of the bias block and the driver alone, the
 gate's level after an edge crept by 19 mV over 5 ns at ff_cold, fell back by
 11 mV at ss_cold and moved 3 mV at tt, and that slow tail of the main current
 closed the eye where the spread is largest. The main driver and the
-predriver went back to the design before, with the tail drawn as 16 units of
-40 fins, and ``main_sink_share`` stays on the pending list with that
+predriver went back to the design before, and ``main_sink_share`` stays on
+the pending list with that
 design's figures. Two failures of the divided-gate design remain recorded
 here because they bear on any later attempt.
 
@@ -1000,9 +1000,8 @@ sourced pulse's gain by 19.6 points (the mirror's output), and over 20 seeds
 at ss_cold the mirror gain reached 161 % and the mirror headroom fell to
 5.8 mV.
 
-The DAC legs became 1, 2, 4 and 8 units of 11 fins, the bleed's sink, replica
-and amplifier pair became unit arrays with the replica at 1/64, and the IREF
-diode four 1-fin units. Three attempts at the mirror were run with the main
+The DAC legs became 1, 2, 4 and 8 units of 11 fins, and the bleed's sink,
+replica and amplifier pair became unit arrays with the replica at 1/64. Three attempts at the mirror were run with the main
 driver and bias before this change, at ss_cold and ff_cold:
 
 * 25 input and 22 output units of 32 fins: the worst gain 106.7 % at ss_cold;
@@ -1032,11 +1031,9 @@ placed the kick in the four pulse switches: their DAC leg gates sit on vbi
 through the pass gates, and the legs' common drain rises from 0 V at wake.
 vbi's capacitor went from 0.5 to 1.5 pF, which gave 0.296 % at ff_hot and
 0.177 % at ss_hot in the lane. The larger capacitor slowed the start-up
-(2.495 ns with 1 pF at ss_hot, 3.275 ns with 2.5 pF), so the boost's copy went
-from 72x to 216x, its amplifier to 4x, and the switches' gate resistors got
-bypass devices. ``bias_startup_ns`` moved from 2.24 to 2.19 ns at ss_hot and
-from 2.30 to 2.27 ns at ss_cold, still over 2 ns. Holding the legs' common
-drain at its mission level in idle would remove the kick at its source.
+(2.495 ns with 1 pF at ss_hot, 3.275 ns with 2.5 pF in a deck of the bias
+block with the lane's loads). Holding the legs' common drain at its mission
+level in idle would remove the kick at its source.
 
 The later request also closed ``lane_oma_drift``: the drift was the start-up
 still moving vbi during the data, and it fell to 0.19 % at ff_hot and 1.13 %
@@ -1045,15 +1042,24 @@ pacing sines from the clocks' restart, saved about 3,000 time points but
 brought 1,901 rejected ones and a 1.34 ps mean step in the data, so the lane
 keeps its 2 ps step throughout.
 
-The larger boost copy, its faster amplifier, the switches' bypass devices and
-the IREF diode's units each, on its own, took the operating point of the edge
-detector's swing bench and of the pulse-timing bench at ss_cold off the
-Newton path that had reached it (sign-off run of commit 7fae68c, "Transient
-op failed, timestep too small"). Putting back any one of the four restored
-it, which is the fragility that the bench was known for. Both decks now start
-Newton from a nodeset near the bias lines' levels (vbi 0.45 V, vbn 0.44 V),
-with which the swing bench gives the same 335.5 mV at ss_cold as the converged
-variants and every other corner its figure as before.
+To win the start-up time back, the boost's copy went from 72x to 216x, its
+amplifier to 4x, and the switches' gate resistors got bypass devices, which
+took ``bias_startup_ns`` to 2.19 ns at ss_hot and 2.27 ns at ss_cold. The IREF
+diode became four 1-fin units, its copies in the bias block units too, and
+the main tail 16 units of 40 fins. These changes together took the operating
+point of several decks at ss_cold off the Newton path that had reached it,
+"Transient op failed, timestep too small": the edge detector's swing bench and
+the pulse-timing bench in the sign-off run of commit 7fae68c, and the model's
+charge deck, the headroom bench and the mission start-up deck at ff_cold in
+that of commit 5e51bfd. Putting back any one of the boost and unit changes
+restored the swing bench, and so did a nodeset near the bias lines' levels
+(vbi 0.45 V, vbn 0.44 V) with every change in, while the same nodeset broke
+the earlier bias block there. With no time left to run every bench again,
+the bias block and the main driver went back to their earlier netlists with
+only vbi's 1.5 pF kept, and the benches start as before. The IREF diode and
+the main tail are single devices again. A start that does not depend on
+Newton's path, such as the lane's ramp from zero, is the repair that these
+benches need before the bias block is next changed.
 
 14.4 PG1 alignment at its trained heights
 -----------------------------------------

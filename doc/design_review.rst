@@ -386,7 +386,7 @@ commit that the datasheet names.
      - Three redesigns of the output stack with the pair's gate lowered
        reached 77 to 89 % while holding the tail row, and the third closed
        the model's eye at the fast corners through its divider's
-       compensation, so the stack is as before, with its tail as 16 units.
+       compensation, so the stack is as before.
      - Row ``main_sink_share`` (``txp_headroom``, every corner), on the
        pending list after three recorded attempts (design failures, 14.1).
        The lane prints ``txp_swing_mv`` against ``tail_swing_mv``.
@@ -394,8 +394,9 @@ commit that the datasheet names.
      - No mismatch run covers the currents that set OMA and the pulse
        heights.
      - serious
-     - The IREF diode, the main tail, the bleed, the DAC legs and the PMOS
-       mirror are unit arrays, and the mirror's ratio went from 0.88 to 0.8.
+     - The bleed, the DAC legs and the PMOS mirror are unit arrays, and the
+       mirror's ratio went from 0.88 to 0.8. Units of the IREF diode and the
+       main tail broke Newton's start at ss_cold and were taken out again.
      - Bench ``mismatch`` (20 seeds, ss_cold and ff_cold) and its rows. The
        mirror-gain and seed rows are met. The pulse, headroom and share rows
        are on the pending list after three recorded attempts (design

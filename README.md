@@ -13,7 +13,7 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The logic (`rtl/`, SystemVerilog) serialises the words, runs the sequencer, the PRBS7 generator and checker, the registers and the trainer, and trains the pulse codes itself against the sampler's decisions. Its bench (`tb/`) runs the RTL in Icarus under cocotb, closed around the Python model (`model/`), through 17 cases with known outcomes and a reset test. At each corner the model bench trains the RTL on the model of block figures measured at that corner, and the whole transistor lane carries the RTL's PRBS7 words from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser with the codes so trained, and compares its eye with the model's eye of the same bits. In the sign-off run of commit 30360ef the lane carried PRBS7 with no error at every corner, woke in 0.72 to 0.74 ns, and its eye was 62.8 to 68.1 % of OMA and 0.655 to 0.713 UI wide, so the slow corners also meet the 0.65 UI goal. Training from reset took 76.9 to 123.2 us of the RTL's own time and retraining after idle 11.5 to 13.8 us. The model's eye of the same bits agreed with the transistor eye within 4.1 % in height and 6.8 % in width, and its estimate at 1e-12 with the stated noise and jitter was 39.5 to 47.2 % of OMA. The trained codes score 75.1 to 91.2 % of the model's own continuous search, under the project's 90 % at four corners. The bias start-up misses its 2 ns at the slow corners (2.31 ns at worst), and the lane's OMA drift after wake misses its 2 % at every corner (2.17 to 3.69 %), all with their recorded attempts in the design failures. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 11). The OpenROAD flow, the wire-load study and the four faults are not built yet. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
+Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The logic (`rtl/`, SystemVerilog) serialises the words, runs the sequencer, the PRBS7 generator and checker, the registers and the trainer, and trains the pulse codes itself against the sampler's decisions. Its bench (`tb/`) runs the RTL in Icarus under cocotb, closed around the Python model (`model/`), through 17 cases with known outcomes and a reset test. At each corner the model bench trains the RTL on the model of block figures measured at that corner, and the whole transistor lane carries the RTL's PRBS7 words from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser with the codes so trained, and compares its eye with the model's eye of the same bits. In the sign-off run of commit 5e51bfd the lane carried PRBS7 with no error at tt, ss_hot, ff_cold and ff_hot, woke in 0.72 to 0.74 ns, and its eye was 58.7 to 67.3 % of OMA and 0.634 to 0.711 UI wide; the ss_cold lane and model runs failed at the block run's operating point, and the bias block and main tail changes behind that failure were taken back after the run, so no whole run of the landed netlists was made (datasheet, section 4). The idle exit now comes after the bias start-up ends, vbi moves at most 0.30 % after it and the OMA drift after wake is at most 1.07 % in that run. The main sink keeps 80 to 88 % of its current at TXP's lowest point against the project's 98 %, the 20-seed mismatch bench misses its pulse, headroom and share rows, and the bias start-up misses its 2 ns at the slow corners, all with their recorded attempts in the design failures. Training from reset took 70.1 to 114.6 us and the trained codes score 71.3 to 79.7 % of the model's own search, under the project's 90 %, with the model's eye at 1e-12 at 39.2 to 45.8 %. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 11). The OpenROAD flow, the wire-load study and the four faults are not built yet. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
 ## Results at every corner
 

@@ -1010,8 +1010,8 @@ driver and bias before this change, at ss_cold and ff_cold:
   the DAC's drain from 240 to 192 mV at ss_cold.
 
 The kept mirror has 25 input and 20 output units of 16 fins, a ratio of 0.8,
-whose worst seed gives 99.5 % at ff_cold and 93.1 % at ss_cold on the
-committed blocks, at the cost of 9 % of the sourced pulse. A fourth trial
+whose worst seed gives 96.8 % at ff_cold and 90.0 % at ss_cold on the
+landed netlists (bench mismatch on the working tree), at the cost of 9 % of the sourced pulse. A fourth trial
 with 10-fin DAC units brought the worst code-15 pulse under 2.5 mA at
 ff_cold (2.478 mA) but the mirror gain to 100.5 %. The pulse row is set by
 the bias block, whose offsets move every DAC leg together (17 to 22 % above

@@ -87,7 +87,9 @@ def deck(header, netlist, capture):
     ]) + "\n"
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, kind=lambda report: BenchError):
+    """Runs one deck and returns its log. A failed run raises the error that
+    kind(log) names."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -97,7 +99,8 @@ def simulate(folder, name, text):
     fatal = [line for line in report.split("\n")
              if line.startswith(("Error", "ERROR")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
+        raise kind(report)(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
+    return report
 
 
 def seed_error(capture):

@@ -7,7 +7,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -15,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ck8_mismatch import with_mismatch  # noqa: E402
+import ck8_mismatch  # noqa: E402
+from ck8_mismatch import BenchError, with_mismatch  # noqa: E402
 
 SEEDS  = 20
 SIGMA  = 0.015            # threshold offset of every device, V
@@ -48,10 +48,6 @@ LEVELS = {
 DRIVER_TAIL   = "xdrv.tail"
 TERMINATION   = "xdrv.rtp"
 DAC_TAIL      = "sd"
-
-
-class BenchError(Exception):
-    pass
 
 
 class OperatingPointError(BenchError):
@@ -255,19 +251,10 @@ LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def simulate(folder, name, text):
-    """Run one deck and return its log."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    report = log.read_text(errors="replace")
-    fatal = [line for line in report.split("\n")
-             if line.startswith(("Error", "ERROR")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or fatal:
-        kind = OperatingPointError if "operating point could not" in report else BenchError
-        raise kind(f"ngspice failed (exit {done.returncode}): {fatal[:2]}; see {log}")
-    return report
+    """Run one deck and return its log; a lost operating point raises
+    OperatingPointError, any other failure BenchError."""
+    return ck8_mismatch.simulate(folder, name, text, kind=lambda report: OperatingPointError
+                                 if "operating point could not" in report else BenchError)
 
 
 def read_values(report, names):

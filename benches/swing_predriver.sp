@@ -32,6 +32,11 @@ Xfar  txp   pmw   rxp   rxn   0     farend
 Xfdm  txn   0     farend_dummy
 Xbl   txp   vbi   vdd   0     bleed
 
+* 1 Tohm from every node to ground: without it the operating point lost
+* Newton at ss_cold on a singular matrix in the shaping stage; the swing
+* moves by under 0.02 mV at the other corners.
+.option rshunt=1e12
+
 .control
 tran 0.5p 2800p
 let src_diff = v(srcp)-v(srcn)

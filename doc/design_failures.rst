@@ -924,6 +924,45 @@ taken as a ring one UI round, in the RTL and the Python reference alike. The
 same blocks then trained in 73.1 us and 37 crosses (training runner on the
 working tree of commit 7fae68c).
 
+13.6 The recorded training case at the loopback's new gain
+----------------------------------------------------------
+
+With the receiver's gain set at the tt lane's settled OMA of 1.50 mW
+instead of 1.6 mW, the logic bench's ``train_recorded`` case, the RTL trained
+on the recorded ss_hot block figures, reached 81.5 % of the model search's
+score against the 90 % that the case asks, where the former gain gave
+91.2 %. The gain changed only the loopback's noise draws. The Python
+reference trainer on the same figures (noise on, sampler offset 17 mV,
+loopback delay 37/32 UI, seeds 1 to 8) gave 79.9 to 91.0 %, and 87.4 % with
+the noise off, so the case had passed on one lucky draw.
+
+The cause is the size of one step. On those figures one PG2r height step
+widens the eye by about 0.6 of a phase code at its 1/256 contour, while each
+edge of a 256-decision point carries about one code of noise; the model's
+score at 1e-12 rises from 39.0 to 46.1 % between PG2r heights 4 and 8 with
+PG1r at 6, and the noise-free cross score only from 87 to 93. At the 1/256
+contour computed from the loopback's table, the width at a threshold offset
+of 20 or 40 mV either way moves 0 to 5 codes between PG2r heights 2 and 9,
+against 4 codes at 0, so an offset arm would gain little.
+
+Three more changes were tried on the Python reference, with the block
+figures of the sign-off run of commit 5e51bfd at tt, ss_hot, ff_cold and
+ff_hot and the recorded ss_hot file, seeds 1 to 3 (the least of the three
+at each):
+
+- each edge refined by the error count of its first closed point: 81.5 %
+  on the recorded file, 71.8 to 84.6 % at the four corners;
+- that refinement with height steps of two codes in the first round: 88.5 %
+  on the recorded file, 72.2 to 87.1 % at the corners;
+- an equal score accepted on a step up in height: 94.6 % on the recorded
+  file, 68.9 to 79.1 % at the corners.
+
+None holds 90 % at every corner, and the last passes the recorded case
+alone, so none was taken into the RTL. The case stays in the logic bench
+as a listed miss, printed with its reason and counted in
+``listed_misses``, not in ``failures``; the shortfall is the pending row
+``training_vs_search``.
+
 14 Circuit repairs of the fourth review round
 =============================================
 
@@ -1078,3 +1117,25 @@ delay capacitors went from 3.48 to 3.40 fF, which moves the main edge about
 0.3 ps earlier and leaves PG1r at -1.46 to -2.07 ps and PG1f at +1.32 to
 +2.02 ps, at least 0.93 ps inside each limit (``main_align`` at every corner
 on the working tree).
+
+14.5 Benches that lost their start after the revert
+----------------------------------------------------
+
+The whole sign-off run of commit ef5288e, with the bias block and the main
+driver back on their earlier netlists, failed on two benches, not on a
+figure. The predriver's swing bench lost its operating point at ss_cold: a
+singular matrix in the shaping stage, with every gmin and source step
+failing. The headroom bench found its operating point at ss_hot and ff_hot
+and then lost the first time step, within 0.05 ps, on the laser junction
+and on a node of the trace; its retry with gmin stepping failed the same
+way. Run again by hand on that run's decks, the headroom bench's first
+deck at ff_hot started under every option tried (trapezoidal integration,
+tighter tolerances, a second-order limit, a longer iteration limit) except
+one: without the 1 Gohm from every node to ground that the bench had
+carried since the bias block lost IREF's node at ss_cold. Every deck that
+the run had written, at all five corners, then started, and the bench ran
+whole at ss_hot, ss_cold, ff_cold and ff_hot. The shunt reached the laser's
+own nodes too. The predriver's bench now carries 1 Tohm from every node to
+ground, as the edge detector's swing bench does; its swing at the other four
+corners moved by under 0.02 mV. Both are mends in the benches; a start that
+does not depend on Newton's path is still the finding ``swing_bench_start``.

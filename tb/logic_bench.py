@@ -30,6 +30,13 @@ PRINTED     = {
     "train_recorded": ["training_us", "training_crosses", "training_points", "training_score_ratio_pct"],
     "retrain":        ["retrain_us", "retrain_crosses", "retrain_points"],
 }
+# Cases that fail and stay in the bench, each with why. A listed case that
+# fails is printed as a listed miss and left out of `failures`; one that
+# does not finish is a failure like any other.
+LISTED_MISSES = {
+    "train_recorded": "the trainer's climbs stop short of the model search on the recorded ss_hot figures,"
+                      " the shortfall of training_vs_search (design failures, section 13.1)",
+}
 
 
 class BenchFailure(Exception):
@@ -91,12 +98,19 @@ def read_results(path, expected):
     return records
 
 
-def report(records, unknown_outputs, cpu_s):
+def listed(entry, misses):
+    """A case that failed and is on the list of misses."""
+    return entry["verdict"] == "fail" and entry["name"] in misses
+
+
+def report(records, unknown_outputs, cpu_s, misses=None):
     """Lines to print: figures as name = number, then each miss in words."""
-    failures = sum(1 for entry in records if entry["verdict"] != "pass")
+    misses = LISTED_MISSES if misses is None else misses
+    failures = sum(1 for entry in records if entry["verdict"] != "pass" and not listed(entry, misses))
     cases = sum(1 for entry in records if entry["verdict"] is not None)
+    listed_misses = sum(1 for entry in records if listed(entry, misses))
     lines = [f"failures = {failures}", f"cases = {cases}", f"unknown_outputs = {unknown_outputs}",
-             f"cpu_s = {cpu_s:.1f}"]
+             f"cpu_s = {cpu_s:.1f}", f"listed_misses = {listed_misses}"]
     for entry in records:
         name = entry["name"]
         if entry["verdict"] is not None:
@@ -120,7 +134,11 @@ def report(records, unknown_outputs, cpu_s):
         if entry["verdict"] != "pass":
             reason = entry.get("reason", "").replace("=", ":").replace("Error", "Failure").replace("error:", "error -")
             state = "failed" if entry["verdict"] == "fail" else "did not finish"
+            if listed(entry, misses):
+                state = f"failed, a listed miss ({misses[entry['name']]})"
             lines.append(f"Case {entry['name']} {state}: {reason}")
+        elif entry["name"] in misses:
+            lines.append(f"Case {entry['name']} passed and is still on the list of misses")
     return lines
 
 

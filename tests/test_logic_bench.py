@@ -109,7 +109,48 @@ def test_figures_of_a_good_file(tmp_path):
     assert found["case_train_recorded_pass"] == "1" and found["case_stuck_low_pass"] == "0"
     assert found["case_capture_sweep_cpu_s"] == "7.25"
     assert found["training_crosses"] == "60" and found["training_score_ratio_pct"] == "87.61"
-    assert lines[:4] == ["failures = 1", "cases = 3", "unknown_outputs = 0", "cpu_s = 123.5"]
+    assert lines[:5] == ["failures = 1", "cases = 3", "unknown_outputs = 0", "cpu_s = 123.5",
+                         "listed_misses = 0"]
+
+
+def failed_training(tmp_path, reason="trained codes score 38.96, 81.5 % of the search's 47.81"):
+    """Records with train_recorded failed and stuck_low failed."""
+    cases = good_cases()
+    cases[0].update(verdict="fail", reason=reason)
+    return logic_bench.read_results(write(tmp_path, cases), NAMES)
+
+
+def test_a_listed_case_that_fails_is_a_miss_not_a_failure(tmp_path):
+    records = failed_training(tmp_path)
+    lines = logic_bench.report(records, 0, 1.0, misses={"train_recorded": "short climbs"})
+    found = figures(lines)
+    assert found["failures"] == "1" and found["listed_misses"] == "1"
+    assert any(line.startswith("Case train_recorded failed, a listed miss (short climbs)") for line in lines)
+    # the same failure off the list counts
+    found = figures(logic_bench.report(records, 0, 1.0, misses={}))
+    assert found["failures"] == "2" and found["listed_misses"] == "0"
+
+
+def test_a_listed_case_that_does_not_finish_is_a_failure(tmp_path):
+    cases = good_cases()
+    cases[0] = {"name": "train_recorded", "verdict": None}
+    records = logic_bench.read_results(write(tmp_path, cases), NAMES)
+    lines = logic_bench.report(records, 0, 1.0, misses={"train_recorded": "short climbs"})
+    found = figures(lines)
+    assert found["failures"] == "2" and found["listed_misses"] == "0"
+    assert any(line.startswith("Case train_recorded did not finish") for line in lines)
+
+
+def test_a_listed_case_that_passes_is_said(tmp_path):
+    records = logic_bench.read_results(write(tmp_path, good_cases()), NAMES)
+    lines = logic_bench.report(records, 0, 1.0, misses={"train_recorded": "short climbs"})
+    assert figures(lines)["failures"] == "1" and figures(lines)["listed_misses"] == "0"
+    assert "Case train_recorded passed and is still on the list of misses" in lines
+
+
+def test_only_the_case_on_the_list_is_excused(tmp_path):
+    found = figures(logic_bench.report(failed_training(tmp_path, "short"), 0, 1.0, misses={"stuck_low": "x"}))
+    assert found["failures"] == "1" and found["listed_misses"] == "1"
 
 
 def test_a_miss_is_listed_in_words(tmp_path):

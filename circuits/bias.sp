@@ -7,7 +7,13 @@
 * IREF diode. The series slvt device holds the diode's drain near 0.2 V rather
 * than at its gate level, so a tail at vbi with 0.15 to 0.4 V across it carries
 * the diode's current per fin within about 10%.
-Nref  rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=4      $ 50 uA at 12.5 uA/fin
+* The diode and the copies of vbi in this block (Natl, Nopd) are drawn as
+* 1-fin units of one interleaved array, so that a threshold offset drawn for a
+* unit moves the diode and its copies by its share of fins only.
+Nref0 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1      $ 4 units, 50 uA at 12.5 uA/fin
+Nref1 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1
+Nref2 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1
+Nref3 rdrn  iref  vss   vss   nmos_lvt   l=20n  nfin=1
 Ncas  iref  iref  rdrn  vss   nmos_slvt  l=20n  nfin=24     $ about 2 uA/fin
 Cref  iref  vss   {20f*cscale}                              $ damps the stiff diode node under a current source
 
@@ -35,7 +41,8 @@ Rrf1  vdd   ftap  {25.1k*rscale}
 Rrf2  ftap  vss   {44.9k*rscale}
 
 * error amplifier
-Natl  atail vbi   vss   vss   nmos_lvt   l=20n  nfin=2      $ 25 uA
+Natl0 atail vbi   vss   vss   nmos_lvt   l=20n  nfin=1      $ 2 units, 25 uA
+Natl1 atail vbi   vss   vss   nmos_lvt   l=20n  nfin=1
 Nain  adio  ftap  atail vss   nmos_slvt  l=20n  nfin=4
 Naip  ctl   rtap  atail vss   nmos_slvt  l=20n  nfin=4
 Nlda  adio  adio  vdd   vdd   pmos_slvt  l=20n  nfin=6
@@ -43,7 +50,12 @@ Nldb  ctl   adio  vdd   vdd   pmos_slvt  l=20n  nfin=6
 
 * output stage
 Nopu  vbn   ctl   vdd   vdd   pmos_slvt  l=20n  nfin=36     $ same density as Nldb, 3x slew
-Nopd  vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=6      $ 75 uA
+Nopd0 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1      $ 6 units, 75 uA
+Nopd1 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
+Nopd2 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
+Nopd3 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
+Nopd4 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
+Nopd5 vbn   vbi   vss   vss   nmos_lvt   l=20n  nfin=1
 Cvbn  vbn   vss   {3p*cscale}
 
 * vbn start-up, pulls vbn up until it passes the inverter's threshold

@@ -69,8 +69,8 @@ bleed holds TXP's mean at 0.476 times VDD below VDD (333 mV at tt).
 
 The bleed's sink, replica and amplifier pair, the DAC legs and both sides of
 the PMOS mirror are drawn as unit arrays, so that the threshold offset of one
-unit moves each by that unit's share. The IREF diode and the main tail are
-still single devices (design failures, 14.3).
+unit moves each by that unit's share. So are the IREF diode with its copies
+in the bias block (1-fin units) and the main tail (16 units of 40 fins).
 
 4 Block characteristics
 =======================

@@ -1049,8 +1049,9 @@ driver and bias before this change, at ss_cold and ff_cold:
   the DAC's drain from 240 to 192 mV at ss_cold.
 
 The kept mirror has 25 input and 20 output units of 16 fins, a ratio of 0.8,
-whose worst seed gives 96.8 % at ff_cold and 90.0 % at ss_cold on the
-landed netlists (bench mismatch on the working tree), at the cost of 9 % of the sourced pulse. A fourth trial
+whose worst seed gives 96.2 % at ff_cold and 90.0 % at ss_cold with the
+bias block's units of section 14.3 (bench mismatch on the working tree), at
+the cost of 9 % of the sourced pulse. A fourth trial
 with 10-fin DAC units brought the worst code-15 pulse under 2.5 mA at
 ff_cold (2.478 mA) but the mirror gain to 100.5 %. The pulse row is set by
 the bias block, whose offsets move every DAC leg together (17 to 22 % above
@@ -1095,10 +1096,20 @@ restored the swing bench, and so did a nodeset near the bias lines' levels
 (vbi 0.45 V, vbn 0.44 V) with every change in, while the same nodeset broke
 the earlier bias block there. With no time left to run every bench again,
 the bias block and the main driver went back to their earlier netlists with
-only vbi's 1.5 pF kept, and the benches start as before. The IREF diode and
-the main tail are single devices again. A start that does not depend on
-Newton's path, such as the lane's ramp from zero, is the repair that these
-benches need before the bias block is next changed.
+only vbi's 1.5 pF kept, and the benches start as before. A start that does
+not depend on Newton's path, such as the lane's ramp from zero, is the
+repair that these benches need before the bias block is next changed.
+
+After the mends of section 14.5 the units alone went back in, without the
+boost's changes: the IREF diode as four 1-fin units with its copies in the
+bias block, and the main tail as 16 units of 40 fins. Units in parallel
+solve the same equations as the single device. Each deck that had lost its
+start ran at ss_cold with them (the edge detector's and the predriver's
+swing benches, the pulse-timing bench, the model bench with its charge
+deck, the headroom bench) and the mission start-up at ff_cold, each once by
+``signoff sim`` on the working tree, and the ``mismatch`` bench's worst
+code-15 pulse fell from 2.803 to 2.713 mA at ff_cold and from 2.478 to
+2.420 mA at ss_cold.
 
 14.4 PG1 alignment at its trained heights
 -----------------------------------------

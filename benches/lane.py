@@ -755,6 +755,13 @@ def model_codes(corner, folder, fixed=None):
     return blocks, path, {"block_cpu_s": block_run["block_cpu_s"]} | trained
 
 
+def relative_error(value, reference):
+    """|value - reference| as a share of reference, in %."""
+    if not (np.isfinite(value) and np.isfinite(reference) and reference > 0):
+        raise LaneError(f"no relative error of {value!r} against {reference!r}")
+    return abs(value / reference - 1) * 100
+
+
 def model_comparison(blocks, codes, bits, figures):
     """The model's eye over the lane's checked bits against the transistor
     eye, each error as a share of the transistor figure."""
@@ -771,8 +778,8 @@ def model_comparison(blocks, codes, bits, figures):
         "model_eye_width_ui": model["eye_width_ui"],
         "model_oma_uw": model["oma_uw"],
         "model_bits": model["bits"],
-        "model_error_height_pct": abs(model["eye_height_pct"] / figures["eye_height_pct"] - 1) * 100,
-        "model_error_width_pct": abs(model["eye_width_ui"] / figures["eye_width_ui"] - 1) * 100,
+        "model_error_height_pct": relative_error(model["eye_height_pct"], figures["eye_height_pct"]),
+        "model_error_width_pct": relative_error(model["eye_width_ui"], figures["eye_width_ui"]),
     }
 
 

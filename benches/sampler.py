@@ -316,6 +316,21 @@ def seed_offsets(sampler, trim_step):
     return untrimmed, code, trimmed
 
 
+def measure_seeds(folder, header, text, vdd, trim_step, seeds):
+    """Offsets of the cell under each mismatch seed. Returns the rows
+    (seed, untrimmed, code, trimmed) and the evaluations and time points."""
+    results, evaluations, points = [], 0, 0
+    for seed in seeds:
+        path = folder / f"cells_seed{seed}.spice"
+        path.write_text(mismatch.with_mismatch(text, CELL, seed))
+        sampler = Sampler(folder, f"seed{seed}", header, path, vdd)
+        results.append((seed, *seed_offsets(sampler, trim_step)))
+        sampler.close()
+        evaluations += sampler.evaluations
+        points += sampler.points
+    return results, evaluations, points
+
+
 def quietest(results):
     """Seed of least untrimmed offset, which takes the planted offsets so that
     each planted run holds about 90 mV. results: (seed, untrimmed, ...)."""
@@ -388,15 +403,9 @@ def main():
     delays = timing(folder, header, netlist, zero, vdd, nominal.ratio)
 
     # seeds
-    results = []
-    for seed in range(SEEDS):
-        path = folder / f"cells_seed{seed}.spice"
-        path.write_text(mismatch.with_mismatch(text, CELL, seed))
-        sampler = Sampler(folder, f"seed{seed}", header, path, vdd)
-        results.append((seed, *seed_offsets(sampler, trim_step)))
-        sampler.close()
-        evaluations += sampler.evaluations
-        points += sampler.points
+    results, seed_evaluations, seed_points = measure_seeds(folder, header, text, vdd, trim_step, range(SEEDS))
+    evaluations += seed_evaluations
+    points += seed_points
 
     # planted offsets
     base = quietest(results)
@@ -417,7 +426,8 @@ def main():
             print(f"{name}_untrimmed_mv = {untrimmed * 1e3:.2f}")
             print(f"{name}_trimmed_mv = {abs(trimmed) * 1e3:.2f}")
             print(f"{name}_trim_code = {code}")
-    print(f"seeds = {SEEDS}")
+    # seeds measured, not SEEDS, so that a short run fails the seeds row
+    print(f"seeds = {len({seed for seed, *_ in results})}")
     print(f"planted_seed = {base}")
     print(f"nominal_offset_mv = {zero * 1e3:.2f}")
     print(f"thr_reach_down_mv = {-ends['thr_low'] * 1e3:.1f}")

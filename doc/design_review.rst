@@ -322,8 +322,12 @@ commit that the datasheet names.
      - serious
      - A fault that training cannot undo, such as a main-driver tail with
        half its fins, caught by ``model_eye_1e12``.
-     - Not covered yet: the fault is not planted (``signoff/pending``,
-       ``fault_circuit_model``).
+     - Fault ``main_tail_half`` (``signoff/faults.toml``), a patch that
+       draws each of the main tail's 16 units with 20 fins instead of 40.
+       The model bench on a patched copy of commit f84d539 gave 28.6 % at
+       ff_hot and 29.96 % at ff_cold against 30 %, and 33.8 to 37.6 % at
+       tt and the slow corners, so the row catches it at the fast corners
+       alone.
    * - R30
      - Retraining by resuming the search takes at least 25 crosses (43 us)
        against the 20 us goal.
@@ -394,9 +398,10 @@ commit that the datasheet names.
      - No mismatch run covers the currents that set OMA and the pulse
        heights.
      - serious
-     - The bleed, the DAC legs and the PMOS mirror are unit arrays, and the
-       mirror's ratio went from 0.88 to 0.8. Units of the IREF diode and the
-       main tail broke Newton's start at ss_cold and were taken out again.
+     - The IREF diode with its copies, the main tail, the bleed, the DAC
+       legs and the PMOS mirror are unit arrays, and the mirror's ratio went
+       from 0.88 to 0.8. The benches whose start the units had broken at
+       ss_cold were mended first (design failures, 14.3 and 14.5).
      - Bench ``mismatch`` (20 seeds, ss_cold and ff_cold) and its rows. The
        mirror-gain and seed rows are met. The pulse, headroom and share rows
        are on the pending list after three recorded attempts (design
@@ -429,14 +434,21 @@ commit that the datasheet names.
      - Planted slips in the code under the agreement rows and the search
        passed every test.
      - serious
-     - Known-answer tests with unequal values in both orders.
-     - Not covered yet: the tests are not written.
+     - Known-answer tests with unequal values in both orders. The model
+       comparison now refuses a transistor figure that is not a positive
+       number.
+     - ``tests/test_agreement.py`` (the lane's model comparison, the eye
+       measurement with a raised zero level, the delayer deck's step and
+       span arithmetic run in ngspice on known edges) and
+       ``tests/test_model_search.py`` (the offset sweep keeps offset 0 on a
+       tie). Each test failed on its slip planted by hand in a scratch copy.
    * - R43
      - The sampler bench prints the seed count it was asked for, so its row
        cannot fail.
      - serious
-     - The bench prints the number of seeds it measured.
-     - Not covered yet: the repair is not built.
+     - The bench prints the number of distinct seeds it measured.
+     - ``tests/test_sampler.py``, a stubbed run cut to 3 seeds prints
+       ``seeds = 3``.
    * - R44
      - Some CPU figures, a sampler limit and two pending reasons are not from
        the run that they name.

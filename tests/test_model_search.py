@@ -70,6 +70,43 @@ def test_search_walks_along_the_clamp(stub):
 
 
 # =============================================================================
+# Offset sweep
+# =============================================================================
+
+@pytest.mark.parametrize("start", [0, 3, 7])
+def test_a_flat_sweep_keeps_offset_0(stub, start):
+    stub(lambda codes: 42.0)
+    codes = copy.deepcopy(search.START)
+    codes["pg2r"]["offset"] = start
+    swept = search.Search({}, SETUP).sweep(codes, "pg2r", "offset", "offset")
+    assert swept["pg2r"]["offset"] == 0
+    assert codes["pg2r"]["offset"] == start
+
+
+@pytest.mark.parametrize("best", [(0, 7), (7, 0), (2, 5), (5, 2)])
+def test_a_tied_sweep_keeps_the_lower_offset(stub, best):
+    stub(lambda codes: 50.0 if codes["pg2f"]["offset"] in best else 40.0 - codes["pg2f"]["offset"])
+    swept = search.Search({}, SETUP).sweep(copy.deepcopy(search.START), "pg2f", "offset", "offset")
+    assert swept["pg2f"]["offset"] == min(best)
+
+
+@pytest.mark.parametrize("peak", [1, 6])
+def test_the_sweep_finds_a_single_best_offset(stub, peak):
+    stub(lambda codes: 30.0 - abs(codes["pg2r"]["offset"] - peak))
+    run = search.Search({}, SETUP)
+    swept = run.sweep(copy.deepcopy(search.START), "pg2r", "offset", "offset")
+    assert swept["pg2r"]["offset"] == peak
+    assert [step["codes"]["pg2r"]["offset"] for step in run.trace] == list(range(8))
+
+
+def test_a_tie_in_the_search_keeps_offset_0(stub):
+    # only heights count, so every offset sweep ties and the climbs never move an offset
+    stub(lambda codes: 40.0 - abs(codes["pg1r"]["height"] - 9) - abs(codes["pg1f"]["height"] - 7))
+    codes, _ = search.search({}, SETUP)
+    assert codes["pg2r"]["offset"] == 0 and codes["pg2f"]["offset"] == 0
+
+
+# =============================================================================
 # Order and bookkeeping
 # =============================================================================
 

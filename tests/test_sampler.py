@@ -2,6 +2,9 @@
 # test_sampler.py  Sampler bench flow on an ideal comparator
 # -----------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import pytest
 
 import sampler as bench
@@ -103,3 +106,68 @@ def test_search_deck_drives_every_code_pin_through_1_kohm(tmp_path):
         assert f"R{pin} s{pin} {pin} 1000" in deck
     assert "Xs inp inn cks thr5 thr4 thr3 thr2 thr1 thr0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q vdd 0 sampler" in deck
     assert ".nodeset" in deck and "v(xs.qs)=0 " in deck
+
+
+# -----------------------------------------------------------------------------
+# Whole bench on ideal samplers
+# -----------------------------------------------------------------------------
+
+SEED_OFFSETS = {0: -23.4e-3, 1: 5.3e-3, 2: 41.0e-3, 3: -11.9e-3}
+
+
+class StubSampler(IdealSampler):
+    """An ideal sampler in the bench's place, whose offset is set by the seed
+    in its netlist's name (none for the nominal cell)."""
+
+    def __init__(self, folder, name, header, netlist, vdd):
+        found = re.search(r"seed(\d+)", Path(netlist).name)
+        super().__init__(SEED_OFFSETS[int(found.group(1))] if found else 0.0)
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def stubbed_run(monkeypatch, tmp_path, capsys):
+    """Runs the bench's main on ideal samplers with the seeds it measures cut
+    to `seeds`, while SEEDS stays as it is. Returns the printed figures."""
+    def run(seeds):
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(".subckt sampler\n.ends\n")
+        for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", netlist),
+                            ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "0.7")):
+            monkeypatch.setenv(name, str(value))
+        monkeypatch.setattr(bench, "Sampler", StubSampler)
+        monkeypatch.setattr(bench, "timing", lambda *args: {"clk_to_q_1mv_ps": 280.0})
+        monkeypatch.setattr(bench.mismatch, "with_mismatch", lambda text, cell, seed: f"* seed {seed}\n")
+        measure_seeds = bench.measure_seeds
+        monkeypatch.setattr(bench, "measure_seeds",
+                            lambda folder, header, text, vdd, trim_step, asked:
+                            measure_seeds(folder, header, text, vdd, trim_step, seeds))
+        bench.main()
+        printed = {}
+        for line in capsys.readouterr().out.splitlines():
+            name, value = line.split(" = ")
+            printed.setdefault(name, []).append(float(value))
+        return printed
+    return run
+
+
+def test_a_short_run_prints_the_seeds_it_measured(stubbed_run):
+    printed = stubbed_run([0, 1, 2])
+    assert bench.SEEDS == 20
+    assert printed["seeds"] == [3]
+    assert printed["offset_untrimmed_mv"] == pytest.approx([-23.4, 5.3, 41.0], abs=0.4)
+    assert printed["planted_seed"] == [1]
+    assert len(printed["planted_trimmed_mv"]) == 2
+
+
+def test_a_repeated_seed_counts_once(stubbed_run):
+    printed = stubbed_run([3, 0, 3, 1])
+    assert printed["seeds"] == [3]
+    assert printed["planted_seed"] == [1]
+
+
+def test_a_run_with_no_seed_fails(stubbed_run):
+    with pytest.raises(bench.BenchError):
+        stubbed_run([])

@@ -75,21 +75,20 @@ in the bias block (1-fin units) and the main tail (16 units of 40 fins).
 4 Block characteristics
 =======================
 
-The figures below are from the whole sign-off run of commit 5e51bfd (``.ci/run`` in a fresh clone)
-on the transistor schematic. That run drew the IREF diode as four units, the
-main tail as 16 units and the bias block's boost at 216 times. These went
-back to single devices and the 72 times boost after it, because they broke
-Newton's start at ss_cold in the decks marked n/a (design failures, 14.3),
-and no whole run of the landed netlists was made. The delayer rows are the specification's; every
-other row with a limit is a binding row of the project's own.
+The figures below are from the whole sign-off run of commit 5df8bda
+(``.ci/run`` in a fresh clone, 49 minutes and 349 CPU-minutes on 8 cores)
+on the transistor schematic. The delayer rows are the specification's; every
+other row with a limit is a binding row of the project's own. The bias
+start-up misses 2 ns at tt and the slow corners, because vbi's capacitor
+went from 0.5 to 1.5 pF against the wake's kick (design failures, 14.3).
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
 Delayer step, largest of three (ps)             <= 16      9.88     13.30    13.02    7.14     7.26
 Delayer span (ps)                               >= 12      29.73    39.25    38.37    22.12    22.39
-Bias start-up, idle (ns)                        <= 2       1.68     2.19     2.27     1.26     1.40
-Bias start-up, mission (ns)                     <= 2       1.68     2.19     2.27     n/a      1.37
+Bias start-up, idle (ns)                        <= 2       2.17     2.74     2.77     1.68     1.60
+Bias start-up, mission (ns)                     <= 2       2.17     2.75     2.78     1.69     1.61
 CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
 CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.2    363.7    355.5
 CML swing, retimer and mux (mV)                 >= 300     365.9    338.1    332.9    394.8    401.9
@@ -100,14 +99,14 @@ CML swing, delayer (mV)                         >= 300     336.0    315.6    318
 CML swing, PG2 offset (mV)                      >= 300     333.3    313.0    316.2    350.8    347.1
 CML swing, pulse switch XOR (mV)                >= 300     362.7    313.4    346.3    379.9    330.8
 CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     1.11     1.17     1.13     1.07     1.12
-Least mirror headroom at HSUM_MAX (mV)          >= 100     144.5    121.0    n/a      180.8    n/a
-Least tail headroom at HSUM_MAX (mV)            >= 100     144.7    127.1    n/a      172.1    n/a
-Main sink at TXP's lowest point (% of mean)     >= 98      82.6     79.7     n/a      86.5     n/a
-Largest pulse current at code 15 (mA)           <= 2.5     2.271    2.122    2.178    2.393    2.323
+Least mirror headroom at HSUM_MAX (mV)          >= 100     144.3    120.9    112.4    180.6    190.1
+Least tail headroom at HSUM_MAX (mV)            >= 100     144.6    127.0    118.6    172.1    179.1
+Main sink at TXP's lowest point (% of mean)     >= 98      82.7     79.8     80.8     86.5     82.9
+Largest pulse current at code 15 (mA)           <= 2.5     2.271    2.121    2.178    2.393    2.322
 Mirror gain in a one (%)                        <= 100     82.6     81.0     80.2     84.3     86.2
 Non-rising charge steps, codes 0 to 15          0          0        0        0        0        0
 PG1r start less main edge, worst height (ps)    +/- 3      -1.92    -1.86    -2.06    -1.92    -1.46
-PG1f start less main edge, worst height (ps)    +/- 3      1.69     2.01     1.65     1.32     2.02
+PG1f start less main edge, worst height (ps)    +/- 3      1.70     2.08     1.64     1.33     2.03
 Main edge delay, D to TXP (ps)                             39.91    46.40    45.22    34.87    35.39
 Distinct PG1 tap pairs                          >= 16      16       16       16       16       16
 PG2 start at offset 7, tap A 3 (ps)             >= 150     228.4    301.2    294.9    169.6    171.6
@@ -133,9 +132,9 @@ The ``mismatch`` bench draws a 15 mV sigma threshold offset on every device of
 the bias block, the main driver, the bleed, the pulse switches and the
 mirrors for 20 fixed seeds, and holds TXP in DC at each seed's own idle mean
 plus the nominal excursions. The table below gives the nominal design and
-the worst seed from the sign-off run of commit 5e51bfd, whose IREF diode and
-main tail were drawn in units (section 4). The pulse, headroom and share rows
-are on the pending list (design failures, 14.2).
+the worst seed from the sign-off run of commit 5df8bda, 119 to 121 CPU-s a
+corner. The pulse, headroom and share rows are on the pending list (design
+failures, 14.2).
 
 ==============================================  =======  ========  ========  ========  ========
 Figure (nominal and worst of 20 seeds)          Limit    ss_cold   worst     ff_cold   worst
@@ -156,18 +155,18 @@ the sum of the PG1 and PG2 heights of one polarity at HSUM_MAX = 15. The
 lane and the ``model`` bench each take their codes at their own corner from
 the logic's training (section 10.4), the RTL run in Icarus on the model of
 block figures measured at that corner. The codes below are those of the lane
-runs in the sign-off run of commit 30360ef, as offset (PG2 only), tap A,
+runs in the sign-off run of commit 5df8bda, as offset (PG2 only), tap A,
 tap B and height. The model bench trained the same codes at every corner in
 that run.
 
 =======  ==========  ==============  ==========  ==============
 Corner   PG1r        PG2r            PG1f        PG2f
 =======  ==========  ==============  ==========  ==============
-tt       0, 2, 6     3, 0, 2, 4      0, 1, 6     0, 0, 2, 3
-ss_hot   0, 2, 6     2, 0, 2, 6      0, 2, 6     3, 0, 2, 4
-ss_cold  0, 2, 6     2, 0, 2, 4      0, 2, 5     4, 0, 2, 4
-ff_cold  0, 2, 7     4, 0, 3, 4      0, 2, 6     4, 0, 2, 4
-ff_hot   0, 2, 6     4, 0, 2, 4      0, 2, 6     5, 0, 2, 4
+tt       0, 2, 6     3, 0, 2, 4      0, 2, 7     4, 0, 2, 4
+ss_hot   0, 2, 7     2, 0, 2, 4      0, 2, 6     1, 0, 1, 3
+ss_cold  0, 2, 6     2, 0, 2, 4      0, 2, 6     4, 0, 2, 4
+ff_cold  0, 2, 6     5, 0, 2, 4      0, 2, 6     4, 0, 2, 4
+ff_hot   0, 2, 6     2, 0, 2, 4      0, 2, 6     2, 0, 2, 4
 =======  ==========  ==============  ==========  ==============
 
 The tt codes of ``tests/cases/codes_tt.toml``, which ``make eyes`` uses,
@@ -239,43 +238,41 @@ block's start-up sequence has ended at every corner (its filter closes by
 prints the state of the start-up sequence at the request and vbi's largest
 move in the 3 ns after it. Last, it measures the model's waveform of the same
 checked bits, with 16 bits of history, as it measures the transistor light.
-The figures below are from the sign-off run of commit 5e51bfd (section 4
-says how its netlists differ from the landed ones), with the codes that the
-RTL trained at each corner there; the ss_cold run failed at its block run's
-operating point. The model rows are from the model, the training rows
+The figures below are from the sign-off run of commit 5df8bda, with the
+codes that the RTL trained at each corner there. The model rows are from the model, the training rows
 from the RTL in Icarus on the model, and every other row from the transistor
 schematic.
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
-Bit errors                                      0          0        0        n/a      0        0
-Bits checked                                    >= 127     164      164      n/a      164      164
-Eye height (% of OMA)                           >= 45      67.3     64.5     n/a      62.6     58.7
-Eye width (UI)                                  >= 0.55    0.698    0.711    n/a      0.698    0.634
-OMA (uW)                                                   1219     1094     n/a      1205     1152
-Wake (ns)                                       <= 3       0.73     0.74     n/a      0.72     0.72
-Energy less laser bias (pJ/bit)                 <= 5 tt    1.74     1.39     n/a      2.19     2.23
-OMA drift after wake (%)                        <= 2       0.73     1.07     n/a      0.02     0.30
-vbi and vbn error at the request (%)            <= 0.5     0.023    0.036    n/a      0.008    0.089
-vbi's largest move after the request (%)        <= 0.5     0.218    0.154    n/a      0.288    0.298
-TXP's settled swing (mV)                                   176.8    161.2    n/a      173.6    164.3
-Main tail current times 25 ohm (mV)                        199.0    173.7    n/a      212.9    208.3
-TXP's mean less its start (mV)                             1.5      9.1      n/a      -3.7     -4.6
-Optical crossing spread (ps)                               18.9     18.0     n/a      18.9     22.9
-Rising less falling crossing mean (ps)                     5.7      4.8      n/a      5.2      5.5
-Transistor leaves                               13         13       13       n/a      13       13
-Time points                                                12841    12836    n/a      12897    12868
-Newton iterations                                          41102    39439    n/a      41896    40179
-CPU time (s)                                               912      902      n/a      970      954
-Block run CPU (s)                                          394      377      n/a      395      344
-Training (us)                                              104.9    114.6    n/a      71.5     70.1
-Training crosses                                           60       62       n/a      38       38
-Training CPU (s)                                           52       52       n/a      42       41
-Model eye height, same bits (% of OMA)                     70.2     68.8     n/a      65.0     61.9
-Model eye width, same bits (UI)                            0.734    0.749    n/a      0.712    0.664
-Model error, eye height (%)                     <= 20      4.3      6.6      n/a      3.9      5.5
-Model error, eye width (%)                      <= 20      5.1      5.3      n/a      2.1      4.7
+Bit errors                                      0          0        0        0        0        0
+Bits checked                                    >= 127     164      164      164      164      164
+Eye height (% of OMA)                           >= 45      67.3     64.5     66.0     62.6     57.1
+Eye width (UI)                                  >= 0.55    0.698    0.711    0.697    0.698    0.616
+OMA (uW)                                                   1219     1094     1204     1205     1153
+Wake (ns)                                       <= 3       0.73     0.74     0.74     0.72     0.72
+Energy less laser bias (pJ/bit)                 <= 5 tt    1.74     1.39     1.38     2.19     2.23
+OMA drift after wake (%)                        <= 2       0.74     1.06     1.38     0.05     0.58
+vbi and vbn error at the request (%)            <= 0.5     0.012    0.047    0.001    0.008    0.083
+vbi's largest move after the request (%)        <= 0.5     0.218    0.153    0.150    0.289    0.298
+TXP's settled swing (mV)                                   176.8    161.2    171.8    173.5    164.3
+Main tail current times 25 ohm (mV)                        199.0    173.7    180.8    212.9    208.2
+TXP's mean less its start (mV)                             1.4      9.1      6.2      -3.7     -4.6
+Optical crossing spread (ps)                               18.9     18.0     18.9     18.9     24.0
+Rising less falling crossing mean (ps)                     5.7      4.8      4.5      5.2      5.4
+Transistor leaves                               13         13       13       13       13       13
+Time points                                                12841    12836    12843    12897    12869
+Newton iterations                                          41151    39467    41425    41951    40261
+CPU time (s)                                               1022     1003     1031     1064     1018
+Block run CPU (s)                                          313      333      347      353      343
+Training (us)                                              104.9    114.6    76.7     71.5     73.1
+Training crosses                                           60       62       38       38       38
+Training CPU (s)                                           41       46       37       38       41
+Model eye height, same bits (% of OMA)                     70.2     68.8     68.8     65.0     60.0
+Model eye width, same bits (UI)                            0.734    0.749    0.731    0.712    0.641
+Model error, eye height (%)                     <= 20      4.3      6.6      4.2      3.9      4.9
+Model error, eye width (%)                      <= 20      5.1      5.3      4.9      2.1      4.1
 ==============================================  =========  =======  =======  =======  =======  =======
 
 A bit counts as correct only where it clears the mid-level by 10 % of OMA.
@@ -371,7 +368,7 @@ the reference that the trained codes are held to (row
 ``training_vs_search``, at least 90 % of its score).
 
 The table below gives the ``model`` bench's figures from the sign-off run of
-commit 5e51bfd (ss_cold failed at its block run's operating point), at the codes that the RTL trained on the model at each corner
+commit 5df8bda, at the codes that the RTL trained on the model at each corner
 (section 10.4), beside the other block rows of that run. The block figures
 are from the transistor schematic, the training figures from the RTL in
 Icarus, and every eye figure is from the model. The trained score is the
@@ -383,33 +380,33 @@ the pending list (design failures, section 13.1).
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============================================  =========  =======  =======  =======  =======  =======
-Eye height at 1e-12 (% of OMA)                  >= 30      45.8     43.0     n/a      41.1     39.2
-Eye width at 1e-12 (UI)                                    0.377    0.372    n/a      0.333    0.299
-ISI eye height, peak distortion (%)                        67.1     66.8     n/a      63.2     62.3
-ISI eye width, peak distortion (UI)                        0.693    0.706    n/a      0.661    0.633
-RIN closure (% of OMA)                                     16.2     18.2     n/a      16.8     17.6
-TIA noise closure (% of OMA)                               12.3     13.8     n/a      12.8     13.3
-Sampler noise closure (% of OMA)                           4.1      4.6      n/a      4.3      4.4
-All noise, rms sum (% of OMA)                              21.4     23.8     n/a      22.1     23.0
-Noise closure of width (UI)                                0.225    0.242    n/a      0.236    0.242
-RJ closure (UI)                                            0.067    0.067    n/a      0.067    0.067
-DCD closure (UI)                                           0.024    0.024    n/a      0.024    0.024
-OMA, model (uW)                                            1286     1145     n/a      1239     1190
-Full codes against the sum (ps)                 <= 2       n/a      1.42     n/a      0.89     0.82
-Training from reset (us)                        <= 200     104.9    114.6    n/a      71.5     70.1
-Retraining after idle (us)                      goal 20    12.8     13.6     n/a      11.8     14.1
-Training crosses                                <= 64      60       62       n/a      38       38
-Retraining crosses                              <= 9       8        8        n/a      8        8
-Training points                                            706      772      n/a      479      470
-Trained score against the search (%)            >= 90      78.3     79.7     n/a      75.7     71.3
-Search evaluations                                         85       56       n/a      71       66
-Block run CPU (s)                                          401      376      n/a      409      375
-Training CPU (s)                                           52       55       n/a      35       35
-Model CPU (s)                                              19       16       n/a      20       13
+Eye height at 1e-12 (% of OMA)                  >= 30      45.8     43.0     48.4     41.1     38.9
+Eye width at 1e-12 (UI)                                    0.377    0.372    0.430    0.333    0.283
+ISI eye height, peak distortion (%)                        67.1     66.8     69.8     63.2     62.0
+ISI eye width, peak distortion (UI)                        0.693    0.706    0.749    0.661    0.619
+RIN closure (% of OMA)                                     16.2     18.2     16.2     16.8     17.6
+TIA noise closure (% of OMA)                               12.3     13.8     12.3     12.8     13.3
+Sampler noise closure (% of OMA)                           4.1      4.6      4.1      4.3      4.4
+All noise, rms sum (% of OMA)                              21.4     23.8     21.3     22.1     23.1
+Noise closure of width (UI)                                0.225    0.242    0.227    0.236    0.245
+RJ closure (UI)                                            0.067    0.067    0.067    0.067    0.067
+DCD closure (UI)                                           0.024    0.024    0.024    0.024    0.024
+OMA, model (uW)                                            1286     1144     1280     1239     1185
+Full codes against the sum (ps)                 <= 2       n/a      1.42     1.36     0.89     0.82
+Training from reset (us)                        <= 200     104.9    114.6    76.7     71.5     73.1
+Retraining after idle (us)                      goal 20    12.8     13.6     14.0     11.8     13.2
+Training crosses                                <= 64      60       62       38       38       38
+Retraining crosses                              <= 9       8        8        7        8        7
+Training points                                            706      772      515      479      490
+Trained score against the search (%)            >= 90      78.3     79.7     87.5     75.7     67.4
+Search evaluations                                         85       56       71       71       66
+Block run CPU (s)                                          323      335      336      416      412
+Training CPU (s)                                           43       57       36       42       43
+Model CPU (s)                                              16       16       21       18       19
 Delayer step, largest of three (ps)             <= 16      9.88     13.30    13.02    7.14     7.26
 Delayer span (ps)                               >= 12      29.73    39.25    38.37    22.12    22.39
-Bias start-up, idle (ns)                        <= 2       1.68     2.19     2.27     1.26     1.40
-Bias start-up, mission (ns)                     <= 2       1.68     2.19     2.27     n/a      1.37
+Bias start-up, idle (ns)                        <= 2       2.17     2.74     2.77     1.68     1.60
+Bias start-up, mission (ns)                     <= 2       2.17     2.75     2.78     1.69     1.61
 CML swing, bias test stage (mV)                 >= 300     333.1    315.8    316.6    349.6    341.7
 CML swing, CK8 buffer (mV)                      >= 300     342.3    319.1    323.2    363.7    355.5
 CML swing, retimer and mux (mV)                 >= 300     365.9    338.1    332.9    394.8    401.9
@@ -420,14 +417,14 @@ CML swing, delayer (mV)                         >= 300     336.0    315.6    318
 CML swing, PG2 offset (mV)                      >= 300     333.3    313.0    316.2    350.8    347.1
 CML swing, pulse switch XOR (mV)                >= 300     362.7    313.4    346.3    379.9    330.8
 CK8 duty-cycle error, 12 seeds (ps)             <= 1.5     1.11     1.17     1.13     1.07     1.12
-Least mirror headroom at HSUM_MAX (mV)          >= 100     144.5    121.0    n/a      180.8    n/a
-Least tail headroom at HSUM_MAX (mV)            >= 100     144.7    127.1    n/a      172.1    n/a
-Main sink at TXP's lowest point (% of mean)     >= 98      82.6     79.7     n/a      86.5     n/a
-Largest pulse current at code 15 (mA)           <= 2.5     2.271    2.122    2.178    2.393    2.323
+Least mirror headroom at HSUM_MAX (mV)          >= 100     144.3    120.9    112.4    180.6    190.1
+Least tail headroom at HSUM_MAX (mV)            >= 100     144.6    127.0    118.6    172.1    179.1
+Main sink at TXP's lowest point (% of mean)     >= 98      82.7     79.8     80.8     86.5     82.9
+Largest pulse current at code 15 (mA)           <= 2.5     2.271    2.121    2.178    2.393    2.322
 Mirror gain in a one (%)                        <= 100     82.6     81.0     80.2     84.3     86.2
 Non-rising charge steps, codes 0 to 15          0          0        0        0        0        0
 PG1r start less main edge, worst height (ps)    +/- 3      -1.92    -1.86    -2.06    -1.92    -1.46
-PG1f start less main edge, worst height (ps)    +/- 3      1.69     2.01     1.65     1.32     2.02
+PG1f start less main edge, worst height (ps)    +/- 3      1.70     2.08     1.64     1.33     2.03
 Main edge delay, D to TXP (ps)                             39.91    46.40    45.22    34.87    35.39
 Distinct PG1 tap pairs                          >= 16      16       16       16       16       16
 PG2 start at offset 7, tap A 3 (ps)             >= 150     228.4    301.2    294.9    169.6    171.6
@@ -572,8 +569,8 @@ tracked cross, waits 16 cycles for the CML path, runs one cross at the
 current codes and then tries one height step up or down on each pulse, at
 most 9 crosses, and returns to MISSION. The states that can stall have
 time-outs, which end in FAIL with a cause. In the sign-off run of commit
-30360ef the longest training took 123.2 us (ss_cold) against TRAIN's 190 us
-and the longest retraining 13.8 us (ss_cold) against RETRAIN's 30 us, and a
+5df8bda the longest training took 114.6 us (ss_hot) against TRAIN's 190 us
+and the longest retraining 14.0 us (ss_cold) against RETRAIN's 30 us, and a
 scan takes 256 points of 292 cycles, 37.4 us, against SCAN's 40 us. FAIL
 holds PD and is left only by ``rst_n``.
 
@@ -644,34 +641,35 @@ of ``tb/eyes.py``. The full training runs once, on block figures recorded
 from the model bench at ss_hot (``tests/cases/blocks_ss_hot.json``), and the
 per-corner training runs in the model bench (section 9). The table below
 gives the cases, each with its CPU time, from the logic bench in the
-sign-off run of commit 5e51bfd. Every case passed but ``train_recorded``,
-whose trained codes scored 81.5 % of the search once the receiver's gain was
-set at the tt lane's OMA (91.2 % at the former gain). It stays in as a listed
-miss on the pending list.
+sign-off run of commit 5df8bda, 225.3 CPU-s in all. Every case passed but
+``train_recorded``, whose trained codes scored 81.5 % of the search once the
+receiver's gain was set at the tt lane's OMA (91.2 % at the former gain). It
+stays in as a listed miss: the bench prints it with its reason and counts it
+in ``listed_misses``, not in ``failures`` (design failures, 13.6).
 
 =====================  ==========================================================================  =======
 Case                   Expected outcome                                                            CPU (s)
 =====================  ==========================================================================  =======
-``train_recorded``     MISSION, with a model score at least 90 % of the model search's (81.5 %)    40.4
-``dark_laser``         no light: FAIL, cause 6                                                     0.4
-``no_eye``             an eye that no code opens: FAIL, cause 6                                    0.4
-``stuck_low``          loopback stuck at 0: FAIL, cause 7                                          0.4
-``stuck_high``         loopback stuck at 1: FAIL, cause 8                                          0.4
-``inverted``           inverted PRBS7: FAIL, cause 9                                               0.7
-``count_256``          a map point with every counted decision wrong reads 256                     12.6
-``edge_jump``          a code moves an edge by 5 codes: every score exact, the best found          8.4
-``pg2_offset``         start at PG2 offset 3: the good offsets of both polarities found            12.3
-``scan_map``           SCAN returns to MISSION, the map read 200 us later is whole and right       39.3
-``retrain``            RETRAIN from IDLE: MISSION in at most 9 crosses (10.6 us, 9 crosses)        13.1
+``train_recorded``     MISSION, with a model score at least 90 % of the model search's (81.5 %)    44.4
+``dark_laser``         no light: FAIL, cause 6                                                     0.6
+``no_eye``             an eye that no code opens: FAIL, cause 6                                    0.7
+``stuck_low``          loopback stuck at 0: FAIL, cause 7                                          0.8
+``stuck_high``         loopback stuck at 1: FAIL, cause 8                                          0.7
+``inverted``           inverted PRBS7: FAIL, cause 9                                               0.6
+``count_256``          a map point with every counted decision wrong reads 256                     20.2
+``edge_jump``          a code moves an edge by 5 codes: every score exact, the best found          13.1
+``pg2_offset``         start at PG2 offset 3: the good offsets of both polarities found            16.7
+``scan_map``           SCAN returns to MISSION, the map read 200 us later is whole and right       52.2
+``retrain``            RETRAIN from IDLE: MISSION in at most 9 crosses (10.6 us, 9 crosses)        12.3
 ``hsum_clamp``         heights written above HSUM_MAX in both orders: clamped and flagged          0.0
-``clamp_split``        the best rising split on the clamp, away from the start: found              14.9
-``codes_idle``         codes written, IDLE and back: unchanged, reset only by rst_n                10.5
-``same_as_python``     RTL and Python reference: the same points, code sets and scores             22.0
+``clamp_split``        the best rising split on the clamp, away from the start: found              14.4
+``codes_idle``         codes written, IDLE and back: unchanged, reset only by rst_n                10.2
+``same_as_python``     RTL and Python reference: the same points, code sets and scores             20.5
 ``bias_timeout``       bias_ready held low: FAIL, cause 1, at 2 us                                 0.3
 ``capture_sweep``      CKS over the whole CK2 period, 271 and 286 ps clock-to-q: no error          7.5
 =====================  ==========================================================================  =======
 
-The bench took 193.9 CPU-s in all, against 300, with the reset test. The
+The bench took 225.3 CPU-s in all, against 300, with the reset test. The
 reset test (``tb/reset_tb.sv``) holds ``rst_n`` low from power-up and checks
 every output of ``guavel_logic`` at every CK2 and CKW edge through 3 us after
 release, and found no unknown bit. The figures of the training on the
@@ -725,24 +723,25 @@ locked corners, so none was kept. The miss is listed in ``signoff/pending`` (``c
 ======================
 
 ``signoff run signoff/guavel.toml`` holds the locked rows and the project's
-own. The sign-off run of commit 30360ef (``.ci/run`` in a fresh clone, 32
-minutes and 232 CPU-minutes on 8 cores) met every locked row that the lane,
-the delayer, the sampler, the model and the logic bench measure, at every
-corner that the row holds: bit errors, bits checked, the slow-corner eye,
-wake, energy, the delayer's steps and span, the sampler's trimmed offset and
-seeds, training from reset within 200 us, the model's eye at 1e-12, the
-model's agreement with the transistor eye in height and width, and the logic
-bench's failures, cases and unknown outputs. The eye also met the 0.65 UI
-goal at both slow corners, and retraining met its 20 us goal at every corner.
-It ended SIGNOFF FAIL, because the project's new row ``training_vs_search``
-missed 90 % at four corners (75.1 to 89.4 %) and was not yet on the pending
-list. It is there now with its five recorded attempts (design failures,
-section 13.1). The project's other rows missed in that run are the bias
-start-up at the slow corners (2.24 to 2.31 ns against 2 ns) and the lane's
-OMA drift after wake at every corner (2.17 to 3.69 % against 2 %), both on
-the pending list with their attempts in the design failures. The slack and
-route rows wait for the flow. Every row that is not met, and every part that
-is not built (the flow, the wire-load study and the four faults), is listed
-in ``signoff/pending`` with its reason, as are the sampler's trim margin and
-the crossed corner of section 11. Only a run whose last line is SIGNOFF PASS
-is signed off.
+own. The sign-off run of commit 5df8bda (``.ci/run`` in a fresh clone, 49
+minutes and 349 CPU-minutes on 8 cores, the planted fault's five model runs
+included) ended SIGNOFF OPEN: every row that failed is on the pending list.
+It met every locked row that the lane, the delayer, the sampler, the model
+and the logic bench measure, at every corner that the row holds: bit errors,
+bits checked, the slow-corner eye, wake, energy, the delayer's steps and
+span, the sampler's trimmed offset and seeds, training from reset within
+200 us, the model's eye at 1e-12, the model's agreement with the transistor
+eye in height and width, and the logic bench's failures, cases and unknown
+outputs. The eye also met the 0.65 UI goal at both slow corners, and
+retraining met its 20 us goal at every corner. The planted fault
+``main_tail_half`` was caught by ``model_eye_1e12``. The project's rows
+missed in that run are the bias start-up (2.17 to 2.78 ns at tt and the slow
+corners against 2 ns), the main sink's share at TXP's lowest point (79.8 to
+86.5 % against 98 %), four rows of the mismatch bench and the trained score
+against the search (67.4 to 87.5 % against 90 %), each on the pending list
+with its recorded attempts in the design failures. The slack and route rows
+wait for the flow. Every row that is not met, and every part that is not
+built (the flow, the wire-load study and three of the four faults), is
+listed in ``signoff/pending`` with its reason, as are the findings kept for
+the blocks' next revision. Only a run whose last line is SIGNOFF PASS is
+signed off.

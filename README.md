@@ -13,48 +13,50 @@ Guavel is the transmit slice of an 850 nm VCSEL driver on ASAP7 at 0.7 V (0.665 
 
 ## Status
 
-Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The logic (`rtl/`, SystemVerilog) serialises the words, runs the sequencer, the PRBS7 generator and checker, the registers and the trainer, and trains the pulse codes itself against the sampler's decisions. Its bench (`tb/`) runs the RTL in Icarus under cocotb, closed around the Python model (`model/`), through 17 cases with known outcomes and a reset test. At each corner the model bench trains the RTL on the model of block figures measured at that corner, and the whole transistor lane carries the RTL's PRBS7 words from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser with the codes so trained, and compares its eye with the model's eye of the same bits. In the sign-off run of commit 5e51bfd the lane carried PRBS7 with no error at tt, ss_hot, ff_cold and ff_hot, woke in 0.72 to 0.74 ns, and its eye was 58.7 to 67.3 % of OMA and 0.634 to 0.711 UI wide; the ss_cold lane and model runs failed at the block run's operating point, and the bias block and main tail changes behind that failure were taken back after the run, so no whole run of the landed netlists was made (datasheet, section 4). The idle exit now comes after the bias start-up ends, vbi moves at most 0.30 % after it and the OMA drift after wake is at most 1.07 % in that run. The main sink keeps 80 to 88 % of its current at TXP's lowest point against the project's 98 %, the 20-seed mismatch bench misses its pulse, headroom and share rows, and the bias start-up misses its 2 ns at the slow corners, all with their recorded attempts in the design failures. Training from reset took 70.1 to 114.6 us and the trained codes score 71.3 to 79.7 % of the model's own search, under the project's 90 %, with the model's eye at 1e-12 at 39.2 to 45.8 %. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 11). The OpenROAD flow, the wire-load study and the four faults are not built yet. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
+Every block of the data path and the loopback sampler is a transistor subcircuit under `circuits/`, checked on its own benches at all five corners. The logic (`rtl/`, SystemVerilog) serialises the words, runs the sequencer, the PRBS7 generator and checker, the registers and the trainer, and trains the pulse codes itself against the sampler's decisions. Its bench (`tb/`) runs the RTL in Icarus under cocotb, closed around the Python model (`model/`), through 17 cases with known outcomes and a reset test. At each corner the model bench trains the RTL on the model of block figures measured at that corner, and the whole transistor lane carries the RTL's PRBS7 words from the 32:8 stage's output registers through the slice, the pad, the package trace and the laser with the codes so trained, and compares its eye with the model's eye of the same bits. In the sign-off run of commit 5df8bda the lane carried PRBS7 with no error at all five corners, woke in 0.72 to 0.74 ns, and its eye was 57.1 to 67.3 % of OMA and 0.616 to 0.711 UI wide. The idle exit comes after the bias start-up ends, vbi moves at most 0.30 % after it and the OMA drift after wake is at most 1.38 %. The main sink keeps 80 to 87 % of its current at TXP's lowest point against the project's 98 %, the 20-seed mismatch bench misses its pulse, headroom and share rows, and the bias start-up misses its 2 ns at tt and the slow corners, all with their recorded attempts in the design failures. Training from reset took 71.5 to 114.6 us and the trained codes score 67.4 to 87.5 % of the model's own search, under the project's 90 %, with the model's eye at 1e-12 at 38.9 to 48.4 %. A planted fault, the main tail drawn at half its fins, is caught by the model's eye at the fast corners. At one crossed corner outside the locked five (ss, 85 C, 0.665 V, R and C -15 %) the edge detector and the pulse switch's XOR swing under 300 mV (datasheet, section 11). The OpenROAD flow, the wire-load study and three of the four faults are not built yet. `signoff/pending` lists every row that is not met and every part that is not built, with its reason.
 
 ## Results at every corner
 
-The figures below are from the whole sign-off run of commit 30360ef (`.ci/run` in a fresh clone). Each lane run used the codes that the RTL trained on the model at its corner (datasheet, section 5) and the words of the RTL's pattern generator. Model figures are estimates from block figures measured on the transistor schematic at the same corner, and training figures come from the RTL in Icarus on that model. The block rows are the same as in the run of commit b0fc64c, because no circuit changed.
+The figures below are from the whole sign-off run of commit 5df8bda (`.ci/run` in a fresh clone, 49 minutes and 349 CPU-minutes on 8 cores). Each lane run used the codes that the RTL trained on the model at its corner (datasheet, section 5) and the words of the RTL's pattern generator. Model figures are estimates from block figures measured on the transistor schematic at the same corner, and training figures come from the RTL in Icarus on that model. The sampler's figures are the same as in the run of commit 30360ef.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 | `lane` | schematic |
 | Bits checked | >= 127 | 164 | 164 | 164 | 164 | 164 | `lane` | schematic |
-| Eye height (% of OMA) | >= 45 slow | 64.7 | 68.1 | 65.7 | 62.8 | 63.0 | `lane` | schematic |
-| Eye width (UI) | >= 0.55 slow | 0.688 | 0.713 | 0.682 | 0.695 | 0.655 | `lane` | schematic |
-| OMA (uW) |  | 1,201 | 1,091 | 1,201 | 1,193 | 1,148 | `lane` | schematic |
-| Wake (ns) | <= 3 | 0.73 | 0.74 | 0.74 | 0.72 | 0.73 | `lane` | schematic |
-| Energy less laser bias (pJ/bit) | <= 5 tt | 1.75 | 1.47 | 1.44 | 2.20 | 2.23 | `lane` | schematic |
-| OMA drift after wake (%) | <= 2 (pending) | 3.20 | 2.36 | 2.17 | 3.69 | 3.52 | `lane` | schematic |
-| Model eye of the same bits, height (%) |  | 66.5 | 70.9 | 67.7 | 63.4 | 64.7 | `lane` | model |
-| Model eye of the same bits, width (UI) |  | 0.711 | 0.762 | 0.714 | 0.703 | 0.689 | `lane` | model |
-| Model error, height (%) | <= 20 | 2.7 | 4.1 | 3.0 | 0.9 | 2.8 | `lane` | model and schematic |
-| Model error, width (%) | <= 20 | 3.4 | 6.8 | 4.8 | 1.0 | 5.3 | `lane` | model and schematic |
-| Lane CPU, ngspice (s) |  | 643 | 622 | 640 | 637 | 643 | `lane` | schematic |
-| Lane block run CPU (s) |  | 293 | 321 | 345 | 367 | 334 | `lane` | schematic |
-| Training from reset (us) | <= 200 | 118.4 | 120.6 | 123.2 | 102.4 | 76.9 | `model` | RTL on the model |
-| Retraining after idle (us) | goal 20 | 12.4 | 11.5 | 13.8 | 11.8 | 12.7 | `model` | RTL on the model |
-| Training crosses | <= 64 | 60 | 61 | 61 | 58 | 38 | `model` | RTL on the model |
-| Trained score against the model's search (%) | >= 90 (pending) | 75.1 | 91.2 | 89.4 | 79.3 | 77.1 | `model` | model |
-| Model eye height at 1e-12 (% of OMA) | >= 30 | 43.3 | 45.4 | 47.2 | 40.7 | 39.5 | `model` | model |
-| Model eye width at 1e-12 (UI) |  | 0.356 | 0.431 | 0.432 | 0.338 | 0.317 | `model` | model |
-| Model ISI-only eye height, peak distortion (%) |  | 65.5 | 69.5 | 69.1 | 63.4 | 63.1 | `model` | model |
-| Full PG2 codes against their sum (ps) | <= 2 ss, ff | n/a | 1.46 | 1.32 | 0.71 | 0.80 | `model` | schematic |
+| Eye height (% of OMA) | >= 45 slow | 67.3 | 64.5 | 66.0 | 62.6 | 57.1 | `lane` | schematic |
+| Eye width (UI) | >= 0.55 slow | 0.698 | 0.711 | 0.697 | 0.698 | 0.616 | `lane` | schematic |
+| OMA (uW) |  | 1,219 | 1,094 | 1,204 | 1,205 | 1,153 | `lane` | schematic |
+| Wake (ns) | <= 3 | 0.73 | 0.74 | 0.74 | 0.72 | 0.72 | `lane` | schematic |
+| Energy less laser bias (pJ/bit) | <= 5 tt | 1.74 | 1.39 | 1.38 | 2.19 | 2.23 | `lane` | schematic |
+| OMA drift after wake (%) | <= 2 | 0.74 | 1.06 | 1.38 | 0.05 | 0.58 | `lane` | schematic |
+| vbi's largest move after the request (%) | <= 0.5 | 0.218 | 0.153 | 0.150 | 0.289 | 0.298 | `lane` | schematic |
+| Model eye of the same bits, height (%) |  | 70.2 | 68.8 | 68.8 | 65.0 | 60.0 | `lane` | model |
+| Model eye of the same bits, width (UI) |  | 0.734 | 0.749 | 0.731 | 0.712 | 0.641 | `lane` | model |
+| Model error, height (%) | <= 20 | 4.3 | 6.6 | 4.2 | 3.9 | 4.9 | `lane` | model and schematic |
+| Model error, width (%) | <= 20 | 5.1 | 5.3 | 4.9 | 2.1 | 4.1 | `lane` | model and schematic |
+| Lane CPU, ngspice (s) |  | 1022 | 1003 | 1031 | 1064 | 1018 | `lane` | schematic |
+| Lane block run CPU (s) |  | 313 | 333 | 347 | 353 | 343 | `lane` | schematic |
+| Training from reset (us) | <= 200 | 104.9 | 114.6 | 76.7 | 71.5 | 73.1 | `model` | RTL on the model |
+| Retraining after idle (us) | goal 20 | 12.8 | 13.6 | 14.0 | 11.8 | 13.2 | `model` | RTL on the model |
+| Training crosses | <= 64 | 60 | 62 | 38 | 38 | 38 | `model` | RTL on the model |
+| Trained score against the model's search (%) | >= 90 (pending) | 78.3 | 79.7 | 87.5 | 75.7 | 67.4 | `model` | model |
+| Model eye height at 1e-12 (% of OMA) | >= 30 | 45.8 | 43.0 | 48.4 | 41.1 | 38.9 | `model` | model |
+| Model eye width at 1e-12 (UI) |  | 0.377 | 0.372 | 0.430 | 0.333 | 0.283 | `model` | model |
+| Model ISI-only eye height, peak distortion (%) |  | 67.1 | 66.8 | 69.8 | 63.2 | 62.0 | `model` | model |
+| Full PG2 codes against their sum (ps) | <= 2 ss, ff | n/a | 1.42 | 1.36 | 0.89 | 0.82 | `model` | schematic |
 | Sampler offset after trim, worst of 20 (mV) | <= 12 | 1.77 | 1.77 | 2.45 | 3.14 | 2.11 | `sampler` | schematic |
 | Sampler offset before trim, largest (mV) |  | 109.1 | 108.9 | 110.2 | 108.4 | 107.1 | `sampler` | schematic |
-| Delayer step, largest (ps) | <= 16 | 10.03 | 13.30 | 13.02 | 7.65 | 7.74 | `delayer` | schematic |
+| Delayer step, largest (ps) | <= 16 | 9.88 | 13.30 | 13.02 | 7.14 | 7.26 | `delayer` | schematic |
 | Delayer span (ps) | >= 12 | 29.73 | 39.25 | 38.37 | 22.12 | 22.39 | `delayer` | schematic |
-| Bias start-up to 0.5 %, idle (ns) | <= 2 (pending) | 1.80 | 2.24 | 2.30 | 1.42 | 1.33 | `bias_startup` | schematic |
-| Mirror headroom at HSUM_MAX (mV) | >= 100 | 133.6 | 107.8 | 100.2 | 171.9 | 180.6 | `txp_headroom` | schematic |
-| Tail headroom at HSUM_MAX (mV) | >= 100 | 145.4 | 127.8 | 119.3 | 172.9 | 180.0 | `txp_headroom` | schematic |
-| Largest pulse current at code 15 (mA) | <= 2.5 | 2.361 | 2.202 | 2.265 | 2.490 | 2.414 | `mirror_pulse` | schematic |
+| Bias start-up to 0.5 %, idle (ns) | <= 2 (pending) | 2.17 | 2.74 | 2.77 | 1.68 | 1.60 | `bias_startup` | schematic |
+| Mirror headroom at HSUM_MAX (mV) | >= 100 | 144.3 | 120.9 | 112.4 | 180.6 | 190.1 | `txp_headroom` | schematic |
+| Tail headroom at HSUM_MAX (mV) | >= 100 | 144.6 | 127.0 | 118.6 | 172.1 | 179.1 | `txp_headroom` | schematic |
+| Main sink at TXP's lowest point (% of mean) | >= 98 (pending) | 82.7 | 79.8 | 80.8 | 86.5 | 82.9 | `txp_headroom` | schematic |
+| Largest pulse current at code 15 (mA) | <= 2.5 | 2.271 | 2.121 | 2.178 | 2.393 | 2.322 | `mirror_pulse` | schematic |
 | CK8 duty-cycle error, 12 seeds (ps) | <= 1.5 | 1.11 | 1.17 | 1.13 | 1.07 | 1.12 | `ck8_mismatch` | schematic |
 | Least CML swing of the swing benches (mV) | >= 300 | 333.1 | 313.0 | 316.2 | 349.6 | 330.8 | `swing_*` | schematic |
 
-The logic bench runs once, on no corner: in the same run its 17 cases passed, the reset test found no unknown output, and it took 207.7 CPU-s against 300. Training on the recorded ss_hot block figures there took 120.6 us in 61 crosses.
+The logic bench runs once, on no corner: in the same run 16 of its 17 cases passed and `train_recorded` stayed a listed miss (81.5 % of the search against its 90 %, the shortfall of `training_vs_search`), the reset test found no unknown output, and it took 225.3 CPU-s against 300. Training on the recorded ss_hot block figures there took 80.7 us in 38 crosses.
 
 The far end's own model (bench `farend`, tt) gives 2.996 dB of trace loss and 50.0 ohm at 8 GHz, and 8.997 GHz of VCSEL bandwidth at 4 mA.
 

@@ -381,8 +381,13 @@ commit that the datasheet names.
      - The model's far end reads its own trace constants, so another channel
        needs a patch.
      - minor
-     - The trace is an argument of the model's far end.
-     - Not covered yet: the repair is not built.
+     - The trace is an argument of the model's far end (``model/network.py``,
+       ``eye.prepare`` and the ladder generator), by default the package
+       trace.
+     - ``tests/test_model_network.py`` and ``tests/test_model_eye.py``: a
+       16 mm trace passed in (4.00 dB at 8 GHz) gives the figures of the
+       module's constants set to 16 mm, and the generated ladder is
+       unchanged.
    * - R37
      - The main driver works in triode at TXP's one level, losing 9 to 21 %
        of its current.

@@ -5,7 +5,7 @@
 import numpy as np
 from scipy.signal import fftconvolve
 
-from . import drive, laser, network
+from . import channel, drive, laser, network
 
 UI          = 62.5e-12
 STEP        = 0.5e-12
@@ -79,13 +79,14 @@ def grid_step(ui, step):
     return ui / int(np.ceil(ui / step - 1e-9))
 
 
-def prepare(blocks, ui=UI, step=STEP):
-    """Far-end responses and grid shared by every code set at one corner."""
+def prepare(blocks, ui=UI, step=STEP, trace=channel.TRACE):
+    """Far-end responses and grid shared by every code set at one corner,
+    through the package trace by default or another trace's constants."""
     step = grid_step(ui, step)
-    loop = network.loop_impulse(blocks, step)
+    loop = network.loop_impulse(blocks, step, trace=trace)
     return {"ui": ui, "step": step, "samples": int(round(ui / step)),
-            "impulse": network.impulse_response(blocks, step), "dc": network.dc_transfer(blocks),
-            "loop": loop, "loop_dc": float(loop.sum())}
+            "impulse": network.impulse_response(blocks, step, trace=trace),
+            "dc": network.dc_transfer(blocks, trace), "loop": loop, "loop_dc": float(loop.sum())}
 
 
 def settled_junction(setup, levels_ma, mean_ma):

@@ -10,7 +10,8 @@ from . import channel, laser
 # Far-end elements
 # =============================================================================
 # As farend/farend.sp and farend/laser.sp hold them. A test compares them with
-# the netlists.
+# the netlists. The trace is an argument of every function below, by default
+# the package trace of channel.TRACE.
 
 PAD       = 150e-15         # F, times cscale
 COUPLING  = 100e-9          # F
@@ -69,7 +70,7 @@ def load_impedance(f, coupled=True):
 # Transfer
 # =============================================================================
 
-def transfer(f, blocks, coupled=True):
+def transfer(f, blocks, coupled=True, trace=channel.TRACE):
     """Junction current per unit of TXP's Norton current (sink positive).
 
     f must be above zero when coupled. A current sunk from TXP pulls the
@@ -77,7 +78,7 @@ def transfer(f, blocks, coupled=True):
     so the transfer is positive at low frequency.
     """
     f = np.asarray(f, dtype=float)
-    a, b, c, d = channel.abcd_line(np.maximum(f, 1.0))
+    a, b, c, d = channel.abcd_line(np.maximum(f, 1.0), trace)
     load = load_impedance(f, coupled)
     line_in = (a * load + b) / (c * load + d)
     pad = 1j * 2 * np.pi * f * PAD * blocks["cscale"]
@@ -87,23 +88,23 @@ def transfer(f, blocks, coupled=True):
     return -load_current * junction_share(f)
 
 
-def line_end_impedance(f, blocks):
+def line_end_impedance(f, blocks, trace=channel.TRACE):
     """Looking from the laser's cathode back through the bond wire and the
     trace to TXP, the coupling capacitor shorted."""
     f = np.asarray(f, dtype=float)
-    a, b, c, d = channel.abcd_line(np.maximum(f, 1.0))
+    a, b, c, d = channel.abcd_line(np.maximum(f, 1.0), trace)
     pad = 1j * 2 * np.pi * f * PAD * blocks["cscale"]
     txp = 1 / (1 / source_impedance(f, blocks) + pad)
     return 1j * 2 * np.pi * f * BOND + (d * txp + b) / (c * txp + a)
 
 
-def loop_admittance(f, blocks):
+def loop_admittance(f, blocks, trace=channel.TRACE):
     """Junction current per volt of a source in series with the junction,
     the coupling capacitor shorted. The source stands for the junction's
     departure from its tangent at the bias."""
     f = np.asarray(f, dtype=float)
     w = 2 * np.pi * f
-    back = line_end_impedance(f, blocks)
+    back = line_end_impedance(f, blocks, trace)
     outside = back / (1 + 1j * w * PARASITIC * back)
     return 1 / (SERIES + laser.junction_resistance(laser.BIAS) + outside)
 
@@ -125,16 +126,16 @@ def _impulse(response, step, duration):
     return np.fft.irfft(values, count)
 
 
-def impulse_response(blocks, step, duration=8e-9):
+def impulse_response(blocks, step, duration=8e-9, trace=channel.TRACE):
     """Junction current per unit Norton current, sample by sample, for a
     drive held over each step. The sum of the samples is the DC transfer."""
-    return _impulse(lambda f: transfer(f, blocks, coupled=False), step, duration)
+    return _impulse(lambda f: transfer(f, blocks, coupled=False, trace=trace), step, duration)
 
 
-def loop_impulse(blocks, step, duration=8e-9):
+def loop_impulse(blocks, step, duration=8e-9, trace=channel.TRACE):
     """Junction current per volt of the series source, sample by sample."""
-    return _impulse(lambda f: loop_admittance(f, blocks), step, duration)
+    return _impulse(lambda f: loop_admittance(f, blocks, trace), step, duration)
 
 
-def dc_transfer(blocks):
-    return float(transfer(np.array([1.0]), blocks, coupled=False)[0].real)
+def dc_transfer(blocks, trace=channel.TRACE):
+    return float(transfer(np.array([1.0]), blocks, coupled=False, trace=trace)[0].real)

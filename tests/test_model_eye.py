@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 import prbs  # noqa: E402
-from model import blocks, eye  # noqa: E402
+from model import blocks, channel, eye  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_blocks.json"
 CODES = ROOT / "tests" / "cases" / "codes_tt.toml"
@@ -225,3 +225,21 @@ def test_emphasis_off_closes_the_eye(model):
 def test_prbs7_is_the_lane_pattern():
     assert np.array_equal(eye.prbs7(300), prbs.prbs7(300))
     assert eye.PRBS7.sum() == 64
+
+
+# =============================================================================
+# Trace as an argument
+# =============================================================================
+
+def test_a_trace_passed_to_prepare_acts_as_the_module_constants(model, monkeypatch):
+    figures = model[0]
+    longer = dict(channel.TRACE, length=16e-3)
+    passed = eye.prepare(figures, trace=longer)
+    default = eye.prepare(figures)
+    assert passed["dc"] < default["dc"]
+
+    monkeypatch.setitem(channel.TRACE, "length", 16e-3)
+    same = eye.prepare(figures)
+    assert passed["dc"] == pytest.approx(same["dc"], rel=1e-12)
+    np.testing.assert_allclose(passed["impulse"], same["impulse"], rtol=1e-9, atol=1e-15)
+    np.testing.assert_allclose(passed["loop"], same["loop"], rtol=1e-9, atol=1e-15)

@@ -85,3 +85,45 @@ def test_junction_error_is_the_departure_from_the_tangent():
     expected = scale * (np.log(2.0) - 1.0)
     assert network.junction_error(2 * laser.BIAS) == pytest.approx(expected, rel=1e-6)
     assert (network.junction_error(np.array([1e-3, 2e-3, 6e-3, 8e-3])) < 0).all()
+
+
+# =============================================================================
+# Trace as an argument
+# =============================================================================
+
+def longer_trace(length=16e-3):
+    return dict(channel.TRACE, length=length)
+
+
+def test_a_trace_passed_in_moves_the_loss_as_its_constants_do(monkeypatch):
+    blocks = resistive()
+    f = np.array([8e9])
+    passed = network.transfer(f, blocks, coupled=False, trace=longer_trace())
+    loop = network.loop_admittance(f, blocks, trace=longer_trace())
+    impulse = network.impulse_response(blocks, 0.5e-12, trace=longer_trace())
+    dc = network.dc_transfer(blocks, trace=longer_trace())
+    assert channel.loss_db(8e9, longer_trace()) == pytest.approx(4.0, abs=0.01)
+
+    today = network.transfer(f, blocks, coupled=False)
+    assert abs(passed[0]) < abs(today[0])
+
+    # the same figures from the module's own constants set to 16 mm
+    monkeypatch.setitem(channel.TRACE, "length", 16e-3)
+    assert passed == pytest.approx(network.transfer(f, blocks, coupled=False), rel=1e-12)
+    assert loop == pytest.approx(network.loop_admittance(f, blocks), rel=1e-12)
+    assert impulse == pytest.approx(network.impulse_response(blocks, 0.5e-12), rel=1e-9, abs=1e-15)
+    assert dc == pytest.approx(network.dc_transfer(blocks), rel=1e-12)
+
+
+def test_the_trace_resistance_follows_the_length_passed_in():
+    ohms = 50.0
+    for length in (8e-3, 16e-3):
+        trace_ohms = channel.TRACE["rdc"] * length
+        expected = ohms / (ohms + trace_ohms + network.SERIES + junction_ohms())
+        assert network.dc_transfer(resistive(ohms), trace=longer_trace(length)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_a_trace_without_its_constants_is_refused():
+    garbled = {name: value for name, value in channel.TRACE.items() if name != "rskin"}
+    with pytest.raises(KeyError):
+        network.transfer(np.array([8e9]), resistive(), trace=garbled)

@@ -287,7 +287,7 @@ def ladder_s21(f, values=None, z0=50.0):
 
 def ladder_netlist(values=None, name="farend_trace", command="python3 model/channel.py ladder farend/trace.sp",
                    trace=TRACE):
-    arms, shunts = ladder_layout(values or ladder_values(trace))
+    arms, shunts = ladder_layout(ladder_values(trace) if values is None else values)
     n = len(shunts)
     rule = "* " + "-" * 77
     lines = [

@@ -35,7 +35,7 @@ PRINTED     = {
 # does not finish is a failure like any other.
 LISTED_MISSES = {
     "train_recorded": "the trainer's climbs stop short of the model search on the recorded ss_hot figures,"
-                      " the shortfall of training_vs_search (design failures, section 13.1)",
+                      " the shortfall of training_vs_search, design failures sections 13.1 and 13.6",
 }
 
 

@@ -30,8 +30,9 @@ Nc2p   ck     ckb    vdd    vdd    pmos_lvt   l=20n  nfin=12
 * -----------------------------------------------------------------------------
 
 * Each DAC drives a pair equal to the input pair at the same common mode, so
-* a DAC voltage is an input voltage at every corner. The decision is high when
-* inp - inn exceeds the sum of the two DAC voltages.
+* in the nominal cell a DAC voltage is an input voltage at every corner; under
+* mismatch each pair's own offsets also change a code's weight. The decision
+* is high when inp - inn exceeds the sum of the two DAC voltages.
 
 * input and DAC pairs
 Nia    xa     inp    tail   vss    nmos_lvt   l=20n  nfin=6      $ 25 uA/fin at 0.55 V, gm/ID 3.9

@@ -308,18 +308,23 @@ for a whole CKS period. RXP and RXN are terminated in 50 ohm each to
 VDD - 0.15 V, made inside the cell by a resistor divider with 2 pF. The
 threshold DAC (6 bits, +/-200 mV) and the trim DAC (7 bits, +/-120 mV) each
 drive a pair of the input pair's size at the input's common mode from two
-R-2R ladders, one on the code and one on its complement, so a code acts as
-an input voltage at every corner and zero sits exactly at the middle code.
-q is high when RXP less RXN is above the threshold.
+R-2R ladders, one on the code and one on its complement, so in the nominal
+cell a code acts as an input voltage at every corner and zero sits exactly
+at the middle code. Under mismatch the DAC pairs' own threshold offsets also
+change a code's weight from sampler to sampler. Transistor-schematic runs of
+the cell with the specification's mismatch, made outside the sampler bench,
+showed this for the trim DAC; the threshold DAC is built the same way and
+was not measured. q is high when RXP less RXN is above the threshold.
 
 The ``sampler`` bench runs 20 fixed seeds at every corner, with a 15 mV
 threshold sigma on every device of the cell and the inputs shorted at the
-common mode through 50 ohm. It measures each seed's offset by bisection on a
-DC input, trims it with a 7-bit binary search on the decisions, which is the
-search of the logic's TRIM state, and measures it again. The planted case
-adds 90 mV of either sign at the input of the seed of least offset. The
-figures below are from the sign-off run of commit b0fc64c, on the
-transistor schematic.
+common mode through 50 ohm. It measures the DACs' reach and step on the
+nominal cell, with no mismatch. It measures each seed's offset by bisection
+on a DC input, trims it with a 7-bit binary search on the decisions, which
+is the search of the logic's TRIM state, and measures it again; it does not
+measure a seed's own trim weight. The planted case adds 90 mV of either sign
+at the input of the seed of least offset. The figures below are from the
+sign-off run of commit b0fc64c, on the transistor schematic.
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
@@ -341,7 +346,9 @@ The trim search of the logic's TRIM state takes 256 decisions a bit after
 transient holds no noise. The untrimmed offset spreads wider than the trim
 range was set for, because the threshold and trim pairs add their own
 offsets to the input pair's, and the worst seed lies 14 mV inside the
-trim's reach at ss_cold. This margin is listed in ``signoff/pending``.
+nominal cell's trim reach at ss_cold. A sampler's own reach differs from
+the nominal cell's with its DAC pairs' offsets, so these figures do not give
+each sampler's margin. This margin is listed in ``signoff/pending``.
 
 9 Model
 =======
@@ -433,24 +440,13 @@ Edge detector toggle errors                     0          0        0        0  
 ==============================================  =========  =======  =======  =======  =======  =======
 
 The lane bench runs the same block run and training in its own run folder,
-found the same codes at every corner in that run, ran the transistor lane at
-them, and measured the model's waveform of the same 164 checked bits as it
-measures the transistor light (section 7). The table below sets the
-transistor eye (schematic) beside the model's eye of the same bits and the
-model's eye at 1e-12, from the same sign-off run. The eye at 1e-12 is an
-estimate from the model with the noise and jitter above, and no transistor
-run proves such a rate.
-
-=======  ===========  ==========  ===========  ==========  ===========  ==========
-Corner   Lane height  Lane width  Model same   Model same  Model 1e-12  Model 1e-12
-         (%)          (UI)        bits (%)     bits (UI)   (%)          (UI)
-=======  ===========  ==========  ===========  ==========  ===========  ==========
-tt       64.7         0.688       66.5         0.711       43.3         0.356
-ss_hot   68.1         0.713       70.9         0.762       45.4         0.431
-ss_cold  65.7         0.682       67.7         0.714       47.2         0.432
-ff_cold  62.8         0.695       63.4         0.703       40.7         0.338
-ff_hot   63.0         0.655       64.7         0.689       39.5         0.317
-=======  ===========  ==========  ===========  ==========  ===========  ==========
+found the same codes at every corner in that run (section 5), ran the
+transistor lane at them, and measured the model's waveform of the same 164
+checked bits as it measures the transistor light. Section 7 sets the
+transistor eye (schematic) beside the model's eye of the same bits, and the
+table above gives the model's eye at 1e-12, each from the sign-off run of
+commit 5df8bda. The eye at 1e-12 is an estimate from the model with the
+noise and jitter above, and no transistor run proves such a rate.
 
 The plot below compares the double pulse with no emphasis, a two-tap FIR
 (the main edge less a copy one UI later, its weight searched) and a single

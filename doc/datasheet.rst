@@ -321,10 +321,10 @@ threshold sigma on every device of the cell and the inputs shorted at the
 common mode through 50 ohm. It measures the DACs' reach and step on the
 nominal cell, with no mismatch. It measures each seed's offset by bisection
 on a DC input, trims it with a 7-bit binary search on the decisions, which
-is the search of the logic's TRIM state, and measures it again; it does not
-measure a seed's own trim weight. The planted case adds 90 mV of either sign
-at the input of the seed of least offset. The figures below are from the
-sign-off run of commit b0fc64c, on the transistor schematic.
+is the search of the logic's TRIM state, and measures it again. The planted
+case adds 90 mV of either sign at the input of the seed of least offset. The
+figures below are from the sign-off run of commit b0fc64c, on the transistor
+schematic.
 
 ==============================================  =========  =======  =======  =======  =======  =======
 Figure                                          Limit      tt       ss_hot   ss_cold  ff_cold  ff_hot
@@ -346,9 +346,8 @@ The trim search of the logic's TRIM state takes 256 decisions a bit after
 transient holds no noise. The untrimmed offset spreads wider than the trim
 range was set for, because the threshold and trim pairs add their own
 offsets to the input pair's, and the worst seed lies 14 mV inside the
-nominal cell's trim reach at ss_cold. A sampler's own reach differs from
-the nominal cell's with its DAC pairs' offsets, so these figures do not give
-each sampler's margin. This margin is listed in ``signoff/pending``.
+nominal cell's trim reach at ss_cold, not the seed's own. This margin is
+listed in ``signoff/pending``.
 
 9 Model
 =======

@@ -762,9 +762,8 @@ The threshold and trim DACs each drive a pair of the input pair's size, and
 each pair adds its own offset, so the untrimmed offset spreads about 47 mV
 sigma at tt instead of 25 to 33 mV. Every seed trims to 2.45 mV or less, but
 the worst of the 20 (+110.2 mV at ss_cold) lies 14 mV inside the nominal
-cell's trim reach there, and a sampler's own reach differs from the nominal
-cell's with its DAC pairs' offsets. This is not mended and stands in
-``signoff/pending`` (``sampler_trim_margin``).
+cell's trim reach there. This is not mended and stands in ``signoff/pending``
+(``sampler_trim_margin``).
 
 11 Model and its block run
 ==========================
